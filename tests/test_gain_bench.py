@@ -1,0 +1,14 @@
+import pytest
+
+from tests.benchrun import run_deck, figures
+
+
+@pytest.mark.parametrize("resistance, expected", [("31.62278meg", 90.0), ("1meg", 60.0)])
+def test_gain_bench_reads_single_pole_standins(resistance, expected):
+    log, _ = run_deck("benches/gain.sp", ["tests/cases/gain_standin.spice"], extra=f".param r_standin = {resistance}")
+    assert figures(log)["dc_db"] == pytest.approx(expected, abs=0.1), log[-2000:]
+
+
+def test_gain_bench_fails_without_core():
+    log, _ = run_deck("benches/gain.sp", [])
+    assert "dc_db" not in figures(log) or "rror" in log
