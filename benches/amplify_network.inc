@@ -41,8 +41,8 @@ cwotn otn 0 30f
 * converter array with its switch closed
 xarrp topp outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xarrn topn outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xsarp vdd 0 topp vcmo p2e switch_loop
-xsarn vdd 0 topn vcmo p2e switch_loop
+xsarp vdd 0 topp vcmo p2e switch_sample
+xsarn vdd 0 topn vcmo p2e switch_sample
 cwtopp topp 0 15f
 cwtopn topn 0 15f
 

@@ -1,7 +1,7 @@
 function: nine inputs across full scale on a quiet supply, then full-scale samples under supply edges
 
 .include benches/stage_load.inc
-.csparam vdd={vdd}
+.csparam nominal_supply={vdd}
 vsup vdd 0 pwl(0 {vdd} 1 {vdd})
 
 vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)
@@ -18,7 +18,7 @@ vinn vinn 0 pwl(0 0.85 70n 0.85 71n 1.05 170n 1.05 171n 0.65 270n 0.65 271n 1.0 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 999n
+tran 0.1n 999n
 wrdata function_quiet.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
 
 * 100 mV, 1 ns supply edges centred on the corner supply, at or before the sampling edge (P1E, 149.4 ns)
@@ -30,8 +30,8 @@ foreach sign 1 -1
         let centre = ($instant - $lead) * 1e-9
         let before = centre - 0.5e-9
         let after = centre + 0.5e-9
-        let vfrom = vdd - 0.05 * $way
-        let vto = vdd + 0.05 * $way
+        let vfrom = nominal_supply - 0.05 * $way
+        let vto = nominal_supply + 0.05 * $way
         let pfrom = 0.85 - 0.2 * $sign
         let pto = 0.85 + 0.2 * $sign
         let nfrom = 0.85 + 0.2 * $sign
@@ -39,7 +39,7 @@ foreach sign 1 -1
         alter @vsup[pwl] = [ 0 $&vfrom $&before $&vfrom $&after $&vto ]
         alter @vinp[pwl] = [ 0 $&pfrom 70e-9 $&pfrom 71e-9 $&pto ]
         alter @vinn[pwl] = [ 0 $&nfrom 70e-9 $&nfrom 71e-9 $&nto ]
-        tran 20p 199n
+        tran 0.1n 199n
         wrdata function_edge_{$sign}_{$instant}_{$lead}_{$way}.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
       end
     end

@@ -12,7 +12,7 @@ vinn vinn 0 pulse(1.05 0.65 70n 1n 1n 99n 200n)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 2.3u
+tran 0.1n 2.3u
 let supply_current = -i(vsup)
 wrdata power.dat v(p2_drv) v(vdd) supply_current
 .endc

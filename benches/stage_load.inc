@@ -23,8 +23,8 @@ rp2e p2e_drv p2e 100
 * converter array, top plate on its own fixed-potential switch, no reset between samples
 xarrp topp outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xarrn topn outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xsarp vdd 0 topp vcmo p2e switch_loop
-xsarn vdd 0 topn vcmo p2e switch_loop
+xsarp vdd 0 topp vcmo p2e switch_sample
+xsarn vdd 0 topn vcmo p2e switch_sample
 cwtopp topp 0 15f
 cwtopn topn 0 15f
 

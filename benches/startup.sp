@@ -12,7 +12,7 @@ vinn vinn 0 pulse(1.05 0.65 70n 1n 1n 99n 200n)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 5u
+tran 0.1n 5u
 wrdata startup.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
 .endc
 .end

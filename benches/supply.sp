@@ -1,7 +1,7 @@
 supply: held sample moved by 100 mV supply edges, against the same sample on a quiet supply
 
 .include benches/stage_load.inc
-.csparam vdd={vdd}
+.csparam nominal_supply={vdd}
 vsup vdd 0 pwl(0 {vdd} 1 {vdd})
 
 vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)
@@ -24,8 +24,8 @@ foreach level 1 0 -1
   let nto = 0.85 - 0.2 * $level
   alter @vinp[pwl] = [ 0 $&pfrom 70e-9 $&pfrom 71e-9 $&pto ]
   alter @vinn[pwl] = [ 0 $&nfrom 70e-9 $&nfrom 71e-9 $&nto ]
-  alter @vsup[pwl] = [ 0 $&vdd 1 $&vdd ]
-  tran 20p 199n
+  alter @vsup[pwl] = [ 0 $&nominal_supply 1 $&nominal_supply ]
+  tran 0.1n 199n
   wrdata supply_{$level}_quiet.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
   foreach instant 149.4 196.9
     foreach lead 0 5
@@ -33,10 +33,10 @@ foreach level 1 0 -1
         let centre = ($instant - $lead) * 1e-9
         let before = centre - 0.5e-9
         let after = centre + 0.5e-9
-        let vfrom = vdd - 0.05 * $way
-        let vto = vdd + 0.05 * $way
+        let vfrom = nominal_supply - 0.05 * $way
+        let vto = nominal_supply + 0.05 * $way
         alter @vsup[pwl] = [ 0 $&vfrom $&before $&vfrom $&after $&vto ]
-        tran 20p 199n
+        tran 0.1n 199n
         wrdata supply_{$level}_{$instant}_{$lead}_{$way}.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
       end
     end

@@ -53,6 +53,8 @@ def phase_margin(frequency, gains):
             share = math.log(high) / (math.log(high) - math.log(low))
             crossing = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
             angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            # a loop that leads through other loops below the crossing is read modulo a turn, as lag
+            angle -= 360 * math.ceil(angle / 360)
             return 180 + angle, crossing
     raise MeasureError("the loop gain never falls below one in the sweep")
 

@@ -8,7 +8,7 @@ import glob
 import os
 import sys
 
-from maisa.waveform import MeasureError, load, samples, column, rising_edges
+from maisa.waveform import MeasureError, load, samples, column, rising_edges, falling_edges
 
 FULL_SCALE = 0.8
 GAIN = 2.0
@@ -40,12 +40,40 @@ def settle(folder):
     return error
 
 
+def supply_edge(data, case):
+    """Checks that a record carries the 100 mV supply edge its case names: SIGN_INSTANT_LEAD_WAY,
+    an edge centred LEAD ns before INSTANT ns, rising for WAY 1 and falling for WAY -1."""
+    fields = case.split("_")
+    if len(fields) != 4:
+        raise MeasureError(f"case {case}: cannot read its name")
+    try:
+        instant, lead, way = float(fields[1]), float(fields[2]), int(fields[3])
+    except ValueError:
+        raise MeasureError(f"case {case}: cannot read its name")
+    time, supply = column(data, "time"), column(data, "v(vdd)")
+    step = supply[-1] - supply[0]
+    if abs(abs(step) - 0.1) > 0.005 or (step > 0) != (way > 0):
+        raise MeasureError(f"case {case}: the supply moves {step * 1e3:+.1f} mV, not the 100 mV edge named")
+    middle = (supply[0] + supply[-1]) / 2
+    crossings = (rising_edges if step > 0 else falling_edges)(time, supply, middle)
+    if len(crossings) != 1 or abs(crossings[0] - (instant - lead) * 1e-9) > 0.2e-9:
+        raise MeasureError(f"case {case}: the supply edge is not at {instant - lead:g} ns")
+
+
+def quiet_supply(data, name):
+    supply = column(data, "v(vdd)")
+    if max(supply) - min(supply) > 1e-3:
+        raise MeasureError(f"{name}: the supply is not quiet")
+
+
 def stage_error(sample, offset):
     return 100 * abs(sample.held - GAIN * sample.vin - offset) / (GAIN * FULL_SCALE)
 
 
 def function(folder):
-    quiet = samples(one_file(folder, "function_quiet.dat"))
+    quiet_data = one_file(folder, "function_quiet.dat")
+    quiet_supply(quiet_data, "function_quiet.dat")
+    quiet = samples(quiet_data)
     zeros = [sample for sample in quiet if abs(sample.vin) < 1e-3]
     if not zeros:
         raise MeasureError("no zero-input sample on the quiet supply")
@@ -64,12 +92,14 @@ def function(folder):
     if not paths:
         raise MeasureError("no supply-edge case in the record")
     for path in paths:
-        sample = samples(load(path))[-1]
+        case = os.path.basename(path)[len("function_edge_"):-len(".dat")]
+        data = load(path)
+        supply_edge(data, case)
+        sample = samples(data)[-1]
         if abs(abs(sample.vin) - FULL_SCALE / 2) > 1e-3:
             raise MeasureError(f"{os.path.basename(path)}: the edge case is not a full-scale sample")
         error = stage_error(sample, offset)
         worst = max(worst, error)
-        case = os.path.basename(path)[len("function_edge_"):-len(".dat")]
         print(f"* edge {case}: vin {sample.vin:+.3f} V, error {error:.4f} %")
     print(f"error_pct = {worst:.5f}")
     return worst
@@ -84,7 +114,12 @@ def supply(folder):
         level, _, case = name.partition("_")
         if not case:
             raise MeasureError(f"{os.path.basename(path)}: no case in the name")
-        sample = samples(load(path))[-1]
+        data = load(path)
+        if case == "quiet":
+            quiet_supply(data, os.path.basename(path))
+        else:
+            supply_edge(data, f"{level}_{case}")
+        sample = samples(data)[-1]
         if case == "quiet":
             quiet[level] = sample
         else:

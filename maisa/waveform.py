@@ -91,7 +91,7 @@ class Sample:
         return f"Sample(vin={self.vin:+.4f}, held={self.held:+.6f}, at {self.held_at * 1e9:.1f} ns)"
 
 
-def samples(data, hold_delay=0.3e-9):
+def samples(data, hold_delay=0.35e-9, window=0.1e-9, drift=0.2e-3):
     """Every complete cycle: input taken when P1E falls, held sample read after P2E falls.
 
     The held sample is the differential voltage across the converter's array,
@@ -99,6 +99,8 @@ def samples(data, hold_delay=0.3e-9):
     converter's switch is open by then and the stage's P2 switches, 0.5 ns later, are not.
     From that instant the charge on the floating top plates is conserved, while the
     voltage across the array moves with whatever P2 releases onto the bottom plates.
+    A held value that still moves by more than drift over the window before the reading
+    means that the reading missed that gap, and is refused.
     """
     time = column(data, "time")
     p1e = column(data, "v(p1e_drv)")
@@ -120,6 +122,9 @@ def samples(data, hold_delay=0.3e-9):
         if not taken or not starts:
             continue
         read = edge + hold_delay
+        moved = value_at(time, held, read) - value_at(time, held, read - window)
+        if abs(moved) > drift:
+            raise MeasureError(f"held sample at {read * 1e9:.2f} ns still moves {moved * 1e3:+.3f} mV")
         result.append(Sample(taken[-1], read, value_at(time, vin, taken[-1]), value_at(time, held, read),
                              value_at(time, output, edge), (edge - starts[-1]) * 1e9))
     if not result:

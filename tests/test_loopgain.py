@@ -68,3 +68,18 @@ def test_loop_without_crossing_is_refused():
 def test_missing_files_fail(tmp_path, capsys):
     assert loopgain.main(["pm_dm_deg=loop_dm", "--folder", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_lead_from_other_loops_is_read_as_lag_modulo_a_turn():
+    frequency = [10 ** (3 + k / 40) for k in range(320)]
+    gains = [300 / (1 + f / 1e5) * cmath.exp(1j * math.radians(250 * (1 - math.exp(-f / 1e6)))) for f in frequency]
+    margin, crossing = loopgain.phase_margin(frequency, gains)
+    assert crossing == pytest.approx(2.99e7, rel=0.02)
+    assert margin == pytest.approx(70, abs=0.5)
+
+
+def test_unstable_loop_gives_negative_margin():
+    frequency = [10 ** (3 + k / 40) for k in range(320)]
+    gains = [1e4 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 1e6) * (1 + 1j * f / 2e6)) for f in frequency]
+    margin, _ = loopgain.phase_margin(frequency, gains)
+    assert margin < 0

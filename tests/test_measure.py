@@ -43,27 +43,37 @@ def test_settle_needs_a_step(tmp_path):
         measure.settle(str(tmp_path))
 
 
+def edge(instant_ns, way, supply=1.8):
+    start, end = supply - 0.05 * way, supply + 0.05 * way
+
+    def level(time):
+        share = min(1.0, max(0.0, (time - instant_ns * 1e-9) / 1e-9 + 0.5))
+        return start + share * (end - start)
+    return level
+
+
 def function_cases(folder, edge_errors):
     levels = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1, 0.0]
     offset = 0.002
     write(folder / "function_quiet.dat", [(0.0, offset, 45e-9)] + [(v, 2 * v + offset, 45e-9) for v in levels])
     for name, (vin, error) in edge_errors.items():
-        write(folder / f"function_edge_{name}.dat", [(-vin, -2 * vin + offset, 45e-9), (vin, 2 * vin + offset + error, 45e-9)])
+        write(folder / f"function_edge_{name}.dat", [(-vin, -2 * vin + offset, 45e-9), (vin, 2 * vin + offset + error, 45e-9)],
+              vdd=edge(149.4 - float(name.split("_")[2]), int(name.split("_")[3])))
 
 
 def test_function_worst_is_taken_in_either_order(tmp_path):
-    function_cases(tmp_path, {"a": (0.4, 0.8e-3), "b": (-0.4, -1.6e-3)})
+    function_cases(tmp_path, {"1_149.4_0_1": (0.4, 0.8e-3), "-1_149.4_3_-1": (-0.4, -1.6e-3)})
     assert measure.function(str(tmp_path)) == pytest.approx(0.1, rel=1e-3)
     other = tmp_path / "other"
     other.mkdir()
-    function_cases(other, {"a": (0.4, 1.6e-3), "b": (-0.4, -0.8e-3)})
+    function_cases(other, {"1_149.4_0_1": (0.4, 1.6e-3), "-1_149.4_3_-1": (-0.4, -0.8e-3)})
     assert measure.function(str(other)) == pytest.approx(0.1, rel=1e-3)
 
 
 def test_function_removes_offset_and_catches_gain_of_one(tmp_path):
     levels = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1, 0.0]
     write(tmp_path / "function_quiet.dat", [(0.0, 0.0, 45e-9)] + [(v, v, 45e-9) for v in levels])
-    write(tmp_path / "function_edge_x.dat", [(-0.4, -0.4, 45e-9), (0.4, 0.4, 45e-9)])
+    write(tmp_path / "function_edge_1_149.4_0_1.dat", [(-0.4, -0.4, 45e-9), (0.4, 0.4, 45e-9)], vdd=edge(149.4, 1))
     assert measure.function(str(tmp_path)) == pytest.approx(25.0, rel=1e-3)
 
 
@@ -77,14 +87,14 @@ def test_supply_shift_worst_in_either_order(tmp_path):
     for first, second in ((0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)):
         folder = tmp_path / f"{first}"
         folder.mkdir()
-        write(folder / "supply_pos_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
-        write(folder / "supply_pos_rise.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8 + first, 45e-9)])
-        write(folder / "supply_pos_fall.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8 - second, 45e-9)])
+        write(folder / "supply_1_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
+        write(folder / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8 + first, 45e-9)], vdd=edge(149.4, 1))
+        write(folder / "supply_1_149.4_5_-1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8 - second, 45e-9)], vdd=edge(144.4, -1))
         assert measure.supply(str(folder)) == pytest.approx(0.5, rel=1e-3)
 
 
 def test_supply_needs_its_quiet_run(tmp_path):
-    write(tmp_path / "supply_pos_rise.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
+    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, 1))
     with pytest.raises(MeasureError, match="no quiet run"):
         measure.supply(str(tmp_path))
 
@@ -143,3 +153,27 @@ def test_power_ignores_the_first_cycle_and_needs_enough_cycles(tmp_path):
     write_power(tmp_path / "power.dat", 10, lambda t: 1e-3)
     with pytest.raises(MeasureError, match="needed"):
         measure.power(str(tmp_path))
+
+
+def test_edge_cases_must_carry_the_named_edge(tmp_path):
+    write(tmp_path / "supply_1_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
+    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
+    with pytest.raises(MeasureError, match="not the 100 mV edge"):
+        measure.supply(str(tmp_path))
+    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, -1))
+    with pytest.raises(MeasureError, match="not the 100 mV edge"):
+        measure.supply(str(tmp_path))
+    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(144.4, 1))
+    with pytest.raises(MeasureError, match="not at 149.4 ns"):
+        measure.supply(str(tmp_path))
+    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, 1))
+    write(tmp_path / "supply_1_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, 1))
+    with pytest.raises(MeasureError, match="not quiet"):
+        measure.supply(str(tmp_path))
+
+
+def test_a_held_value_still_moving_is_refused(tmp_path):
+    path = tmp_path / "x.dat"
+    write(path, [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], hold_lag=-0.3e-9)
+    with pytest.raises(MeasureError, match="still moves"):
+        samples(load(path))

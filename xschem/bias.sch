@@ -13,6 +13,7 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=VCN}
 C {opin.sym} -400 240 0 0 {name=p7 lab=VCP}
 C {opin.sym} -400 280 0 0 {name=p8 lab=VRN}
 C {opin.sym} -400 320 0 0 {name=p9 lab=VRP}
+T {typed out by typeout.py from its device table} -400 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=NC1}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
@@ -157,46 +158,51 @@ C {lab_pin.sym} 1820 1230 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1820 1200 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1780 1200 0 0 {name=l96 lab=GW}
 T {low-vdsat sink for the vrp replica} 1860 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1540 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1510 0 1 {name=l97 lab=IREF}
-C {lab_pin.sym} 0 1570 0 1 {name=l98 lab=VBN}
-C {lab_pin.sym} -20 1540 0 0 {name=l99 lab=VSS}
-T {5 kohm, no dc current, splits iref from the vbn line} 40 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1540 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1510 0 1 {name=l100 lab=VBN}
-C {lab_pin.sym} 400 1570 0 1 {name=l101 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1540 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 1510 0 1 {name=l102 lab=VCN}
-C {lab_pin.sym} 600 1570 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1540 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1510 0 1 {name=l104 lab=VRN}
-C {lab_pin.sym} 800 1570 0 1 {name=l105 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1540 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1510 0 1 {name=l106 lab=VBP}
-C {lab_pin.sym} 1000 1570 0 1 {name=l107 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1540 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1510 0 1 {name=l108 lab=VCP}
-C {lab_pin.sym} 1200 1570 0 1 {name=l109 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1540 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1510 0 1 {name=l110 lab=VRP}
-C {lab_pin.sym} 1400 1570 0 1 {name=l111 lab=VDD}
-T {1 pf decoupling, each line to the rail its devices are referred to} 400 1600 0 0 0.2 0.2 {}
-C {capa.sym} 0 1740 0 0 {name=Cw1 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 0 1710 0 1 {name=l112 lab=VBN}
-C {lab_pin.sym} 0 1770 0 1 {name=l113 lab=VSS}
-C {capa.sym} 200 1740 0 0 {name=Cw2 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 200 1710 0 1 {name=l114 lab=VBP}
-C {lab_pin.sym} 200 1770 0 1 {name=l115 lab=VSS}
-C {capa.sym} 400 1740 0 0 {name=Cw3 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 400 1710 0 1 {name=l116 lab=VCN}
-C {lab_pin.sym} 400 1770 0 1 {name=l117 lab=VSS}
-C {capa.sym} 600 1740 0 0 {name=Cw4 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 600 1710 0 1 {name=l118 lab=VCP}
-C {lab_pin.sym} 600 1770 0 1 {name=l119 lab=VSS}
-C {capa.sym} 800 1740 0 0 {name=Cw5 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 800 1710 0 1 {name=l120 lab=VRN}
-C {lab_pin.sym} 800 1770 0 1 {name=l121 lab=VSS}
-C {capa.sym} 1000 1740 0 0 {name=Cw6 m=1 value=20f lvs_ignore=open}
-C {lab_pin.sym} 1000 1710 0 1 {name=l122 lab=VRP}
-C {lab_pin.sym} 1000 1770 0 1 {name=l123 lab=VSS}
-T {wire load of each line across the core} 0 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1410 0 1 {name=l97 lab=IREF}
+C {lab_pin.sym} 0 1470 0 1 {name=l98 lab=VBN}
+C {lab_pin.sym} -20 1440 0 0 {name=l99 lab=VSS}
+T {5 kohm, no dc current, splits iref from the vbn line} 60 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1440 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1410 0 1 {name=l100 lab=VBN}
+C {lab_pin.sym} 600 1470 0 1 {name=l101 lab=VSS}
+T {1 pf decoupling to the rail of its devices} 660 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1440 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1410 0 1 {name=l102 lab=VCN}
+C {lab_pin.sym} 1200 1470 0 1 {name=l103 lab=VSS}
+T {1 pf decoupling to the rail of its devices} 1260 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1440 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1410 0 1 {name=l104 lab=VRN}
+C {lab_pin.sym} 1800 1470 0 1 {name=l105 lab=VSS}
+T {1 pf decoupling to the rail of its devices} 1860 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1680 0 0 {name=C4 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1650 0 1 {name=l106 lab=VBP}
+C {lab_pin.sym} 0 1710 0 1 {name=l107 lab=VDD}
+T {1 pf decoupling to the rail of its devices} 60 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1680 0 0 {name=C5 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1650 0 1 {name=l108 lab=VCP}
+C {lab_pin.sym} 600 1710 0 1 {name=l109 lab=VDD}
+T {1 pf decoupling to the rail of its devices} 660 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1680 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1650 0 1 {name=l110 lab=VRP}
+C {lab_pin.sym} 1200 1710 0 1 {name=l111 lab=VDD}
+T {1 pf decoupling to the rail of its devices} 1260 1720 0 0 0.2 0.2 {}
+C {capa.sym} 0 2020 0 0 {name=CW1 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 0 1990 0 1 {name=l112 lab=VBN}
+C {lab_pin.sym} 0 2050 0 1 {name=l113 lab=VSS}
+C {capa.sym} 200 2020 0 0 {name=CW2 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 200 1990 0 1 {name=l114 lab=VBP}
+C {lab_pin.sym} 200 2050 0 1 {name=l115 lab=VSS}
+C {capa.sym} 400 2020 0 0 {name=CW3 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 400 1990 0 1 {name=l116 lab=VCN}
+C {lab_pin.sym} 400 2050 0 1 {name=l117 lab=VSS}
+C {capa.sym} 600 2020 0 0 {name=CW4 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 600 1990 0 1 {name=l118 lab=VCP}
+C {lab_pin.sym} 600 2050 0 1 {name=l119 lab=VSS}
+C {capa.sym} 800 2020 0 0 {name=CW5 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 800 1990 0 1 {name=l120 lab=VRN}
+C {lab_pin.sym} 800 2050 0 1 {name=l121 lab=VSS}
+C {capa.sym} 1000 2020 0 0 {name=CW6 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1000 1990 0 1 {name=l122 lab=VRP}
+C {lab_pin.sym} 1000 2050 0 1 {name=l123 lab=VSS}
+T {wire estimates, absent from the lvs netlist} 0 2080 0 0 0.2 0.2 {}

@@ -1,0 +1,87 @@
+"""Model decks for the project's own checks, which run outside signoff."""
+
+import os
+import re
+import subprocess
+
+from maisa.waveform import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# name: process, supply, temperature, passives
+CORNERS = {
+    "ss_cold": ("ss", 1.7, -40, "high"),
+    "ss_hot": ("ss", 1.7, 125, "high"),
+    "ss_cold_1v65": ("ss", 1.65, -40, "high"),
+    "ss_hot_1v65": ("ss", 1.65, 125, "high"),
+    "ff_hot_1v7": ("ff", 1.7, 125, "low"),
+    "tt": ("tt", 1.8, 27, "nom"),
+    "ff_cold": ("ff", 1.9, -40, "low"),
+}
+
+
+def header(corner):
+    if corner not in CORNERS:
+        raise MeasureError(f"unknown corner {corner}")
+    process, supply, temperature, passives = CORNERS[corner]
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+    if not os.path.isdir(models):
+        raise MeasureError(f"no kit models at {models}")
+    lines = [f"* {corner}", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    parts = [f"parameters_fet_{process}", f"parameters_res_{passives}", f"parameters_cap_{passives}", "models_global",
+             "models_fet", "models_diodes", "models_resistors", "models_capacitors"]
+    lines += [f".include {models}/continuous/{part}.spice" for part in parts]
+    lines += [f".include {models}/corners/{process}.spice", f".temp {temperature}", f".param vdd={supply}"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, body):
+    """Runs one deck with one ngspice thread; returns its log, failing on any ngspice error."""
+    os.makedirs(folder, exist_ok=True)
+    init = os.path.join(folder, "init")
+    os.makedirs(init, exist_ok=True)
+    with open(os.path.join(init, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(body)
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=init))
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    failure = re.search(r"^(Error|ERROR)\b.*|.*(simulation\(s\) aborted|Timestep too small|no such vector).*", log, re.M)
+    if done.returncode or failure:
+        raise MeasureError(f"{name}: ngspice failed: {failure[0] if failure else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def listed_misses(check, path=os.path.join(ROOT, "signoff", "pending")):
+    """Keys check:CHECK:ITEM in the pending list, with their reasons."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing {path}")
+    misses = {}
+    prefix = f"check:{check}:"
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith(prefix):
+                key, _, reason = line.strip().partition(" ")
+                misses[key[len(prefix):]] = reason.strip()
+    return misses
+
+
+def judge(check, failures, passes, path=os.path.join(ROOT, "signoff", "pending")):
+    """0 when every failure is listed and every listed item still fails; prints the verdict."""
+    listed = listed_misses(check, path)
+    unlisted = sorted(item for item in failures if item not in listed)
+    stale = sorted(item for item in listed if item in passes)
+    unknown = sorted(item for item in listed if item not in passes and item not in failures)
+    for item in sorted(failures):
+        print(f"{'listed miss' if item in listed else 'MISS'}: {item}: {failures[item]}")
+    for item in stale:
+        print(f"STALE: {item} is listed in signoff/pending but passes")
+    for item in unknown:
+        print(f"UNKNOWN: {item} is listed in signoff/pending but was not checked")
+    status = 1 if unlisted or stale or unknown else 0
+    print(f"{check}: {len(passes)} passed, {len(failures)} failed ({len(failures) - len(unlisted)} listed)")
+    return status

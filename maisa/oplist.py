@@ -1,0 +1,125 @@
+"""Operating-point listing of V_DS - V_DSsat for every transistor of ota_core and bias.
+
+ota_core runs open loop with its outputs held through 1e11 H at the centre and at both
+ends of the swing (0.45 V and 1.25 V), at the slow corners and 1.65 V. A transistor
+with less than 50 mV of margin fails, unless it is off.
+"""
+
+import os
+import re
+import sys
+
+from maisa.kit import ROOT, header, simulate, judge
+from maisa.waveform import MeasureError
+
+MARGIN = 0.050
+OFF_CURRENT = 10e-9
+CORNERS = ("ss_cold_1v65", "ss_hot_1v65")
+LEVELS = {"centre": 0.0, "high": 0.8, "low": -0.8}
+NETLISTS = ("build/cells/ota_core.spice", "build/cells/bias.spice")
+
+FIXTURE = """
+.subckt oplist_fixture vdd vbn vbp vcn vcp vrn vrp level=0
+xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb ota_core
+lholdp outp holdp 1e11
+lholdn outn holdn 1e11
+vholdp holdp 0 '0.85 + level / 2'
+vholdn holdn 0 '0.85 - level / 2'
+edm inp inn vol = '-1e5 * (i(vholdp) - i(vholdn))'
+ecm inn 0 vol = '0.4 - 0.5 * v(inp, inn)'
+egcm vcmfb 0 vol = 'v(vbn) + 1e4 * (i(vholdp) + i(vholdn))'
+.ends
+xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
+iref vdd iref 10u
+vsup vdd 0 {vdd}
+"""
+
+
+def transistors(text, subckt):
+    """Instance names of the kit transistors in one subcircuit, with their model names."""
+    inside, found = False, []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == subckt
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "xX":
+            model = next((field for field in fields if field.startswith("sky130_fd_pr__") and "fet" in field), None)
+            if model:
+                found.append((fields[0].lower(), model.lower()))
+    if not found:
+        raise MeasureError(f"no transistor found in {subckt}")
+    return found
+
+
+def devices(text):
+    """(label, ngspice device path) for each transistor, in every fixture and in the bias cell."""
+    listed = []
+    for level in LEVELS:
+        for block, instance in (("ota_main", "xmain"), ("boost_n", "xboostn"), ("boost_p", "xboostp")):
+            for name, model in transistors(text, block):
+                listed.append((f"{level}/{block}/{name}", f"m.x{level}.xcore.{instance}.{name}.m{model}"))
+    for name, model in transistors(text, "bias"):
+        listed.append((f"bias/{name}", f"m.xbias.{name}.m{model}"))
+    return listed
+
+
+def deck(corner, text, listed):
+    lines = [f"operating-point listing at {corner}", header(corner)]
+    lines += [f".include {os.path.join(ROOT, path)}" for path in NETLISTS]
+    lines.append(FIXTURE)
+    lines += [f"x{level} vdd vbn vbp vcn vcp vrn vrp oplist_fixture level={value}" for level, value in LEVELS.items()]
+    lines += [".control", "op"]
+    for label, path in listed:
+        lines.append(f'echo "device {label} $&@{path}[vds] $&@{path}[vdsat] $&@{path}[id]"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(log, listed):
+    values = {}
+    for match in re.finditer(r"^device (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M):
+        try:
+            values[match[1]] = tuple(float(field) for field in match.group(2, 3, 4))
+        except ValueError:
+            raise MeasureError(f"cannot read the operating point of {match[1]}: {match[0]}")
+    missing = [label for label, _ in listed if label not in values]
+    if missing:
+        raise MeasureError(f"no operating point for {len(missing)} transistors, first {missing[0]}")
+    return values
+
+
+def margins(values):
+    """V_DS - V_DSsat of each transistor that conducts; None for one that is off."""
+    return {label: (abs(vds) - abs(vdsat) if abs(current) >= OFF_CURRENT else None)
+            for label, (vds, vdsat, current) in values.items()}
+
+
+def main(argv):
+    folder = os.path.join(ROOT, "build", "checks", "oplist")
+    try:
+        text = "\n".join(open(os.path.join(ROOT, path)).read() for path in NETLISTS)
+        listed = devices(text)
+        failures, passes = {}, set()
+        for corner in CORNERS:
+            log = simulate(folder, corner, deck(corner, text, listed))
+            for label, margin in sorted(margins(parse(log, listed)).items()):
+                item = f"{corner}/{label}"
+                if margin is None:
+                    print(f"off, not judged: {item}")
+                    passes.add(item)
+                elif margin < MARGIN:
+                    failures[item] = f"V_DS - V_DSsat {margin * 1e3:.0f} mV"
+                else:
+                    passes.add(item)
+        return judge("oplist", failures, passes)
+    except (MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

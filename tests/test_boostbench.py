@@ -1,0 +1,50 @@
+import pytest
+
+from maisa import boostbench
+from maisa.waveform import MeasureError
+
+NETLIST = """.subckt boost_n VDD VSS INP INN OUTP OUTN VCM
+XM2 FA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2
++ ad=1
+XM3 FB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2
+XM13 PA OUTP CA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=3
+XM14 PA OUTN CA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=3
+C1 OUTP INP 1f
+.ends
+.subckt other A
+XM1 A INP A A sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
+.ends
+"""
+
+
+def test_input_gates_move_behind_the_probe():
+    text = boostbench.break_gates(NETLIST, "boost_n", ("INP", "INN"), ["vprobe INP_B INP 0"])
+    lines = text.splitlines()
+    assert "XM2 FA INP_B TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1" in lines
+    assert any(line.startswith("XM3 FB INN_B TAIL") for line in lines)
+    assert any(line.startswith("XM13 PA OUTP CA") for line in lines)
+    assert "C1 OUTP INP 1f" in lines
+    assert "XM1 A INP A A sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1" in lines
+    assert lines.index("vprobe INP_B INP 0") < lines.index(".ends")
+
+
+def test_sense_gates_move_for_the_common_mode_break():
+    text = boostbench.break_gates(NETLIST, "boost_n", ("OUTP", "OUTN"), [])
+    assert "XM13 PA OUTP_B CA VSS sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=3" in text.splitlines()
+    assert "XM2 FA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=2 ad=1" in text.splitlines()
+
+
+def test_missing_subcircuit_port_or_gate_fails():
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        boostbench.break_gates(NETLIST, "boost_p", ("INP", "INN"), [])
+    with pytest.raises(MeasureError, match="no port"):
+        boostbench.break_gates(NETLIST, "boost_n", ("INP", "VX"), [])
+    with pytest.raises(MeasureError, match="no transistor gate on VCM"):
+        boostbench.break_gates(NETLIST, "boost_n", ("INP", "VCM"), [])
+
+
+def test_probe_polarity():
+    dm = boostbench.probe_lines(("INP", "INN"), "dm", "voltage")
+    assert dm[0] == "vprobea INP_B INP dc 0 ac 0.5" and dm[1].endswith("ac 0.5 180")
+    cm = boostbench.probe_lines(("OUTP", "OUTN"), "cm", "current")
+    assert cm[2] == "iprobea 0 OUTP_B dc 0 ac 0.5" and cm[3].endswith("ac 0.5 0")

@@ -1,0 +1,80 @@
+import pytest
+
+from maisa import kit, oplist, switch_sweep
+from maisa.waveform import MeasureError
+
+NETLIST = """.subckt ota_main VDD VSS INP
+XM1 A INP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
++ ad=1 as=1
+XM2 B INP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
+CW1 A VSS 10f
+.ends
+.subckt boost_n VDD
+XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+.ends
+"""
+
+
+def test_transistors_of_one_subcircuit():
+    assert oplist.transistors(NETLIST, "ota_main") == [("xm1", "sky130_fd_pr__nfet_01v8"), ("xm2", "sky130_fd_pr__pfet_01v8_lvt")]
+    with pytest.raises(MeasureError, match="no transistor"):
+        oplist.transistors(NETLIST, "boost_p")
+
+
+def test_margins_use_magnitudes_and_skip_off_devices():
+    values = {"n": (0.30, 0.20, 1e-4), "p": (-0.30, -0.28, -1e-4), "off": (0.01, 0.2, 1e-12)}
+    result = oplist.margins(values)
+    assert result["n"] == pytest.approx(0.10)
+    assert result["p"] == pytest.approx(0.02)
+    assert result["off"] is None
+
+
+def test_parse_needs_every_device():
+    listed = [("a", "m.a"), ("b", "m.b")]
+    log = "device a 0.5 0.2 1e-5\ndevice b -0.4 -0.1 -2e-5\n"
+    assert oplist.parse(log, listed)["b"] == (-0.4, -0.1, -2e-5)
+    with pytest.raises(MeasureError, match="no operating point"):
+        oplist.parse("device a 0.5 0.2 1e-5\n", listed)
+    with pytest.raises(MeasureError, match="cannot read"):
+        oplist.parse("device a 0.5 nothing 1e-5\ndevice b 1 1 1\n", listed)
+
+
+def sweep_log(ohms):
+    levels = [0.4 + 0.01 * index for index in range(91)]
+    return f'"levels {" ".join(f"{v:g}" for v in levels)}"\n"ohms {" ".join(f"{v:g}" for v in ohms)}"\n'
+
+
+def test_switch_sweep_picks_the_worst_in_either_order():
+    rising = [100 + index for index in range(91)]
+    assert switch_sweep.worst(switch_sweep.parse(sweep_log(rising))) == pytest.approx((1.3, 190))
+    falling = list(reversed(rising))
+    assert switch_sweep.worst(switch_sweep.parse(sweep_log(falling))) == pytest.approx((0.4, 190))
+
+
+def test_switch_sweep_refuses_reversed_or_short_sweeps():
+    with pytest.raises(MeasureError, match="not positive"):
+        switch_sweep.parse(sweep_log([-100.0] * 91))
+    with pytest.raises(MeasureError, match="incomplete"):
+        switch_sweep.parse('"levels 0.4 0.5"\n"ohms 1 2"\n')
+    with pytest.raises(MeasureError, match="no levels"):
+        switch_sweep.parse("nothing here\n")
+
+
+def test_judge_lists_misses_and_refuses_stale_rows(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("check:oplist:c/a margin 20 mV at the swing end\nmaisa:spec:model not built\n")
+    assert kit.judge("oplist", {"c/a": "20 mV"}, {"c/b"}, str(pending)) == 0
+    assert kit.judge("oplist", {"c/a": "20 mV", "c/b": "10 mV"}, set(), str(pending)) == 1
+    assert kit.judge("oplist", {}, {"c/a", "c/b"}, str(pending)) == 1
+    assert kit.judge("oplist", {}, {"c/b"}, str(pending)) == 1
+    assert "UNKNOWN" in capsys.readouterr().out
+
+
+def test_judge_needs_the_pending_list(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        kit.judge("oplist", {}, set(), str(tmp_path / "pending"))
+
+
+def test_header_refuses_an_unknown_corner():
+    with pytest.raises(MeasureError, match="unknown corner"):
+        kit.header("nokit_corner")
