@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all netlists stage test unit checks signoff clean
+.PHONY: all deps netlists stage test unit checks signoff clean
 
 all: netlists
 
@@ -41,10 +41,14 @@ build/cells_lvs/%.spice: build/lvs/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
-stage: netlists
-	signoff sim signoff/maisa.toml function --corner tt
+deps:
+	$(PYTHON) -m pip install --quiet --requirement requirements.txt
 
-unit:
+stage: deps netlists
+	signoff sim signoff/maisa.toml function --corner tt
+	grep '^\*' build/signoff/maisa.sim.function/spec/function/tt/post.log
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 checks: netlists
@@ -54,7 +58,7 @@ checks: netlists
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: netlists unit checks signoff
+test: deps netlists unit checks signoff
 
 clean:
 	rm -rf build

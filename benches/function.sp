@@ -18,8 +18,8 @@ vinn vinn 0 pwl(0 0.85 70n 0.85 71n 1.05 170n 1.05 171n 0.65 270n 0.65 271n 1.0 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 999n
-wrdata function_quiet.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+tran 0.1n 1000n
+wrdata function_quiet.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
 
 * 100 mV, 1 ns supply edges centred on the corner supply, at or before the sampling edge (P1E, 149.4 ns)
 * and the converter's sampling edge (P2E, 196.9 ns) of a full-scale sample that follows the opposite one
@@ -39,8 +39,8 @@ foreach sign 1 -1
         alter @vsup[pwl] = [ 0 $&vfrom $&before $&vfrom $&after $&vto ]
         alter @vinp[pwl] = [ 0 $&pfrom 70e-9 $&pfrom 71e-9 $&pto ]
         alter @vinn[pwl] = [ 0 $&nfrom 70e-9 $&nfrom 71e-9 $&nto ]
-        tran 0.1n 199n
-        wrdata function_edge_{$sign}_{$instant}_{$lead}_{$way}.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+        tran 0.1n 200n
+        wrdata function_edge_{$sign}_{$instant}_{$lead}_{$way}.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
       end
     end
   end

@@ -13,6 +13,7 @@ let beta = abs((v(sump) - v(sumn)) / (v(otp) - v(otn)))
 echo "beta $&beta" > noise_beta.txt
 alter @vprobep[acmag] = 0
 alter @vproben[acmag] = 0
+alter @vinp[acmag] = 1
 noise v(held) vinp dec 20 1k 10g 1
 setplot noise2
 print all > noise_totals.txt

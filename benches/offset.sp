@@ -12,7 +12,7 @@ vinn vinn 0 0.85
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 299n
-wrdata offset.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+tran 0.1n 300n
+wrdata offset.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
 .endc
 .end

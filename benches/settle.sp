@@ -21,6 +21,6 @@ vinn vinn 0 pwl(0 1.05 170n 1.05 171n 0.65)
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 1355n
-wrdata settle.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+wrdata settle.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
 .endc
 .end

@@ -28,10 +28,8 @@ xsarn vdd 0 topn vcmo p2e switch_sample
 cwtopp topp 0 15f
 cwtopn topn 0 15f
 
-* probes: charge held on the array over its capacitance, input and output
-bheld held 0 v = v(outp) - v(topp) - v(outn) + v(topn)
+* differential input at the source
 bvin vin 0 v = v(vinp) - v(vinn)
-bvout vout 0 v = v(outp) - v(outn)
 
 * operating point only: VCMFB has no DC path in either phase, so 1 Gohm ties it to the level that the
 * switched-capacitor loop holds (VBN plus the output common mode less VCMO); 0.5 ms time constant

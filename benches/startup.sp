@@ -13,6 +13,6 @@ vinn vinn 0 pulse(1.05 0.65 70n 1n 1n 99n 200n)
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 5u
-wrdata startup.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+wrdata startup.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
 .endc
 .end

@@ -25,8 +25,8 @@ foreach level 1 0 -1
   alter @vinp[pwl] = [ 0 $&pfrom 70e-9 $&pfrom 71e-9 $&pto ]
   alter @vinn[pwl] = [ 0 $&nfrom 70e-9 $&nfrom 71e-9 $&nto ]
   alter @vsup[pwl] = [ 0 $&nominal_supply 1 $&nominal_supply ]
-  tran 0.1n 199n
-  wrdata supply_{$level}_quiet.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+  tran 0.1n 200n
+  wrdata supply_{$level}_quiet.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
   foreach instant 149.4 196.9
     foreach lead 0 5
       foreach way 1 -1
@@ -36,8 +36,8 @@ foreach level 1 0 -1
         let vfrom = nominal_supply - 0.05 * $way
         let vto = nominal_supply + 0.05 * $way
         alter @vsup[pwl] = [ 0 $&vfrom $&before $&vfrom $&after $&vto ]
-        tran 0.1n 199n
-        wrdata supply_{$level}_{$instant}_{$lead}_{$way}.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(held) v(vin) v(vout) v(vdd)
+        tran 0.1n 200n
+        wrdata supply_{$level}_{$instant}_{$lead}_{$way}.dat v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)
       end
     end
   end

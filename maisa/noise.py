@@ -13,7 +13,6 @@ from maisa.waveform import MeasureError
 
 BOLTZMANN = 1.380649e-23
 FEEDBACK_CAPACITANCE = 0.999e-12
-SUFFIXES = ("_thermal", "_1overf", "_shot", "_flicker", "_id", "_rs", "_rd", "_rg")
 
 
 def read_totals(path):
@@ -49,12 +48,20 @@ def read_beta(path):
 
 
 def contributions(totals):
-    """Integrated output noise of each device (V rms), largest first."""
+    """Integrated output noise of each device (V rms), largest first.
+
+    ngspice names a device's total onoise_total.DEVICE (or onoise_total_DEVICE) and each of
+    its sources DEVICE.SOURCE or DEVICE_SOURCE after it; a name whose shorter form is also
+    listed is such a source and is left out."""
     devices = {}
     for name, value in totals.items():
-        if not name.startswith("onoise_total_") or name.endswith(SUFFIXES):
+        if not re.match(r"onoise_total[._]", name):
             continue
-        devices[name[len("onoise_total_"):]] = value
+        device = name[len("onoise_total") + 1:]
+        cuts = [index for index, letter in enumerate(name) if letter in "._" and index > len("onoise_total")]
+        if any(name[:cut] in totals for cut in cuts):
+            continue
+        devices[device] = value
     return sorted(devices.items(), key=lambda item: -item[1])
 
 

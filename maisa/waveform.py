@@ -79,36 +79,49 @@ def rising_edges(time, values, level):
 class Sample:
     """One held sample: the input at its sampling edge and the charge held on the array."""
 
-    def __init__(self, sampled_at, held_at, vin, held, edge_output, amplify_ns):
+    def __init__(self, sampled_at, held_at, vin, held, edge_output, amplify_ns, parasitic):
         self.sampled_at = sampled_at
         self.held_at = held_at
         self.vin = vin
         self.held = held
         self.edge_output = edge_output
         self.amplify_ns = amplify_ns
+        self.parasitic = parasitic
 
     def __repr__(self):
         return f"Sample(vin={self.vin:+.4f}, held={self.held:+.6f}, at {self.held_at * 1e9:.1f} ns)"
 
 
-def samples(data, hold_delay=0.35e-9, window=0.1e-9, drift=0.2e-3):
+def top_plate_share(before, after):
+    """Parasitic of the top plates over the array's capacitance, from the kick that the P2
+    switches give the bottom plates while the top-plate charge is conserved:
+    C_a (dV_top - dV_bottom) + C_p dV_top = 0, fitted over both sides."""
+    bottom = [b - a for a, b in zip(before[0::2], after[0::2])]
+    top = [b - a for a, b in zip(before[1::2], after[1::2])]
+    scale = sum(t * t for t in top)
+    if scale < (10e-3) ** 2:
+        raise MeasureError("the top plates do not move after P2 opens, so the array's parasitic is unknown")
+    share = sum((b - t) * t for b, t in zip(bottom, top)) / scale
+    if not 0.0 <= share < 0.3:
+        raise MeasureError(f"top-plate parasitic of {share:.3f} times the array is not plausible")
+    return share
+
+
+def samples(data, hold_delay=0.4e-9, window=0.1e-9, drift=0.2e-3, settled_delay=0.4e-9, kick_delay=2.5e-9):
     """Every complete cycle: input taken when P1E falls, held sample read after P2E falls.
 
-    The held sample is the differential voltage across the converter's array,
-    (OUTP - TOPP) - (OUTN - TOPN), read hold_delay after the falling edge of P2E: the
-    converter's switch is open by then and the stage's P2 switches, 0.5 ns later, are not.
-    From that instant the charge on the floating top plates is conserved, while the
-    voltage across the array moves with whatever P2 releases onto the bottom plates.
-    A held value that still moves by more than drift over the window before the reading
-    means that the reading missed that gap, and is refused.
+    The held sample is the differential charge on the converter's floating top plates over
+    the array's capacitance, (OUTP - TOPP - k TOPP) - (OUTN - TOPN - k TOPN), where k is the
+    top plates' parasitic over the array, fitted from the kick of the P2 switches. It is read
+    hold_delay after P2E falls, once the converter's switch is open, and the reading is
+    refused if it still moves by more than drift over the window before it.
     """
     time = column(data, "time")
     p1e = column(data, "v(p1e_drv)")
     p2 = column(data, "v(p2_drv)")
     p2e = column(data, "v(p2e_drv)")
-    held = column(data, "v(held)")
+    plates = [column(data, name) for name in ("v(outp)", "v(topp)", "v(outn)", "v(topn)")]
     vin = column(data, "v(vin)")
-    output = column(data, "v(vout)")
     supply = max(p2e)
     if supply < 1.0:
         raise MeasureError("P2E never rises: no amplify phase in the record")
@@ -122,11 +135,22 @@ def samples(data, hold_delay=0.35e-9, window=0.1e-9, drift=0.2e-3):
         if not taken or not starts:
             continue
         read = edge + hold_delay
-        moved = value_at(time, held, read) - value_at(time, held, read - window)
+
+        def voltages(instant):
+            return [value_at(time, plate, instant) for plate in plates]
+
+        share = top_plate_share(voltages(edge + settled_delay), voltages(edge + kick_delay))
+
+        def held(instant):
+            outp, topp, outn, topn = voltages(instant)
+            return (outp - topp - share * topp) - (outn - topn - share * topn)
+
+        moved = held(read) - held(read - window)
         if abs(moved) > drift:
             raise MeasureError(f"held sample at {read * 1e9:.2f} ns still moves {moved * 1e3:+.3f} mV")
-        result.append(Sample(taken[-1], read, value_at(time, vin, taken[-1]), value_at(time, held, read),
-                             value_at(time, output, edge), (edge - starts[-1]) * 1e9))
+        outp, _, outn, _ = voltages(edge)
+        result.append(Sample(taken[-1], read, value_at(time, vin, taken[-1]), held(read), outp - outn,
+                             (edge - starts[-1]) * 1e9, share))
     if not result:
         raise MeasureError("no complete sample in the record")
     return result

@@ -118,7 +118,7 @@ def test_startup_time_from_end_of_ramp(tmp_path):
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         measure.settle(str(tmp_path))
-    (tmp_path / "offset.dat").write_text(" time p1e p2 p2e held vin vout supply\n0 1 0 0 x 0 0 1.8\n1 1 0 0 0 0 0 1.8\n")
+    (tmp_path / "offset.dat").write_text(" time v(p1e_drv) v(p2_drv)\n0 1 0\n1 1 x\n2 1 0\n")
     with pytest.raises(MeasureError, match="not a number"):
         measure.offset(str(tmp_path))
     (tmp_path / "offset.dat").write_text(" time p1e p2\n0 1\n1 1 0\n2 1 0\n")
@@ -177,3 +177,13 @@ def test_a_held_value_still_moving_is_refused(tmp_path):
     write(path, [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], hold_lag=-0.3e-9)
     with pytest.raises(MeasureError, match="still moves"):
         samples(load(path))
+
+
+def test_top_plate_parasitic_is_fitted_from_the_kick(tmp_path):
+    path = tmp_path / "x.dat"
+    write(path, [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
+    cycles = samples(load(path))
+    assert cycles[1].parasitic == pytest.approx(0.04, rel=1e-3)
+    assert cycles[1].held == pytest.approx(0.8, abs=1e-6)
+    late = samples(load(path), hold_delay=2.0e-9, window=0.5e-9)
+    assert late[1].held == pytest.approx(0.8, abs=1e-6)

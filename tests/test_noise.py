@@ -34,6 +34,10 @@ def test_contributions_are_largest_first_and_skip_parts(tmp_path):
     assert noise.contributions(totals) == [("b", 3e-5), ("a", 1e-5)]
     totals = {"onoise_total": 1, "onoise_total_b": 3e-5, "onoise_total_a": 1e-5}
     assert noise.contributions(totals) == [("b", 3e-5), ("a", 1e-5)]
+    totals = {"onoise_total": 1, "onoise_total.m.x1.m1.msky130_fd_pr__nfet_01v8": 2e-5,
+              "onoise_total.m.x1.m1.msky130_fd_pr__nfet_01v8.id": 1.9e-5,
+              "onoise_total.m.x1.m1.msky130_fd_pr__nfet_01v8.1overf": 0.5e-5, "onoise_total.m.x1.m2.msky130_fd_pr__nfet_01v8": 4e-5}
+    assert noise.contributions(totals) == [("m.x1.m2.msky130_fd_pr__nfet_01v8", 4e-5), ("m.x1.m1.msky130_fd_pr__nfet_01v8", 2e-5)]
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):

@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each entry is a failure met while the stage was designed, with its cause and the fix.
+Figures come from schematic simulations at the corner named.
+
+Input pair threshold
+--------------------
+
+A standard PMOS input pair (W = 70 um, L = 0.5 um, 0.18 mA) needs V_SG = 1.27 V at
+ss_cold. With the summing nodes at 0.4 V that puts the tail at 1.67 V, above a 1.65 V
+supply. The pair is low-threshold PMOS (V_SG 0.80 V at ss_cold), W = 80 um, L = 0.5 um,
+in its own n-well on the tail node. Its matching constant is about twice as poor, so the
+offset budget of the pair grows from 1.4 mV to about 1.7 mV.
+
+Gain bench operating point
+--------------------------
+
+With the core's outputs held at +/-0.8 V by a behavioural servo around the inputs, the
+operating point failed (gmin and source stepping both failed) and the outputs went to the
+rails, so the bench read -78 dB at ff_cold. The open-loop transfer itself was monotonic
+and steep (0.93 V of output for 5 uV of input at tt). The outputs are now held through
+1e11 H inductors and the inputs and VCMFB follow the inductor currents, so the core
+carries its own operating point. The largest current left in an inductor is 60 nA.
+
+Output common mode at 0.13 V
+----------------------------
+
+The first stage transients started with both outputs at 0.13 V and the folding nodes at
+0.09 V, and a full-scale step settled to only 0.42 %. The switched-capacitor CMFB leaves
+VCMFB without a DC path in either phase, so the operating point left it at whatever the
+solver found (0.83 V). The benches now tie VCMFB through 1 Gohm to the level the CMFB
+loop holds (VBN plus the output common mode less VCMO). That path has a 0.5 ms time
+constant and does nothing during a transient. A first try with 1 Tohm was weaker than
+the leakage at that node and left the fault in place. The settled error at tt fell to
+0.004 %.
+
+Held sample taken too late
+--------------------------
+
+Reading the array 2 ns after P2E gave a settled error of 0.25 % at tt: when P2 opens,
+the output switches kick the bottom plates by up to 0.36 V differential, and the
+top-plate parasitics (about 4 % of the array) turn that into 17 mV across the array
+while the top-plate charge itself stays put. The held value is now read 0.35 ns after
+P2E falls, when the converter's switch is open and the P2 switches are not yet, and the
+measurement refuses a reading that still moves by more than 0.2 mV over the 0.1 ns
+before it.
+
+Converter switch in the bench
+-----------------------------
+
+With the converter's fixed-potential switch modelled by the stage's loop switch (24 um
+NMOS, 80 um PMOS), its own injection moved the held full-scale sample by 1 mV
+differential at tt, 0.06 % of the sample. The converter's switch is modelled with the
+stage's sampling switch, which still settles the 1 pF array in about 1 ns at ss_cold,
+and its injection is 0.2 mV.
+
+Supply edges missing from the benches
+-------------------------------------
+
+The first function run at tt showed the same error in all 32 supply-edge cases. After
+the first transient, ngspice resolved the name of the supply parameter to the node
+voltage vector of the same name, the PWL of the supply source received a whole vector,
+and ``alter`` refused it with a message that is not an error line. The corner supply is
+now passed as ``nominal_supply``, and the measurement checks that every edge case
+carries its 100 mV edge in the direction and at the time that its name gives. The worst
+case at tt then moved from 0.058 % to 0.050 %, a falling edge 3 ns before P2E.
+
+Loop gain phase at the start of the sweep
+-----------------------------------------
+
+The loop bench refused the differential loop at tt because the loop gain had -70 degrees
+of phase at 1 kHz: the OTA's dominant pole lies near 1 kHz. The sweep starts at 1 Hz.
+
+Booster common-mode margin read as 430 degrees
+----------------------------------------------
+
+In the amplify-phase network the common-mode loop of boost_n gains phase below 1 MHz,
+where it interacts with the main common-mode loop, and crosses unity at 280 MHz with
++250 degrees unwrapped. The margin is read modulo a turn of lag, 70 degrees.
+
+Booster common-mode error
+-------------------------
+
+A first boost_n with a 2-unit sense tail held its outputs 25 mV above VCM: the fold
+sinks at V_DS = 0.23 V carry 6 % to 9 % less than their diode reference. The sense tails
+are 4 units and the reference device has 5 fingers against 6, for at most 7 mV at any
+corner. boost_p's first low-threshold sense pair (W = 4 um) sat in strong inversion and
+gave 25 dB of common-mode loop gain and up to -32 mV of error. At W = 10 um the loop has
+36 dB to 38 dB and the error is at most -10 mV.
+
+boost_p phase margin
+--------------------
+
+A first boost_p with an 8-unit tail and no capacitor had 11 to 16 degrees of margin in
+its boost loop. The main PMOS cascode's source follows its gate, so most of its 280 fF
+gate load vanishes inside the loop and the crossing landed on the booster's own fold
+pole near 450 MHz. A 4-unit tail and 34 fF to VDD on each output put the crossing at
+170 MHz to 270 MHz with 53 to 59 degrees. More branch current gains almost nothing,
+because the cascode's gate capacitance grows with its transconductance.
+
+Bias generator
+--------------
+
+- A standard-threshold NMOS follower left its replica node with 35 mV of margin. A
+  low-threshold follower fixed it. On the PMOS side a low-threshold follower overshot by
+  0.3 V, so a standard follower stays, with its gate lifted by a long diode (MPG).
+- The unit PMOS current was 5.7 % high because the NMOS sink feeding the PMOS reference
+  sat at 0.6 V instead of the sinks' 0.23 V. A cascode on VCN (MN3C) removed it.
+- Once MN3C took its gate from VCN the cell could rest with no current anywhere while
+  the ideal IREF source drove its pin to 12 V. MNST steers IREF into VCN only while the
+  pin is stranded high. A second start-up device tried on VBP created a stable wrong
+  state at ss_cold and was removed.
+- VBN stepped by 0.43 % of the unit current on a 100 mV supply step through the
+  follower's drain. A low-threshold cascode (MNBC) on VCN keeps the follower's drain
+  still.
+
+Switches
+--------
+
+The low-threshold NMOS has its highest threshold at the minimum length (0.82 V with body
+effect at ss_cold, L = 0.15 um), so every switch uses L = 0.35 um, where the resistance
+per width is lowest. The low-threshold PMOS is two to three times weaker, so the NMOS to
+PMOS width ratio is 1 to 3.3, which moves the worst point to mid-scale. The loop switch
+still injects -15 fC to +13 fC when it opens. That charge is mostly common mode and
+lands after P2E, and it is not reduced yet.
+
+Operating-point margins at 1.65 V
+---------------------------------
+
+At 1.65 V the PMOS cascodes have -6 mV (ss_cold) and -226 mV (ss_hot) of V_DS - V_DSsat
+with an output at 1.25 V, and the NMOS cascodes have 9 mV at ss_hot with an output at
+0.45 V. The low-threshold PMOS cascode has a V_DSsat of 0.32 V at ss_hot, and the
+replica places the PMOS drain nodes V_DSsat + 0.1 V below VDD. These cases stand as
+listed misses in signoff/pending.

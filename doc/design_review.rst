@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation, in
+passes that each hunted one kind of fault. A second review of the plan added the cases
+R1 to R3. Every finding below is covered by a row, bench or project check that runs in
+CI unless its last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - At +FS the P2 switches release about 10 fC of opposite sign on the two sides when
+       P2 falls, 3 mV to 7 mV on the array, which a reading of OUTP - OUTN at the edge
+       never sees.
+     - serious
+     - The converter samples on its own phase P2E, 0.5 ns before P2 falls. Every held
+       figure is the voltage across the array 0.4 ns after P2E falls, once the converter's
+       switch is open and before the P2 switches open. The top-plate charge is conserved
+       from then on.
+     - function bench prints held minus v(OUTP, OUTN) at the P2E edge for its nine
+       inputs; supply and function benches run both full-scale signs.
+   * - DR2
+     - The error budget was written in shares of 1.6 V while the main figure is 0.1 %
+       of the 0.8 V full-scale sample.
+     - serious
+     - Budget in millivolts: 0.18 mV static, 0.30 mV settling, 0.30 mV supply.
+     - function and function_typical rows, error as a share of the full-scale sample.
+       The model's three terms are not printed yet (model not built).
+   * - DR3
+     - No row measured the main figure while the CPU switches.
+     - serious
+     - function bench runs nine inputs quiet and full-scale samples of both signs under
+       rising and falling supply edges at and before P1E and P2E.
+     - function_typical and function rows.
+   * - DR4
+     - A 1 mHz servo made the gain bench read 60 dB whatever the core.
+     - serious
+     - gain.dc_db is v(OUTP, OUTN) / v(INP, INN) at the core's own pins at 1 Hz. The
+       outputs are held through 1e11 H and the servo acts through the inductor currents.
+     - tests/test_gain_bench.py runs the bench on single-pole stand-ins of 90.0 dB and
+       60.0 dB and needs each within 0.1 dB.
+   * - DR5
+     - Standard PMOS thresholds leave no room at ss_cold for the cascode gates and a
+       tail.
+     - serious
+     - Low-threshold PMOS cascodes and boost_n input. A standard input pair needs
+       V_SG = 1.27 V at ss_cold and 0.18 mA, which leaves its tail no room at 1.65 V, so
+       the pair is low-threshold too, in its own n-well on the tail, W L = 40 um2 a device.
+     - project check oplist at ss_cold and ss_hot at 1.65 V; gain row at ss_cold; offset
+       row with the low-threshold pair.
+   * - DR6
+     - With fixed bias currents V_OV is 1.5 times larger at ss_hot, so the cascodes leave
+       saturation at the ends of the swing.
+     - serious
+     - Stacks checked at every corner and at 1.65 V, replica levels tracking V_DSsat plus
+       0.1 V.
+     - oplist with the outputs held at 0.45 V, 0.85 V and 1.25 V; gain bench prints the
+       gain at all three and reports the lowest; function row at ss_hot. The listing
+       still misses at 1.65 V (see signoff/pending).
+   * - DR7
+     - Transmission gates near 0.85 V do not conduct at ss_cold, 2 kohm to 3 kohm.
+     - serious
+     - Low-threshold devices at L = 0.35 um, bodies on the rails, widths for the budget.
+     - project check switch_sweep at ss_cold (1.7 V and 1.65 V), ss_hot and ff at 125 C
+       and 1.7 V, against 300 ohm in the loop and 1.3 kohm for sampling; phase-margin
+       rows at ss_cold.
+   * - DR8
+     - Full scale breaks the symmetry that supply rejection relied on.
+     - serious
+     - 100 mV square-wave edges centred on the corner supply, inputs at -FS, 0 and +FS,
+       bias lines decoupled to their own rail.
+     - supply row over 8 mismatch samples; the run with mismatch off is made outside CI
+       with --samples 0.
+   * - DR9
+     - High passives raise the load to 2.13 pF at ss_hot.
+     - eats margin
+     - Load budgeted at 2.2 pF, converter array modelled with kit MIM capacitors at the
+       corner's passives.
+     - settle row at every corner; loop bench prints the feedback factor and the
+       unity-gain frequency.
+   * - DR10
+     - The input pair's offset share fought the feedback factor.
+     - eats margin
+     - Shares of 1.4 mV pair, 0.7 mV sinks and sources, 0.3 mV P1E injection, 0.5 mV
+       boosters and CMFB.
+     - offset row with 30 seeds; loop bench prints the feedback factor. The extra seed
+       set outside CI has not been run.
+   * - DR11
+     - Noise at 125 C was budgeted low.
+     - eats margin
+     - I_B1 at 1.1 times the tail, kT/C from Cs + Cf + Cp (Cf over beta), converter switch
+       in the netlist.
+     - noise row at 27 C and 125 C; the bench prints each device's contribution.
+   * - R1
+     - A sample is taken twice, at P1E and at P2E, and a supply edge placed at only one
+       of them leaves the other untested.
+     - serious
+     - Supply edges at P1E and P2E and 5 ns before each in the supply bench, and at 0, 1,
+       3 and 10 ns before each in the function bench, rising and falling.
+     - supply and function rows.
+   * - R2
+     - An input switch with its body tied to the source forward-biases when the input
+       moves to the other full scale during P2.
+     - serious
+     - Switch bodies are tied to the rails, never to a terminal.
+     - settle and function move the input to the opposite full scale in mid-P2.
+   * - R3
+     - A finished conversion leaves the previous sample on the array, not VCMO, so the
+       reset in the bench shortens the slew.
+     - serious
+     - The bench's array is never reset: its plates float through P1 with the previous
+       sample, as a bottom-plate SAR leaves them.
+     - settle (-FS then +FS) and function (alternating signs) rows.
