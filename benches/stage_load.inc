@@ -20,11 +20,14 @@ rp1e p1e_drv p1e 100
 rp2 p2_drv p2 100
 rp2e p2e_drv p2e 100
 
-* converter array, top plate on its own fixed-potential switch, no reset between samples
+* converter array, no reset between samples; its fixed-potential switch is an NMOS driven by P2E itself,
+* so the converter samples as P2E starts to fall
 xarrp topp outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xarrn topn outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xsarp vdd 0 topp vcmo p2e switch_sample
-xsarn vdd 0 topn vcmo p2e switch_sample
+xsarp topp p2e vcmo 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xsarn topn p2e vcmo 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 cwtopp topp 0 15f
 cwtopn topn 0 15f
 

@@ -28,8 +28,8 @@ def settle(folder):
              if cycles[index - 1].vin < -0.9 * FULL_SCALE / 2 and cycles[index].vin > 0.9 * FULL_SCALE / 2]
     if not steps:
         raise MeasureError("no step from -FS to +FS in the record")
-    step = cycles[steps[0]]
-    final = cycles[-1]
+    step = cycles[steps[0]].steady()
+    final = cycles[-1].steady()
     if final.amplify_ns < SETTLE_FINAL_NS:
         raise MeasureError(f"the last amplify phase lasts {final.amplify_ns:.0f} ns, too short for a final value")
     if abs(final.vin - step.vin) > 1e-3:
@@ -74,6 +74,7 @@ def function(folder):
     quiet_data = one_file(folder, "function_quiet.dat")
     quiet_supply(quiet_data, "function_quiet.dat")
     quiet = samples(quiet_data)
+    quiet = [sample.steady() for sample in quiet[1:]]
     zeros = [sample for sample in quiet if abs(sample.vin) < 1e-3]
     if not zeros:
         raise MeasureError("no zero-input sample on the quiet supply")
@@ -95,7 +96,7 @@ def function(folder):
         case = os.path.basename(path)[len("function_edge_"):-len(".dat")]
         data = load(path)
         supply_edge(data, case)
-        sample = samples(data)[-1]
+        sample = samples(data)[-1].steady()
         if abs(abs(sample.vin) - FULL_SCALE / 2) > 1e-3:
             raise MeasureError(f"{os.path.basename(path)}: the edge case is not a full-scale sample")
         error = stage_error(sample, offset)
@@ -119,7 +120,7 @@ def supply(folder):
             quiet_supply(data, os.path.basename(path))
         else:
             supply_edge(data, f"{level}_{case}")
-        sample = samples(data)[-1]
+        sample = samples(data)[-1].steady()
         if case == "quiet":
             quiet[level] = sample
         else:
@@ -157,8 +158,10 @@ def startup(folder, tolerance=1e-3):
     if len(finals) != 2:
         raise MeasureError("full-scale samples of one sign only")
     good_from = None
+    for sample in full[-2:]:
+        sample.steady()
     for sample in full:
-        if abs(sample.held - finals[sample.vin > 0]) > tolerance * abs(finals[sample.vin > 0]):
+        if abs(sample.moved) > 0.2e-3 or abs(sample.held - finals[sample.vin > 0]) > tolerance * abs(finals[sample.vin > 0]):
             good_from = None
         elif good_from is None:
             good_from = sample.held_at
@@ -173,7 +176,7 @@ def startup(folder, tolerance=1e-3):
 
 def offset(folder):
     cycles = samples(one_file(folder, "offset.dat"))
-    last = cycles[-1]
+    last = cycles[-1].steady()
     if abs(last.vin) > 1e-4:
         raise MeasureError("the offset sample has a non-zero input")
     figure = last.held / GAIN * 1e3

@@ -79,42 +79,48 @@ def rising_edges(time, values, level):
 class Sample:
     """One held sample: the input at its sampling edge and the charge held on the array."""
 
-    def __init__(self, sampled_at, held_at, vin, held, edge_output, amplify_ns, parasitic):
+    def __init__(self, sampled_at, held_at, vin, held, edge_output, amplify_ns, moved):
         self.sampled_at = sampled_at
         self.held_at = held_at
         self.vin = vin
         self.held = held
         self.edge_output = edge_output
         self.amplify_ns = amplify_ns
-        self.parasitic = parasitic
+        self.moved = moved
+
+    def steady(self, drift=0.2e-3):
+        """The sample itself, once its reading is known not to have missed the gap after P2E."""
+        if abs(self.moved) > drift:
+            raise MeasureError(f"held sample at {self.held_at * 1e9:.2f} ns still moves {self.moved * 1e3:+.3f} mV")
+        return self
 
     def __repr__(self):
         return f"Sample(vin={self.vin:+.4f}, held={self.held:+.6f}, at {self.held_at * 1e9:.1f} ns)"
 
 
-def top_plate_share(before, after):
-    """Parasitic of the top plates over the array's capacitance, from the kick that the P2
+def top_plate_share(kicks):
+    """Parasitic of the top plates over the array's capacitance, from the kicks that the P2
     switches give the bottom plates while the top-plate charge is conserved:
-    C_a (dV_top - dV_bottom) + C_p dV_top = 0, fitted over both sides."""
-    bottom = [b - a for a, b in zip(before[0::2], after[0::2])]
-    top = [b - a for a, b in zip(before[1::2], after[1::2])]
-    scale = sum(t * t for t in top)
+    C_a (dV_top - dV_bottom) + C_p dV_top = 0, fitted over both sides of every cycle."""
+    pairs = [(after[index] - before[index], after[index + 1] - before[index + 1])
+             for before, after in kicks for index in (0, 2)]
+    scale = sum(top * top for _, top in pairs)
     if scale < (10e-3) ** 2:
         raise MeasureError("the top plates do not move after P2 opens, so the array's parasitic is unknown")
-    share = sum((b - t) * t for b, t in zip(bottom, top)) / scale
+    share = sum((bottom - top) * top for bottom, top in pairs) / scale
     if not 0.0 <= share < 0.3:
         raise MeasureError(f"top-plate parasitic of {share:.3f} times the array is not plausible")
     return share
 
 
-def samples(data, hold_delay=0.4e-9, window=0.1e-9, drift=0.2e-3, settled_delay=0.4e-9, kick_delay=2.5e-9):
+def samples(data, hold_delay=0.4e-9, window=0.1e-9, settled_delay=0.4e-9, kick_delay=2.5e-9):
     """Every complete cycle: input taken when P1E falls, held sample read after P2E falls.
 
     The held sample is the differential charge on the converter's floating top plates over
     the array's capacitance, (OUTP - TOPP - k TOPP) - (OUTN - TOPN - k TOPN), where k is the
-    top plates' parasitic over the array, fitted from the kick of the P2 switches. It is read
-    hold_delay after P2E falls, once the converter's switch is open, and the reading is
-    refused if it still moves by more than drift over the window before it.
+    top plates' parasitic over the array, fitted from the kicks of the P2 switches. It is
+    read hold_delay after P2E falls, once the converter's switch is open; each sample keeps
+    how far its reading moved over the window before it, for Sample.steady.
     """
     time = column(data, "time")
     p1e = column(data, "v(p1e_drv)")
@@ -128,29 +134,28 @@ def samples(data, hold_delay=0.4e-9, window=0.1e-9, drift=0.2e-3, settled_delay=
     level = supply / 2
     sampling = falling_edges(time, p1e, level)
     amplify_starts = rising_edges(time, p2, level)
-    result = []
+
+    def voltages(instant):
+        return [value_at(time, plate, instant) for plate in plates]
+
+    cycles = []
     for edge in falling_edges(time, p2e, level):
         taken = [instant for instant in sampling if instant < edge]
         starts = [instant for instant in amplify_starts if instant < edge]
-        if not taken or not starts:
-            continue
-        read = edge + hold_delay
-
-        def voltages(instant):
-            return [value_at(time, plate, instant) for plate in plates]
-
-        share = top_plate_share(voltages(edge + settled_delay), voltages(edge + kick_delay))
-
-        def held(instant):
-            outp, topp, outn, topn = voltages(instant)
-            return (outp - topp - share * topp) - (outn - topn - share * topn)
-
-        moved = held(read) - held(read - window)
-        if abs(moved) > drift:
-            raise MeasureError(f"held sample at {read * 1e9:.2f} ns still moves {moved * 1e3:+.3f} mV")
-        outp, _, outn, _ = voltages(edge)
-        result.append(Sample(taken[-1], read, value_at(time, vin, taken[-1]), held(read), outp - outn,
-                             (edge - starts[-1]) * 1e9, share))
-    if not result:
+        if taken and starts:
+            cycles.append((edge, taken[-1], starts[-1]))
+    if not cycles:
         raise MeasureError("no complete sample in the record")
+    share = top_plate_share([(voltages(edge + settled_delay), voltages(edge + kick_delay)) for edge, _, _ in cycles])
+
+    def held(instant):
+        outp, topp, outn, topn = voltages(instant)
+        return (outp - topp - share * topp) - (outn - topn - share * topn)
+
+    result = []
+    for edge, taken, start in cycles:
+        read = edge + hold_delay
+        outp, _, outn, _ = voltages(edge)
+        result.append(Sample(taken, read, value_at(time, vin, taken), held(read), outp - outn,
+                             (edge - start) * 1e9, held(read) - held(read - window)))
     return result

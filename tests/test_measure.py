@@ -176,14 +176,21 @@ def test_a_held_value_still_moving_is_refused(tmp_path):
     path = tmp_path / "x.dat"
     write(path, [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], hold_lag=-0.3e-9)
     with pytest.raises(MeasureError, match="still moves"):
-        samples(load(path))
+        samples(load(path))[1].steady()
 
 
 def test_top_plate_parasitic_is_fitted_from_the_kick(tmp_path):
     path = tmp_path / "x.dat"
     write(path, [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
+    from maisa.waveform import top_plate_share
+    assert top_plate_share([([0.5, 0.85, 1.2, 0.85], [0.8, 0.85 + 0.3 / 1.04, 0.9, 0.85 - 0.3 / 1.04])]) == pytest.approx(0.04)
     cycles = samples(load(path))
-    assert cycles[1].parasitic == pytest.approx(0.04, rel=1e-3)
     assert cycles[1].held == pytest.approx(0.8, abs=1e-6)
     late = samples(load(path), hold_delay=2.0e-9, window=0.5e-9)
     assert late[1].held == pytest.approx(0.8, abs=1e-6)
+
+
+def test_no_kick_means_no_parasitic():
+    from maisa.waveform import top_plate_share
+    with pytest.raises(MeasureError, match="do not move"):
+        top_plate_share([([0.5, 0.85, 1.2, 0.85], [0.5, 0.85, 1.2, 0.85])])
