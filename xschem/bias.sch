@@ -116,12 +116,12 @@ C {lab_pin.sym} 20 990 0 1 {name=l66 lab=VCP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=VCP}
 T {vcp replica, 10 ua at 1.25 ua/um} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.5 W=4.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.35 W=9.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l69 lab=SP}
 C {lab_pin.sym} 620 990 0 1 {name=l70 lab=VRP}
 C {lab_pin.sym} 620 960 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 580 960 0 0 {name=l72 lab=VRP}
-T {vrp replica, main lvt cascode density 2.3 ua/um} 660 1000 0 0 0.2 0.2 {}
+T {vrp replica, main lvt cascode density 1.15 ua/um} 660 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MPG L=3.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1220 990 0 1 {name=l74 lab=GP}

@@ -55,18 +55,18 @@ C {lab_pin.sym} 1420 -700 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1420 -670 0 1 {name=l20 lab=FP2}
 T {22 units, 0.22 mA, I_B1 - I_D1} 1440 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.5 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l21 lab=FP1}
 C {lab_pin.sym} 980 -500 0 0 {name=l22 lab=GP1}
 C {lab_pin.sym} 1020 -500 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1020 -470 0 1 {name=l24 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.5 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l25 lab=FP2}
 C {lab_pin.sym} 1380 -500 0 0 {name=l26 lab=GP2}
 C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1420 -470 0 1 {name=l28 lab=OUTP}
-T {low-vt, gate stays above 0.55 V for boost_p at ss_cold
-wide for 0.2 V of vdsat at ss_hot} 1440 -520 0 0 0.2 0.2 {}
+T {low-vt at its shortest, vdsat 0.15 V at ss_hot
+gate stays above 0.55 V for boost_p at ss_cold} 1440 -520 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M3 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=OUTN}

@@ -84,7 +84,7 @@ CELLS = {
         ("MPB", "pfet_01v8", 80, 1, 8, "VSS", "GP", "SP", "VDD", "weak-inversion follower, sp tracks vdd - vdsat - 0.1 v"),
         ("MPS", "pfet_01v8", 24, 1, 3, "SP", "VBP", "VDD", "VDD", "three unit sources over sp"),
         ("MPRC", "pfet_01v8", 8, 0.5, 1, "VCP", "VCP", "SP", "VDD", "vcp replica, 10 ua at 1.25 ua/um"),
-        ("MPRR", "pfet_01v8_lvt", 4.35, 0.5, 1, "VRP", "VRP", "SP", "VDD", "vrp replica, main lvt cascode density 2.3 ua/um"),
+        ("MPRR", "pfet_01v8_lvt", 9.3, 0.35, 1, "VRP", "VRP", "SP", "VDD", "vrp replica, main lvt cascode density 1.15 ua/um"),
         ("MPG", "pfet_01v8", 8, 3.2, 1, "GP", "GP", "VDD", "VDD", "long diode, sets the follower gate, l trims sp"),
         ("MNFG", "nfet_01v8", 4, 1, 1, "GP", "VBN", "VSS", "VSS", "unit sink for mpg"),
         ("MNW", "nfet_01v8", 12, 1, 3, "GW", "GW", "VSS", "VSS", "third-density diode, vdsat 72 mv at ss_cold"),
