@@ -133,3 +133,35 @@ with an output at 1.25 V, and the NMOS cascodes have 9 mV at ss_hot with an outp
 0.45 V. The low-threshold PMOS cascode has a V_DSsat of 0.32 V at ss_hot, and the
 replica places the PMOS drain nodes V_DSsat + 0.1 V below VDD. These cases stand as
 listed misses in signoff/pending.
+
+PMOS stack at ss_hot
+--------------------
+
+The function row missed at ss_hot (0.306 %) while the other corners stayed between
+0.031 % and 0.050 %, and supply edges 1 ns to 5 ns before P2E caused the whole miss. At
+ss_hot the PMOS cascode on the output at 1.25 V sits in triode even at 1.7 V, so a
+supply edge reaches that output through it. Two changes were tried.
+
+1. The main PMOS cascodes went from W = 96 um, L = 0.5 um to W = 192 um, L = 0.35 um, and
+   the VRP replica followed to the new density (1.15 uA/um). V_DS - V_DSsat at ss_hot and
+   1.65 V rose from -226 mV to -140 mV, the gain at the swing ends at ss_hot from 87 dB
+   to 89 dB, boost_p's margin from 58 to 66 degrees at ff_cold, and the function figure at
+   ss_hot fell to 0.263 %. Kept.
+2. A shorter diode (MPG, L = 3.2 um to 2.4 um) moved the PMOS drain nodes 40 mV closer to
+   VDD, which took the ss_hot function figure to 0.194 %. It also took the common-mode
+   tails of boost_p to 28 mV and boost_n's sources to 43 mV of V_DS - V_DSsat at ss_cold
+   and 1.65 V, because VCP follows the same node. Not kept.
+
+The PMOS sources need 0.22 V of V_DSsat at ss_hot at the unit density (1.25 uA/um) and
+the cascode 0.15 V, so the two do not fit in the 0.4 V left at 1.65 V with an output at
+1.25 V. The next step is a lower density for the main PMOS sources, which costs noise.
+
+Supply coupling without mismatch
+--------------------------------
+
+The supply bench run once with mismatch off (``signoff sim signoff/maisa.toml supply
+--samples 0`` at each corner, after the cascode change above) gives 0.526 mV at tt,
+0.462 mV at ss_cold, 3.27 mV at ss_hot and 0.509 mV at ff_cold. So at tt, ss_cold and
+ff_cold most of the shift does not come from mismatch: the two outputs sit at 0.45 V and
+1.25 V at full scale, and the devices on them meet a supply edge at different operating
+points. Mismatch adds up to 0.16 mV (ss_cold, 0.620 mV over 8 samples).

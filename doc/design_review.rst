@@ -76,8 +76,8 @@ CI unless its last column says otherwise.
      - serious
      - 100 mV square-wave edges centred on the corner supply, inputs at -FS, 0 and +FS,
        bias lines decoupled to their own rail.
-     - supply row over 8 mismatch samples; the run with mismatch off is made outside CI
-       with --samples 0.
+     - supply row over 8 mismatch samples. The run with mismatch off, made once outside CI
+       with --samples 0, is reported in the design notes.
    * - DR9
      - High passives raise the load to 2.13 pF at ss_hot.
      - eats margin
@@ -90,8 +90,8 @@ CI unless its last column says otherwise.
      - eats margin
      - Shares of 1.4 mV pair, 0.7 mV sinks and sources, 0.3 mV P1E injection, 0.5 mV
        boosters and CMFB.
-     - offset row with 30 seeds; loop bench prints the feedback factor. The extra seed
-       set outside CI has not been run.
+     - offset row with 30 seeds; loop bench prints the feedback factor. The second seed
+       set outside CI has not been run yet.
    * - DR11
      - Noise at 125 C was budgeted low.
      - eats margin

@@ -9,10 +9,10 @@ closed around it.
 
 import os
 import re
-import subprocess
 import sys
 
 from maisa import loopgain
+from maisa.kit import simulate
 from maisa.waveform import MeasureError
 
 BREAKS = {
@@ -107,16 +107,7 @@ def run(folder, header, netlist):
             netlist_path = os.path.join(folder, name + ".spice")
             with open(netlist_path, "w") as handle:
                 handle.write(broken)
-            deck_path = os.path.join(folder, name + ".sp")
-            with open(deck_path, "w") as handle:
-                handle.write(deck(header, netlist_path, instance, nets, mode, name + ".dat"))
-            done = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True, timeout=1200)
-            log = done.stdout + done.stderr
-            with open(os.path.join(folder, name + ".log"), "w") as handle:
-                handle.write(log)
-            failure = re.search(r"^(Error|ERROR)\b.*|.*(simulation\(s\) aborted|Timestep too small).*", log, re.M)
-            if done.returncode or failure:
-                raise MeasureError(f"{name}: ngspice failed: {failure[0] if failure else done.returncode}")
+            simulate(folder, name, deck(header, netlist_path, instance, nets, mode, name + ".dat"))
         margin, crossing = loopgain.margin_from_files(os.path.join(folder, f"{figure}_v.dat"),
                                                       os.path.join(folder, f"{figure}_c.dat"))
         print(f"* {figure}: unity loop gain at {crossing / 1e6:.1f} MHz")

@@ -1,0 +1,116 @@
+# MAISA
+
+MAISA is a fully differential switched-capacitor sample-and-amplify stage with a gain of
+two, designed on the SKY130 kit. It drives the 10-bit, 10 MS/s SAR converter of a
+general-purpose microcontroller from the same 1.7 V to 1.9 V supply as the digital core,
+from -40 C to 125 C, and must settle to 0.1 % of a full-scale sample within a 45 ns amplify
+phase while the CPU switches. The amplifier is a PMOS-input folded cascode whose NMOS and
+PMOS cascodes are each regulated by a fully differential booster (gain boosting), so it
+has the swing of a folded cascode at low supply with more than 85 dB of gain.
+
+```
+ INP/INN --[TG P1]--+--Cs--+                          +--[TG P2]-- OUTP/OUTN -- converter array
+ VCMO    --[TG P2]--+      |                          |
+ INP/INN --[TG P1]--+--Cf--+-- summing --[ota_core]---+--[TG P1, outputs shorted]
+ OTP/OTN --[TG P2]--+      |     node     | boost_n   |
+                 VCMI --[TG P1E]          | boost_p   +--[cmfb, P1/P2]--> VCMFB
+                            IREF --> [bias] --> VBN VBP VCN VCP VRN VRP
+```
+
+The stage samples in flip-around form on two 1 pF MIM capacitors per side with
+bottom-plate switching (P1E opens 0.5 ns before P1). In the amplify phase P2, Cf is
+flipped onto the output and the converter's array is connected. The converter samples on
+its own early phase P2E, 0.5 ns before P2 falls.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 V to 1.9 V | shared with the digital core |
+| INP, INN | input | 0.85 V common mode, 0.8 V differential full scale | signal, from a 200 ohm source |
+| OUTP, OUTN | output | 0.85 V common mode, 1.6 V differential full scale | to the converter's 1 pF array per side |
+| VCMI | input | 0.4 V | summing-node level during P1 |
+| VCMO | input | 0.85 V | output common mode and the Cs reference during P2 |
+| IREF | input | 10 uA into the pin | reference current |
+| P1, P1E, P2 | input | 0 to VDD, 200 ps edges | clock phases, period 100 ns |
+
+The converter's array may hold its previous sample when P2 rises: the benches never
+reset it.
+
+## Results
+
+Figures of the whole run `signoff run signoff/maisa.toml` made on 2026-12-25 from commit
+"Wider, shorter PMOS cascodes in ota_main and their replica in bias". Every figure comes
+from the schematic with estimated wire loads; ota_core is not drawn yet, so nothing is
+extracted. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high passives), ss_hot (1.7 V,
+125 C, high passives), ff_cold (1.9 V, -40 C, low passives).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| gain (dB, lowest of the centre and both swing ends) | >= 80 | 103.1 | 105.5 | 88.9 | 108.0 | met |
+| gain_typical, stretch (dB) | >= 95 | 103.1 | | | | met |
+| settle (%) | <= 0.1 | 0.0044 | 0.0044 | 0.0315 | 0.0029 | met |
+| function_typical (% of the full-scale sample) | <= 0.1 | 0.030 | | | | met |
+| function (% of the full-scale sample) | <= 0.1 | 0.030 | 0.038 | 0.263 | 0.035 | missed at ss_hot |
+| phase_margin, main differential loop (deg) | >= 60 | 90.7 | 98.4 | 93.0 | 89.8 | met |
+| phase_margin_cm, main common-mode loop (deg) | >= 45 | 92.0 | 97.8 | 93.9 | 91.2 | met |
+| phase_margin_boost_n (deg) | >= 45 | 72.8 | 72.6 | 73.1 | 72.7 | met |
+| phase_margin_boost_p (deg) | >= 45 | 67.7 | 66.5 | 69.6 | 66.0 | met |
+| phase_margin_boost_n_cm (deg) | >= 45 | 70.1 | 69.9 | 72.8 | 68.6 | met |
+| phase_margin_boost_p_cm (deg) | >= 45 | 88.9 | 89.8 | 88.3 | 89.4 | met |
+| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 0.570 | 0.620 | 4.00 | 0.573 | missed at ss_cold and ss_hot |
+| offset, sigma of 30 samples (mV) | <= 3 | 3.50 | | | | missed |
+| noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 335, 405 | | | | missed |
+| power (mW) | <= 3.2 | 2.26 | | | | met |
+| startup (us) | <= 3 | 1.00 | 1.10 | 1.10 | 0.90 | met |
+| model agreement (% of full scale) | <= 0.03 | | | | | model not built |
+| sfdr, stretch (dB) | >= 66 | | | | | model not built |
+
+Each miss, with its measured figure and its cause, stands in `signoff/pending`, which also
+lists the parts not built yet (the layout of ota_core, the behavioural model and two planted
+faults). The reasons behind the figures are in `doc/design_notes.rst`, and the review of the
+plan in `doc/design_review.rst`.
+
+The whole run took 14 minutes of wall time on 8 cores: 9 minutes for the rows and 5 for
+the planted faults. The slowest bench is supply (8 mismatch samples at four corners, up to
+101 s a run); the longest single run is function (139 s at one corner).
+
+## Set-up and use
+
+```
+make stage   # builds the netlists, then the stage's main job: a transient at tt, held samples against 2 Vin
+make test    # the project's tests, its two checks, and signoff run on every configuration in signoff/
+```
+
+Both install what Python needs (`make deps`, pytest). The project needs these tools on the
+machine: ngspice 45, xschem 3.4, the sky130A kit under `$PDK_ROOT`, GNU make, Python 3, and
+`signoff`, the sign-off command of this machine. The last line of `signoff run` is its
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
+
+While designing, one bench runs at one corner with
+`signoff sim signoff/maisa.toml BENCH --corner tt`.
+
+## Project checks
+
+Two checks stand beside the signoff rows and run in `make test` on the schematic:
+
+| check | what it does | fails on |
+|---|---|---|
+| `python3 -m maisa.oplist` | V_DS - V_DSsat of every transistor of ota_core and bias at ss_cold and ss_hot with 1.65 V, outputs held at 0.85 V and at both swing ends | any transistor under 50 mV that is not listed in signoff/pending |
+| `python3 -m maisa.switch_sweep` | resistance of each transmission gate from 0.4 V to 1.3 V at ss_cold (1.7 V and 1.65 V), ss_hot and ff at 125 C and 1.7 V | over 300 ohm for switch_loop, 1.3 kohm for switch_sample |
+
+A miss that is listed under `check:CHECK:ITEM` in signoff/pending is printed and does not
+fail; a listed item that passes fails, so the list stays current.
+
+## Source tree
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics, the xschemrc that points at the kit, and typeout.py, which types out bias, boost_n and boost_p from their device tables |
+| spice/ | ota_core and maisa, written by hand |
+| benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc) and amplify-phase network (amplify_network.inc) |
+| maisa/ | Python measurement code of the benches and the two project checks |
+| signoff/ | maisa.toml, the copy of maisa.limits.toml, pending |
+| doc/ | design review and design notes |
+| tests/ | tests of the measurement code; cases/ written here, faults/ with the planted patches |
