@@ -83,5 +83,5 @@ def judge(check, failures, passes, path=os.path.join(ROOT, "signoff", "pending")
     for item in unknown:
         print(f"UNKNOWN: {item} is listed in signoff/pending but was not checked")
     status = 1 if unlisted or stale or unknown else 0
-    print(f"{check}: {len(passes)} passed, {len(failures)} failed ({len(failures) - len(unlisted)} listed)")
+    print(f"{check}: {len(passes)} within limits, {len(failures)} misses, {len(failures) - len(unlisted)} of them listed")
     return status
