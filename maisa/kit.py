@@ -36,12 +36,14 @@ def header(corner):
 
 
 def simulate(folder, name, body):
-    """Runs one deck with one ngspice thread; returns its log, failing on any ngspice error."""
+    """Runs one deck with one ngspice thread; returns its log, failing on any ngspice error.
+
+    Relative .include paths resolve from the project's root, as they do in signoff's decks."""
     os.makedirs(folder, exist_ok=True)
     init = os.path.join(folder, "init")
     os.makedirs(init, exist_ok=True)
     with open(os.path.join(init, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        handle.write(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset sourcepath = ( {ROOT} )\n")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(body)
