@@ -47,7 +47,7 @@ def simulate(folder, name, body):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(body)
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800,
+    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=init))
     log = done.stdout + done.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
