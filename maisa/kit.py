@@ -35,15 +35,16 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, body):
-    """Runs one deck with one ngspice thread; returns its log, failing on any ngspice error.
-
-    Relative .include paths resolve from the project's root, as they do in signoff's decks."""
+def run_ngspice(folder, name, body):
+    """Writes body to FOLDER/NAME.sp and runs it in batch with one ngspice thread; returns the
+    exit code and the log. Relative .include paths resolve from the project's root, as they
+    do in signoff's decks."""
     os.makedirs(folder, exist_ok=True)
     init = os.path.join(folder, "init")
     os.makedirs(init, exist_ok=True)
     with open(os.path.join(init, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset sourcepath = ( {ROOT} )\n")
+        handle.write(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+                     f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(body)
@@ -52,9 +53,15 @@ def simulate(folder, name, body):
     log = done.stdout + done.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
+    return done.returncode, log
+
+
+def simulate(folder, name, body):
+    """run_ngspice that fails on any ngspice error; returns the log."""
+    code, log = run_ngspice(folder, name, body)
     failure = re.search(r"^(Error|ERROR)\b.*|.*(simulation\(s\) aborted|Timestep too small|no such vector).*", log, re.M)
-    if done.returncode or failure:
-        raise MeasureError(f"{name}: ngspice failed: {failure[0] if failure else 'exit ' + str(done.returncode)}")
+    if code or failure:
+        raise MeasureError(f"{name}: ngspice failed: {failure[0] if failure else 'exit ' + str(code)}")
     return log
 
 

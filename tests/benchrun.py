@@ -1,10 +1,17 @@
 """Runs a bench deck in plain ngspice around stand-in cells, for tests with known answers."""
 
 import os
-import subprocess
 import tempfile
 
+from maisa.kit import run_ngspice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def case_text(name):
+    """The text of a test input in tests/cases."""
+    with open(os.path.join(ROOT, "tests", "cases", name)) as handle:
+        return handle.read()
 
 
 def run_deck(deck, standins, folder=None, vdd=1.8, extra=""):
@@ -15,15 +22,8 @@ def run_deck(deck, standins, folder=None, vdd=1.8, extra=""):
     lines = [title, f".param vdd={vdd}"]
     lines += [f'.include "{os.path.join(ROOT, path)}"' for path in standins]
     lines.append(extra)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n" + body)
-    init = os.path.join(folder, "init")
-    os.makedirs(init, exist_ok=True)
-    with open(os.path.join(init, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=init))
-    return result.stdout + result.stderr, folder
+    _, log = run_ngspice(folder, "run", "\n".join(lines) + "\n" + body)
+    return log, folder
 
 
 def figures(log):

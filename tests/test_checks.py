@@ -2,17 +2,9 @@ import pytest
 
 from maisa import kit, oplist, switch_sweep
 from maisa.waveform import MeasureError
+from tests.benchrun import case_text
 
-NETLIST = """.subckt ota_main VDD VSS INP
-XM1 A INP VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-+ ad=1 as=1
-XM2 B INP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1
-CW1 A VSS 10f
-.ends
-.subckt boost_n VDD
-XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-.ends
-"""
+NETLIST = case_text("cells_fragment.spice")
 
 
 def test_transistors_of_one_subcircuit():
@@ -78,3 +70,4 @@ def test_judge_needs_the_pending_list(tmp_path):
 def test_header_refuses_an_unknown_corner():
     with pytest.raises(MeasureError, match="unknown corner"):
         kit.header("nokit_corner")
+
