@@ -13,7 +13,7 @@ import sys
 
 from maisa import loopgain
 from maisa.kit import simulate
-from maisa.waveform import MeasureError
+from maisa.waveform import MeasureError, exit_status
 
 BREAKS = {
     "pm_n_dm_deg": ("boost_n", "xboostn", ("INP", "INN"), "dm"),
@@ -123,12 +123,7 @@ def main(argv):
     if not (folder and header and netlist):
         print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
-    try:
-        run(folder, header, netlist)
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(run, folder, header, netlist)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 
-from maisa.waveform import MeasureError
+from maisa.waveform import MeasureError, exit_status
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -79,18 +79,34 @@ def listed_misses(check, path=os.path.join(ROOT, "signoff", "pending")):
     return misses
 
 
-def judge(check, failures, passes, path=os.path.join(ROOT, "signoff", "pending")):
-    """0 when every failure is listed and every listed item still fails; prints the verdict."""
+def judge(check, failures, passes, path=os.path.join(ROOT, "signoff", "pending"), unjudged=()):
+    """0 when every failure is listed and every listed item still fails; prints the verdict.
+    unjudged holds the items that were run but have nothing to judge (a transistor that is off)."""
     listed = listed_misses(check, path)
+    unjudged = set(unjudged)
     unlisted = sorted(item for item in failures if item not in listed)
-    stale = sorted(item for item in listed if item in passes)
-    unknown = sorted(item for item in listed if item not in passes and item not in failures)
+    stale = sorted(item for item in listed if item in passes or item in unjudged)
+    unknown = sorted(item for item in listed if item not in passes and item not in failures and item not in unjudged)
+    for item in sorted(unjudged):
+        print(f"off, not judged: {item}")
     for item in sorted(failures):
         print(f"{'listed miss' if item in listed else 'MISS'}: {item}: {failures[item]}")
     for item in stale:
-        print(f"STALE: {item} is listed in signoff/pending but passes")
+        print(f"STALE: {item} is listed in signoff/pending but does not miss")
     for item in unknown:
         print(f"UNKNOWN: {item} is listed in signoff/pending but was not checked")
     status = 1 if unlisted or stale or unknown else 0
-    print(f"{check}: {len(passes)} within limits, {len(failures)} misses, {len(failures) - len(unlisted)} of them listed")
+    print(f"{check}: {len(passes)} within limits, {len(unjudged)} not judged, {len(failures)} misses, "
+          f"{len(failures) - len(unlisted)} of them listed")
     return status
+
+
+def run_check(check, collect):
+    """A project check's main: collect() returns (failures, passes, unjudged) for judge; 1 when
+    collect or judge cannot run."""
+    outcome = []
+
+    def work():
+        failures, passes, unjudged = collect()
+        outcome.append(judge(check, failures, passes, unjudged=unjudged))
+    return exit_status(work) or outcome[0]

@@ -8,7 +8,7 @@ import glob
 import os
 import sys
 
-from maisa.waveform import MeasureError, load, samples, column, rising_edges, falling_edges
+from maisa.waveform import MeasureError, exit_status, load, samples, column, rising_edges, falling_edges
 
 FULL_SCALE = 0.8
 GAIN = 2.0
@@ -221,12 +221,7 @@ def main(argv):
     if not folder:
         print("error: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
         return 2
-    try:
-        BENCHES[argv[0]](folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(BENCHES[argv[0]], folder)
 
 
 if __name__ == "__main__":

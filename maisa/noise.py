@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from maisa.waveform import MeasureError
+from maisa.waveform import MeasureError, exit_status
 
 BOLTZMANN = 1.380649e-23
 FEEDBACK_CAPACITANCE = 0.999e-12
@@ -86,12 +86,7 @@ def main(argv):
     if not folder or temperature is None:
         print("error: needs a folder (or SIGNOFF_DIR) and SIGNOFF_TEMP", file=sys.stderr)
         return 2
-    try:
-        output_noise(folder, float(temperature))
-    except (MeasureError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(lambda: output_noise(folder, float(temperature)))
 
 
 if __name__ == "__main__":

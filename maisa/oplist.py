@@ -9,7 +9,7 @@ import os
 import re
 import sys
 
-from maisa.kit import ROOT, header, simulate, judge
+from maisa.kit import ROOT, header, simulate, run_check
 from maisa.waveform import MeasureError
 
 MARGIN = 0.050
@@ -98,27 +98,25 @@ def margins(values):
             for label, (vds, vdsat, current) in values.items()}
 
 
+def collect():
+    text = "\n".join(open(os.path.join(ROOT, path)).read() for path in NETLISTS)
+    listed = devices(text)
+    failures, passes, unjudged = {}, set(), set()
+    for corner in CORNERS:
+        log = simulate(os.path.join(ROOT, "build", "checks", "oplist"), corner, deck(corner, text, listed))
+        for label, margin in margins(parse(log, listed)).items():
+            item = f"{corner}/{label}"
+            if margin is None:
+                unjudged.add(item)
+            elif margin < MARGIN:
+                failures[item] = f"V_DS - V_DSsat {margin * 1e3:.0f} mV"
+            else:
+                passes.add(item)
+    return failures, passes, unjudged
+
+
 def main(argv):
-    folder = os.path.join(ROOT, "build", "checks", "oplist")
-    try:
-        text = "\n".join(open(os.path.join(ROOT, path)).read() for path in NETLISTS)
-        listed = devices(text)
-        failures, passes = {}, set()
-        for corner in CORNERS:
-            log = simulate(folder, corner, deck(corner, text, listed))
-            for label, margin in sorted(margins(parse(log, listed)).items()):
-                item = f"{corner}/{label}"
-                if margin is None:
-                    print(f"off, not judged: {item}")
-                    passes.add(item)
-                elif margin < MARGIN:
-                    failures[item] = f"V_DS - V_DSsat {margin * 1e3:.0f} mV"
-                else:
-                    passes.add(item)
-        return judge("oplist", failures, passes)
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    return run_check("oplist", collect)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-from maisa.kit import ROOT, header, simulate, judge
+from maisa.kit import ROOT, header, simulate, run_check
 from maisa.waveform import MeasureError
 
 BUDGETS = {"switch_sample": 1300.0, "switch_loop": 300.0}
@@ -49,23 +49,23 @@ def worst(points):
     return level, ohms
 
 
-def main(argv):
-    folder = os.path.join(ROOT, "build", "checks", "switch_sweep")
+def collect():
     failures, passes = {}, set()
-    try:
-        for cell, budget in BUDGETS.items():
-            for corner in CORNERS:
-                level, ohms = worst(parse(simulate(folder, f"{cell}_{corner}", deck(corner, cell))))
-                item = f"{corner}/{cell}"
-                print(f"{item}: worst {ohms:.0f} ohm at {level:.2f} V, budget {budget:.0f} ohm")
-                if ohms > budget:
-                    failures[item] = f"{ohms:.0f} ohm at {level:.2f} V"
-                else:
-                    passes.add(item)
-        return judge("switch_sweep", failures, passes)
-    except (MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    for cell, budget in BUDGETS.items():
+        for corner in CORNERS:
+            log = simulate(os.path.join(ROOT, "build", "checks", "switch_sweep"), f"{cell}_{corner}", deck(corner, cell))
+            level, ohms = worst(parse(log))
+            item = f"{corner}/{cell}"
+            print(f"{item}: worst {ohms:.0f} ohm at {level:.2f} V, budget {budget:.0f} ohm")
+            if ohms > budget:
+                failures[item] = f"{ohms:.0f} ohm at {level:.2f} V"
+            else:
+                passes.add(item)
+    return failures, passes, set()
+
+
+def main(argv):
+    return run_check("switch_sweep", collect)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,22 @@
 """Reading ngspice wrdata files and picking the stage's held samples out of them."""
 
 import math
+import sys
 
 
 class MeasureError(Exception):
     pass
+
+
+def exit_status(call, *arguments):
+    """Runs call(*arguments) for a command's main: 0 when it returns, 1 with 'error: ...' on
+    stderr when a measurement fails or a file or number cannot be read."""
+    try:
+        call(*arguments)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def load(path):

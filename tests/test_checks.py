@@ -71,3 +71,18 @@ def test_header_refuses_an_unknown_corner():
     with pytest.raises(MeasureError, match="unknown corner"):
         kit.header("nokit_corner")
 
+
+def test_judge_counts_off_devices_apart_and_refuses_listed_ones(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("check:oplist:c/a margin 20 mV\n")
+    assert kit.judge("oplist", {"c/a": "20 mV"}, {"c/b"}, str(pending), unjudged={"c/off"}) == 0
+    assert "1 within limits, 1 not judged, 1 misses" in capsys.readouterr().out
+    pending.write_text("check:oplist:c/off margin 20 mV\n")
+    assert kit.judge("oplist", {}, {"c/b"}, str(pending), unjudged={"c/off"}) == 1
+
+
+def test_a_check_that_cannot_collect_fails(tmp_path, capsys):
+    def broken():
+        raise MeasureError("no operating point")
+    assert kit.run_check("oplist", broken) == 1
+    assert "error: no operating point" in capsys.readouterr().err
