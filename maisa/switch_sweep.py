@@ -15,10 +15,12 @@ CORNERS = ("ss_cold", "ss_cold_1v65", "ss_hot", "ff_hot_1v7")
 STEP = 1e-3
 
 
-def deck(corner, cell):
+def deck(corner, cell, netlist=None):
+    """Sweep deck of one cell; netlist defaults to the cell's schematic netlist in build/cells."""
+    netlist = netlist or os.path.join(ROOT, "build", "cells", cell + ".spice")
     return "\n".join([
         f"{cell} resistance at {corner}", header(corner),
-        f".include {os.path.join(ROOT, 'build', 'cells', cell + '.spice')}",
+        f".include {netlist}",
         "vsup vdd 0 {vdd}", "vclk clk 0 {vdd}", "vlevel a 0 0.85", f"vstep b a {STEP}",
         f"xswitch vdd 0 a b clk {cell}",
         ".control", "dc vlevel 0.4 1.3 0.01",

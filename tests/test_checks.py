@@ -1,8 +1,10 @@
+import os
+
 import pytest
 
 from maisa import kit, oplist, switch_sweep
 from maisa.waveform import MeasureError
-from tests.benchrun import case_text
+from tests.benchrun import ROOT, case_text
 
 NETLIST = case_text("cells_fragment.spice")
 
@@ -70,6 +72,15 @@ def test_judge_needs_the_pending_list(tmp_path):
 def test_header_refuses_an_unknown_corner():
     with pytest.raises(MeasureError, match="unknown corner"):
         kit.header("nokit_corner")
+
+
+def test_switch_sweep_reads_a_known_resistor(tmp_path):
+    netlist = os.path.join(ROOT, "tests", "cases", "resistor_switch.spice")
+    log = kit.simulate(str(tmp_path), "sweep", switch_sweep.deck("tt", "resistor_switch", netlist))
+    points = switch_sweep.parse(log)
+    assert min(ohms for _, ohms in points) == pytest.approx(470, rel=1e-3)
+    assert max(ohms for _, ohms in points) == pytest.approx(470, rel=1e-3)
+    assert points[0][0] == pytest.approx(0.4) and points[-1][0] == pytest.approx(1.3)
 
 
 def test_judge_counts_off_devices_apart_and_refuses_listed_ones(tmp_path, capsys):
