@@ -38,3 +38,13 @@ def test_probe_polarity():
     assert dm[0] == "vprobea INP_B INP dc 0 ac 0.5" and dm[1].endswith("ac 0.5 180")
     cm = boostbench.probe_lines(("OUTP", "OUTN"), "cm", "current")
     assert cm[2] == "iprobea 0 OUTP_B dc 0 ac 0.5" and cm[3].endswith("ac 0.5 0")
+
+
+def test_main_fails_without_its_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    assert boostbench.main([]) == 1
+    assert "error:" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert boostbench.main([]) == 2

@@ -49,3 +49,12 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     write_case(tmp_path, 1e-4, beta=7)
     with pytest.raises(MeasureError, match="not plausible"):
         noise.output_noise(str(tmp_path), 27)
+
+
+def test_main_fails_on_a_missing_record_or_a_garbled_temperature(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.main([str(tmp_path)]) == 1
+    write_case(tmp_path, 1e-4)
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert noise.main([str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().err
