@@ -26,23 +26,32 @@ xlow outp2 outn2 vdd vbn vbp vcn vcp vrn vrp acin gain_fixture level=-0.8
 
 .control
 op
-let held_currents = abs(vector(4))
+let held_currents = vector(4) * 0 - 1
 let held_currents[0] = abs(i(v.xcentre.vholdp))
 let held_currents[1] = abs(i(v.xhigh.vholdp))
 let held_currents[2] = abs(i(v.xhigh.vholdn))
 let held_currents[3] = abs(i(v.xlow.vholdp))
 let largest = vecmax(held_currents)
-echo "* largest current into a holding inductor $&largest A"
+if vecmin(held_currents) < 0
+  echo "* the holding inductor currents were not computed"
+else
+  echo "* largest current into a holding inductor $&largest A"
+end
 ac lin 1 1 1
 let centre = db((v(outp0) - v(outn0)) / (v(xcentre.inp) - v(xcentre.inn)))
 let high = db((v(outp1) - v(outn1)) / (v(xhigh.inp) - v(xhigh.inn)))
 let low = db((v(outp2) - v(outn2)) / (v(xlow.inp) - v(xlow.inn)))
 echo "* gain $&centre dB at vod 0 V, $&high dB at +0.8 V, $&low dB at -0.8 V"
-let readings = vector(3)
+* a reading that could not be computed (no operating point, no AC solution) keeps its 1e6 dB start
+let readings = vector(3) * 0 + 1e6
 let readings[0] = centre
 let readings[1] = high
 let readings[2] = low
-let worst = vecmin(readings)
-echo "dc_db = $&worst"
+if vecmax(readings) > 1000
+  echo "error: a gain was not computed, so dc_db is not printed"
+else
+  let worst = vecmin(readings)
+  echo "dc_db = $&worst"
+end
 .endc
 .end
