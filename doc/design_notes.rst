@@ -2,7 +2,14 @@ Design notes
 ============
 
 Each entry is a failure met while the stage was designed, with its cause and the fix.
-Figures come from schematic simulations at the corner named.
+Every figure comes from the schematic with estimated wire loads: nothing is extracted and
+no model exists yet. A figure of a row comes from that row's bench, run alone with
+``signoff sim signoff/maisa.toml BENCH --corner CORNER`` at the corner named, on the
+design as it stood in that entry. A figure of one block (a booster's margins and levels,
+the bias levels, a switch's resistance and charge) comes from the boost bench or from
+operating-point, AC and transient decks of that block alone at the corner named, which
+were run while it was sized and are not kept. Operating-point margins come from
+``make checks``.
 
 Input pair threshold
 --------------------
@@ -41,19 +48,24 @@ Held sample taken too late
 Reading the array 2 ns after P2E gave a settled error of 0.25 % at tt: when P2 opens,
 the output switches kick the bottom plates by up to 0.36 V differential, and the
 top-plate parasitics (about 4 % of the array) turn that into 17 mV across the array
-while the top-plate charge itself stays put. The held value is now read 0.35 ns after
-P2E falls, when the converter's switch is open and the P2 switches are not yet, and the
-measurement refuses a reading that still moves by more than 0.2 mV over the 0.1 ns
-before it.
+while the top-plate charge itself stays put. The held value is now that conserved
+charge over the array's capacitance, (OUTP - TOPP - k TOPP) - (OUTN - TOPN - k TOPN),
+with the parasitic share k fitted on each record from the kick itself. It is read
+0.4 ns after P2E falls, once the converter's switch is open, and the measurement
+refuses a reading that still moves by more than 0.2 mV over the 0.1 ns before it.
 
 Converter switch in the bench
 -----------------------------
 
 With the converter's fixed-potential switch modelled by the stage's loop switch (24 um
 NMOS, 80 um PMOS), its own injection moved the held full-scale sample by 1 mV
-differential at tt, 0.06 % of the sample. The converter's switch is modelled with the
-stage's sampling switch, which still settles the 1 pF array in about 1 ns at ss_cold,
-and its injection is 0.2 mV.
+differential at tt, 0.06 % of the sample. A second model, the stage's sampling switch,
+injected 0.2 mV but opened only after the two buffer stages of its cell, so the
+converter's sampling instant trailed P2E by their delay. The converter's switch in the
+benches (benches/converter.inc) is now one low-threshold NMOS, W = 10 um, L = 0.15 um,
+with P2E on its gate, so the converter samples as P2E falls. An operating-point run of
+that device alone at 0.85 V gives 800 ohm at ss_cold, 650 ohm at ss_hot and 247 ohm at
+tt, under 1 ns with the array.
 
 Supply edges missing from the benches
 -------------------------------------
@@ -128,11 +140,14 @@ lands after P2E, and it is not reduced yet.
 Operating-point margins at 1.65 V
 ---------------------------------
 
-At 1.65 V the PMOS cascodes have -6 mV (ss_cold) and -226 mV (ss_hot) of V_DS - V_DSsat
-with an output at 1.25 V, and the NMOS cascodes have 9 mV at ss_hot with an output at
-0.45 V. The low-threshold PMOS cascode has a V_DSsat of 0.32 V at ss_hot, and the
-replica places the PMOS drain nodes V_DSsat + 0.1 V below VDD. These cases stand as
-listed misses in signoff/pending.
+With the first PMOS cascodes (W = 96 um, L = 0.5 um), at 1.65 V the PMOS cascodes had
+-6 mV (ss_cold) and -226 mV (ss_hot) of V_DS - V_DSsat with an output at 1.25 V, and
+the NMOS cascodes 9 mV at ss_hot with an output at 0.45 V. The low-threshold PMOS
+cascode had a V_DSsat of 0.32 V at ss_hot, and the replica places the PMOS drain nodes
+V_DSsat + 0.1 V below VDD. After the cascode change of the next entry, ``make checks``
+gives 50 mV at ss_cold and -140 mV at ss_hot with 1.65 V, and -88 mV at ss_hot with
+1.7 V, for the PMOS cascodes; the NMOS cascodes keep 9 mV at ss_hot, at 1.7 V and at
+1.65 V. These cases stand as listed misses in signoff/pending.
 
 PMOS stack at ss_hot
 --------------------
