@@ -21,9 +21,9 @@ CI unless its last column says otherwise.
        never sees.
      - serious
      - The converter samples on its own phase P2E, 0.5 ns before P2 falls. Every held
-       figure is the voltage across the array 0.4 ns after P2E falls, once the converter's
-       switch is open and before the P2 switches open. The top-plate charge is conserved
-       from then on.
+       figure is the charge on the array's floating top plates over its capacitance, read
+       0.4 ns after P2E falls, once the converter's switch is open; that charge is
+       conserved from then on, through the kick of the P2 switches.
      - function bench prints held minus v(OUTP, OUTN) at the P2E edge for its nine
        inputs; supply and function benches run both full-scale signs.
    * - DR2
