@@ -39,9 +39,10 @@ reset it.
 
 ## Results
 
-Figures of the whole run `signoff run signoff/maisa.toml` made on 2026-12-25 from commit
-"Wider, shorter PMOS cascodes in ota_main and their replica in bias". Every figure comes
-from the schematic with estimated wire loads; ota_core is not drawn yet, so nothing is
+Figures of the whole run `signoff run signoff/maisa.toml` that `.ci/run` made on a clean
+clone on 2026-12-25, at commit ea17eca ("Project checks report their counts without
+runner words"); the circuits have not changed since. Every figure comes from the
+schematic with estimated wire loads; ota_core is not drawn yet, so nothing is
 extracted. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high passives), ss_hot (1.7 V,
 125 C, high passives), ff_cold (1.9 V, -40 C, low passives).
 
@@ -71,9 +72,10 @@ lists the parts not built yet (the layout of ota_core, the behavioural model and
 faults). The reasons behind the figures are in `doc/design_notes.rst`, and the review of the
 plan in `doc/design_review.rst`.
 
-The whole run took 14 minutes of wall time on 8 cores: 9 minutes for the rows and 5 for
-the planted faults. The slowest bench is supply (8 mismatch samples at four corners, up to
-101 s a run); the longest single run is function (139 s at one corner).
+That `.ci/run` took 9.5 minutes of wall time on 8 cores, clone to verdict: 6.1 minutes
+for the rows and 3.3 for the planted faults. The slowest bench is supply (8 mismatch
+samples at four corners, 298 s from its first run to its last, up to 65 s a run); the
+longest single runs are function and startup (78 s at one corner).
 
 ## Set-up and use
 
@@ -82,7 +84,8 @@ make stage   # builds the netlists, then the stage's main job: a transient at tt
 make test    # the project's tests, its two checks, and signoff run on every configuration in signoff/
 ```
 
-Both install what Python needs (`make deps`, pytest). The project needs these tools on the
+Both install what Python needs (`make deps`, pytest); `.ci/run` also installs make,
+ngspice or xschem from Debian where the machine lacks them. The project needs these tools on the
 machine: ngspice 45, xschem 3.4, the sky130A kit under `$PDK_ROOT`, GNU make, Python 3, and
 `signoff`, the sign-off command of this machine. The last line of `signoff run` is its
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
