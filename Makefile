@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all deps netlists stage test unit checks signoff clean
+.PHONY: all deps netlists stage test unit checks signoff offset-split offset-seed2 crossing clean
 
 all: netlists
 
@@ -59,6 +59,17 @@ signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: deps netlists unit checks signoff
+
+# design runs outside CI, recorded in doc/design_notes.rst
+offset-split: netlists
+	$(PYTHON) -m maisa.offset_split
+
+offset-seed2: netlists
+	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources
+
+# ss transistors and high passives, cold, at the top of the supply range
+crossing: netlists
+	signoff sim signoff/maisa.toml gain loop boost settle startup --corner ss_cold --at vdd=1.9 -j 2 --out build/crossing
 
 clean:
 	rm -rf build
