@@ -114,8 +114,8 @@ def run_group(group, corner, seed, cores, out, samples):
         kept += count
         with open(target, "w") as handle:
             handle.write(text)
-    if kept == 0 and group != "all":
-        raise MeasureError(f"group {group} has no device")
+    if kept == 0:
+        return 0, None
     command = ["signoff", "sim", "signoff/maisa.toml", "offset", "--corner", corner, "--schematic",
                "-j", str(cores), "--out", "split"]
     command += extra_options(seed, samples)
@@ -132,6 +132,9 @@ def split(corner, seed, groups, cores, out, samples=None):
             kept, values = "all", run_all(corner, seed, cores, out, samples)
         else:
             kept, values = run_group(group, corner, seed, cores, out, samples)
+        if values is None:
+            print(f"* {group}: no device in this design, not run", flush=True)
+            continue
         share = sigma(values)
         if group == "all":
             total = share
