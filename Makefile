@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all deps netlists stage test unit checks signoff clean
+.PHONY: all deps netlists drives stage test unit checks signoff clean
 
 all: netlists
 
@@ -40,6 +40,10 @@ build/cells/%.spice: build/xschem/%.spice
 build/cells_lvs/%.spice: build/lvs/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
+
+# the benches' input, supply and clock sources, committed with their generator
+drives:
+	$(PYTHON) -m maisa.drive
 
 deps:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt

@@ -4,6 +4,9 @@ import math
 import sys
 
 
+COMMON_MODE_STEP = 0.5e-3
+
+
 class MeasureError(Exception):
     pass
 
@@ -91,19 +94,36 @@ def rising_edges(time, values, level):
 class Sample:
     """One held sample: the input at its sampling edge and the charge held on the array."""
 
-    def __init__(self, sampled_at, held_at, vin, held, edge_output, amplify_ns, moved):
+    def __init__(self, sampled_at, held_at, vin, held, edge_output, amplify_ns, moved,
+                 common_mode=None, common_moved=None, case=False, converted_at=None):
         self.sampled_at = sampled_at
+        self.converted_at = converted_at
         self.held_at = held_at
         self.vin = vin
         self.held = held
         self.edge_output = edge_output
         self.amplify_ns = amplify_ns
         self.moved = moved
+        self.common_mode = common_mode
+        self.common_moved = common_moved
+        self.case = case
 
     def steady(self, drift=0.2e-3):
         """The sample itself, once its reading is known not to have missed the gap after P2E."""
         if abs(self.moved) > drift:
             raise MeasureError(f"held sample at {self.held_at * 1e9:.2f} ns still moves {self.moved * 1e3:+.3f} mV")
+        return self
+
+    def periodic(self, limit=COMMON_MODE_STEP):
+        """The sample itself, once the output common mode at its sampling edge has moved less
+        than limit since the cycle before."""
+        if self.common_mode is None:
+            raise MeasureError("the record has no v(xdut.otp) and v(xdut.otn) to show the output common mode")
+        if self.common_moved is None:
+            raise MeasureError(f"sample at {self.held_at * 1e9:.2f} ns has no cycle before it to show a steady common mode")
+        if abs(self.common_moved) > limit:
+            raise MeasureError(f"sample at {self.held_at * 1e9:.2f} ns: the output common mode still moves "
+                               f"{self.common_moved * 1e3:+.3f} mV a cycle (limit {limit * 1e3:.1f} mV)")
         return self
 
     def __repr__(self):
@@ -164,10 +184,20 @@ def samples(data, hold_delay=0.4e-9, window=0.1e-9, settled_delay=0.4e-9, kick_d
         outp, topp, outn, topn = voltages(instant)
         return (outp - topp - share * topp) - (outn - topn - share * topn)
 
+    named = {key.lower(): values for key, values in data.items()}
+    marker = named.get("v(cases)")
+    core = (named.get("v(xdut.otp)"), named.get("v(xdut.otn)"))
     result = []
+    common_before = None
     for edge, taken, start in cycles:
         read = edge + hold_delay
         outp, _, outn, _ = voltages(edge)
+        common = None
+        if None not in core:
+            common = (value_at(time, core[0], taken) + value_at(time, core[1], taken)) / 2
+        case = marker is not None and value_at(time, marker, taken) > 0.5
         result.append(Sample(taken, read, value_at(time, vin, taken), held(read), outp - outn,
-                             (edge - start) * 1e9, held(read) - held(read - window)))
+                             (edge - start) * 1e9, held(read) - held(read - window), common,
+                             None if None in (common, common_before) else common - common_before, case, edge))
+        common_before = common
     return result

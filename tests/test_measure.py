@@ -2,8 +2,8 @@ import os
 
 import pytest
 
-from maisa import measure
-from maisa.waveform import MeasureError, load, samples, falling_edges, rising_edges, value_at
+from maisa import drive, measure
+from maisa.waveform import MeasureError, Sample, load, samples, falling_edges, rising_edges, value_at
 from tests.synthetic import write
 
 
@@ -26,82 +26,210 @@ def test_samples_take_input_at_sampling_edge_and_held_after_p2e(tmp_path):
     assert cycles[0].amplify_ns == pytest.approx(45, abs=0.2)
 
 
+def settle_record(path, step_error=0.0, common=None):
+    cycles = [(-0.4 if number % 2 else 0.4, 0.0, 45e-9) for number in range(8)]
+    cycles = [(vin, 2 * vin, amplify) for vin, _, amplify in cycles]
+    cycles += [(0.4, 0.8 - step_error, 45e-9), (0.4, 0.8, 1000e-9)]
+    marks = [False] * 8 + [True, False]
+    write(path, cycles, common=common, cases=marks)
+
+
 def test_settle_known_error(tmp_path):
-    write(tmp_path / "settle.dat", [(-0.4, -0.8, 45e-9), (-0.4, -0.8, 45e-9), (0.4, 0.7992, 45e-9), (0.4, 0.8, 1000e-9)])
+    settle_record(tmp_path / "settle.dat", step_error=0.8e-3)
     assert measure.settle(str(tmp_path)) == pytest.approx(0.1, rel=1e-3)
 
 
+def test_settle_refuses_a_step_while_the_common_mode_moves(tmp_path):
+    levels = [0.85] * 8 + [0.8506, 0.8506]
+    settle_record(tmp_path / "settle.dat", common=levels)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.settle(str(tmp_path))
+    levels = [0.85] * 8 + [0.8504, 0.8504]
+    settle_record(tmp_path / "settle.dat", common=levels)
+    assert measure.settle(str(tmp_path)) == pytest.approx(0.0, abs=1e-6)
+
+
 def test_settle_needs_long_final_sample(tmp_path):
-    write(tmp_path / "settle.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.7992, 45e-9), (0.4, 0.8, 45e-9)])
+    write(tmp_path / "settle.dat", [(-0.4, -0.8, 45e-9), (-0.4, -0.8, 45e-9), (0.4, 0.7992, 45e-9), (0.4, 0.8, 45e-9)],
+          cases=[False, False, True, False])
     with pytest.raises(MeasureError, match="too short"):
         measure.settle(str(tmp_path))
 
 
-def test_settle_needs_a_step(tmp_path):
-    write(tmp_path / "settle.dat", [(0.4, 0.8, 45e-9), (0.4, 0.7992, 45e-9), (0.4, 0.8, 1000e-9)])
-    with pytest.raises(MeasureError, match="no step"):
+def test_settle_needs_a_marked_step(tmp_path):
+    write(tmp_path / "settle.dat", [(-0.4, -0.8, 45e-9), (-0.4, -0.8, 45e-9), (0.4, 0.7992, 45e-9), (0.4, 0.8, 1000e-9)],
+          cases=[False] * 4)
+    with pytest.raises(MeasureError, match="0 marked steps"):
+        measure.settle(str(tmp_path))
+    write(tmp_path / "settle.dat", [(0.4, 0.8, 45e-9), (0.4, 0.8, 45e-9), (0.4, 0.7992, 45e-9), (0.4, 0.8, 1000e-9)],
+          cases=[False, False, True, False])
+    with pytest.raises(MeasureError, match="not a step"):
         measure.settle(str(tmp_path))
 
 
-def edge(instant_ns, way, supply=1.8):
-    start, end = supply - 0.05 * way, supply + 0.05 * way
+def test_function_share_is_of_the_full_scale_sample():
+    sample = Sample(0.0, 0.0, 0.4, 0.8008, 0.0, 45.0, 0.0)
+    assert measure.stage_error(sample, 0.0) == pytest.approx(0.100, abs=1e-9)
+    assert measure.stage_error(sample, 0.0008) == pytest.approx(0.0, abs=1e-9)
+
+
+def square_supply(cycles, low, start):
+    points = drive.square_wave(cycles, low, start)
 
     def level(time):
-        share = min(1.0, max(0.0, (time - instant_ns * 1e-9) / 1e-9 + 0.5))
-        return start + share * (end - start)
+        nanoseconds = time * 1e9
+        for (before, first), (after, second) in zip(points, points[1:]):
+            if before <= nanoseconds <= after:
+                return 1.8 + first + (second - first) * (nanoseconds - before) / (after - before)
+        return 1.8 + points[-1][1]
     return level
 
 
-def function_cases(folder, edge_errors):
-    levels = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1, 0.0]
-    offset = 0.002
-    write(folder / "function_quiet.dat", [(0.0, offset, 45e-9)] + [(v, 2 * v + offset, 45e-9) for v in levels])
-    for name, (vin, error) in edge_errors.items():
-        write(folder / f"function_edge_{name}.dat", [(-vin, -2 * vin + offset, 45e-9), (vin, 2 * vin + offset + error, 45e-9)],
-              vdd=edge(149.4 - float(name.split("_")[2]), int(name.split("_")[3])))
+def twin_records(folder, bench, errors=None, common=None, flip_mark=None, inputs=None, lead_moved=None):
+    """The bench's own sequence from maisa.drive, written as its edged and quiet records with
+    held = 2 vin + 2 mV, plus errors[number] in the edged one; common gives the quiet run's
+    common mode for each cycle."""
+    cycles, low, start = drive.function_cycles() if bench == "function" else drive.supply_cycles()
+    if flip_mark is not None:
+        cycles[flip_mark].case = not cycles[flip_mark].case
+    if lead_moved is not None:
+        instant, lead, way = cycles[lead_moved].edge
+        cycles[lead_moved].edge = (instant, lead + 2, way)
+    for number, vin in (inputs or {}).items():
+        cycles[number].vin = vin
+    marks = [cycle.case for cycle in cycles]
+    quiet = [(cycle.vin, 2 * cycle.vin + 2e-3, 45e-9) for cycle in cycles]
+    edged = [(vin, held + (errors or {}).get(number, 0.0), amplify) for number, (vin, held, amplify) in enumerate(quiet)]
+    write(folder / f"{bench}_quiet.dat", quiet, cases=marks, common=common, step=0.25e-9)
+    write(folder / f"{bench}_edged.dat", edged, cases=marks, vdd=square_supply(cycles, low, start), step=0.25e-9)
+    return cycles
 
 
-def test_function_worst_is_taken_in_either_order(tmp_path):
-    function_cases(tmp_path, {"1_149.4_0_1": (0.4, 0.8e-3), "-1_149.4_3_-1": (-0.4, -1.6e-3)})
-    assert measure.function(str(tmp_path)) == pytest.approx(0.1, rel=1e-3)
-    other = tmp_path / "other"
-    other.mkdir()
-    function_cases(other, {"1_149.4_0_1": (0.4, 1.6e-3), "-1_149.4_3_-1": (-0.4, -0.8e-3)})
-    assert measure.function(str(other)) == pytest.approx(0.1, rel=1e-3)
+def edged_numbers(cycles, sign):
+    return [number for number, cycle in enumerate(cycles) if cycle.edge and cycle.vin * sign > 0]
 
 
-def test_function_removes_offset_and_catches_gain_of_one(tmp_path):
-    levels = [-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1, 0.0]
-    write(tmp_path / "function_quiet.dat", [(0.0, 0.0, 45e-9)] + [(v, v, 45e-9) for v in levels])
-    write(tmp_path / "function_edge_1_149.4_0_1.dat", [(-0.4, -0.4, 45e-9), (0.4, 0.4, 45e-9)], vdd=edge(149.4, 1))
-    assert measure.function(str(tmp_path)) == pytest.approx(25.0, rel=1e-3)
+def test_function_known_answer_and_worst_in_either_order(tmp_path):
+    cycles, _, _ = drive.function_cycles()
+    first, second = edged_numbers(cycles, 1)[3], edged_numbers(cycles, -1)[5]
+    for name, errors in (("a", {first: 0.8e-3, second: -0.4e-3}), ("b", {first: 0.4e-3, second: -0.8e-3})):
+        folder = tmp_path / name
+        folder.mkdir()
+        twin_records(folder, "function", errors=errors)
+        assert measure.function(str(folder)) == pytest.approx(0.100, abs=1e-4)
 
 
-def test_function_needs_edge_cases(tmp_path):
-    function_cases(tmp_path, {})
-    with pytest.raises(MeasureError, match="no supply-edge"):
+def test_function_removes_the_offset_and_catches_a_gain_of_one(tmp_path):
+    cycles = twin_records(tmp_path, "function")
+    quiet = [number for number, cycle in enumerate(cycles) if cycle.case and not cycle.edge and cycle.vin == 0.4]
+    data = [(cycle.vin, (1.0 if number == quiet[0] else 2.0) * cycle.vin + 2e-3, 45e-9) for number, cycle in enumerate(cycles)]
+    write(tmp_path / "function_quiet.dat", data, cases=[cycle.case for cycle in cycles], step=0.25e-9)
+    assert measure.function(str(tmp_path)) == pytest.approx(50.0, rel=1e-3)
+
+
+def test_function_refuses_a_case_while_the_common_mode_moves(tmp_path):
+    cycles, _, _ = drive.function_cycles()
+    number = edged_numbers(cycles, 1)[6]
+    levels = [0.85] * number + [0.8506] * (len(cycles) - number)
+    twin_records(tmp_path, "function", common=levels)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.function(str(tmp_path))
+    levels = [0.85] * number + [0.8504] * (len(cycles) - number)
+    twin_records(tmp_path, "function", common=levels)
+    assert measure.function(str(tmp_path)) == pytest.approx(0.0, abs=1e-4)
+
+
+def test_function_needs_every_edge_case(tmp_path):
+    cycles, _, _ = drive.function_cycles()
+    twin_records(tmp_path, "function", flip_mark=edged_numbers(cycles, -1)[2])
+    with pytest.raises(MeasureError, match="cases missing"):
+        measure.function(str(tmp_path))
+
+
+def test_function_full_scale_must_follow_the_opposite_one(tmp_path):
+    cycles, _, _ = drive.function_cycles()
+    number = edged_numbers(cycles, 1)[4]
+    twin_records(tmp_path, "function", inputs={number - 1: 0.4})
+    with pytest.raises(MeasureError, match="does not follow the opposite"):
+        measure.function(str(tmp_path))
+
+
+def test_function_needs_both_records(tmp_path):
+    twin_records(tmp_path, "function")
+    os.remove(tmp_path / "function_quiet.dat")
+    with pytest.raises(MeasureError, match="missing"):
         measure.function(str(tmp_path))
 
 
 def test_supply_shift_worst_in_either_order(tmp_path):
-    for first, second in ((0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)):
-        folder = tmp_path / f"{first}"
+    cycles, _, _ = drive.supply_cycles()
+    first, second = edged_numbers(cycles, 1)[2], edged_numbers(cycles, -1)[7]
+    for name, errors in (("a", {first: 0.3e-3, second: -0.5e-3}), ("b", {first: 0.5e-3, second: -0.3e-3})):
+        folder = tmp_path / name
         folder.mkdir()
-        write(folder / "supply_1_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
-        write(folder / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8 + first, 45e-9)], vdd=edge(149.4, 1))
-        write(folder / "supply_1_149.4_5_-1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8 - second, 45e-9)], vdd=edge(144.4, -1))
+        twin_records(folder, "supply", errors=errors)
         assert measure.supply(str(folder)) == pytest.approx(0.5, rel=1e-3)
 
 
-def test_supply_needs_its_quiet_run(tmp_path):
-    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, 1))
-    with pytest.raises(MeasureError, match="no quiet run"):
+def test_supply_refuses_a_case_while_the_common_mode_moves(tmp_path):
+    cycles, _, _ = drive.supply_cycles()
+    levels = [0.85] * 8 + [0.8494] * (len(cycles) - 8)
+    twin_records(tmp_path, "supply", common=levels)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.supply(str(tmp_path))
+
+
+def test_supply_compares_the_same_inputs(tmp_path):
+    cycles = twin_records(tmp_path, "supply")
+    data = [(cycle.vin, 2 * cycle.vin, 45e-9) for cycle in cycles]
+    number = edged_numbers(cycles, 1)[3]
+    data[number] = (0.2, 0.4, 45e-9)
+    write(tmp_path / "supply_quiet.dat", data, cases=[cycle.case for cycle in cycles], step=0.25e-9)
+    with pytest.raises(MeasureError, match="another input"):
+        measure.supply(str(tmp_path))
+
+
+def test_supply_needs_a_quiet_run_and_every_edge(tmp_path):
+    cycles = twin_records(tmp_path, "supply")
+    os.rename(tmp_path / "supply_edged.dat", tmp_path / "edged.dat")
+    os.rename(tmp_path / "supply_quiet.dat", tmp_path / "supply_edged.dat")
+    os.rename(tmp_path / "edged.dat", tmp_path / "supply_quiet.dat")
+    with pytest.raises(MeasureError, match="not quiet"):
+        measure.supply(str(tmp_path))
+    spare = [number for number, cycle in enumerate(cycles) if number > 8 and not cycle.case]
+    twin_records(tmp_path, "supply", flip_mark=spare[0])
+    with pytest.raises(MeasureError, match="no supply edge"):
+        measure.supply(str(tmp_path))
+    twin_records(tmp_path, "supply", flip_mark=edged_numbers(cycles, 1)[0])
+    with pytest.raises(MeasureError, match="cases missing"):
+        measure.supply(str(tmp_path))
+
+
+def test_supply_edges_must_be_where_named(tmp_path):
+    cycles, _, _ = drive.supply_cycles()
+    twin_records(tmp_path, "supply", lead_moved=edged_numbers(cycles, -1)[1])
+    with pytest.raises(MeasureError, match="not 0, 5 ns before"):
         measure.supply(str(tmp_path))
 
 
 def test_offset_is_half_the_held_zero(tmp_path):
-    write(tmp_path / "offset.dat", [(0.0, 0.004, 45e-9), (0.0, -0.006, 45e-9)])
+    write(tmp_path / "offset.dat", [(0.0, 0.004, 45e-9), (0.0, -0.006, 45e-9)], cases=[False, True])
     assert measure.offset(str(tmp_path)) == pytest.approx(-3.0, rel=1e-6)
+
+
+def test_offset_refuses_a_moving_common_mode_and_needs_its_mark(tmp_path):
+    write(tmp_path / "offset.dat", [(0.0, 0.004, 45e-9), (0.0, -0.006, 45e-9)], cases=[False, True], common=[0.85, 0.8506])
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.offset(str(tmp_path))
+    write(tmp_path / "offset.dat", [(0.0, 0.004, 45e-9), (0.0, -0.006, 45e-9)], cases=[True, False])
+    with pytest.raises(MeasureError, match="no cycle before"):
+        measure.offset(str(tmp_path))
+    write(tmp_path / "offset.dat", [(0.0, 0.004, 45e-9), (0.0, -0.006, 45e-9)], cases=[False, False])
+    with pytest.raises(MeasureError, match="no marked"):
+        measure.offset(str(tmp_path))
+    write(tmp_path / "offset.dat", [(0.0, 0.004, 45e-9), (0.0, -0.006, 45e-9)])
+    with pytest.raises(MeasureError, match="no v\\(xdut.otp\\)"):
+        measure.offset(str(tmp_path))
 
 
 def test_startup_time_from_end_of_ramp(tmp_path):
@@ -153,23 +281,6 @@ def test_power_ignores_the_first_cycle_and_needs_enough_cycles(tmp_path):
     write_power(tmp_path / "power.dat", 10, lambda t: 1e-3)
     with pytest.raises(MeasureError, match="needed"):
         measure.power(str(tmp_path))
-
-
-def test_edge_cases_must_carry_the_named_edge(tmp_path):
-    write(tmp_path / "supply_1_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
-    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)])
-    with pytest.raises(MeasureError, match="not the 100 mV edge"):
-        measure.supply(str(tmp_path))
-    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, -1))
-    with pytest.raises(MeasureError, match="not the 100 mV edge"):
-        measure.supply(str(tmp_path))
-    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(144.4, 1))
-    with pytest.raises(MeasureError, match="not at 149.4 ns"):
-        measure.supply(str(tmp_path))
-    write(tmp_path / "supply_1_149.4_0_1.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, 1))
-    write(tmp_path / "supply_1_quiet.dat", [(-0.4, -0.8, 45e-9), (0.4, 0.8, 45e-9)], vdd=edge(149.4, 1))
-    with pytest.raises(MeasureError, match="not quiet"):
-        measure.supply(str(tmp_path))
 
 
 def test_a_held_value_still_moving_is_refused(tmp_path):

@@ -165,11 +165,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 
 C {lab_pin.sym} 400 870 0 0 {name=l99 lab=VCMFB}
 C {lab_pin.sym} 400 930 0 0 {name=l100 lab=OUTN}
 T {150 fF sense, divides onto the 0.4 pF sink gates at 0.43} 440 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C3 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l101 lab=refresh_p_sense}
 C {lab_pin.sym} 800 930 0 0 {name=l102 lab=refresh_p_out}
-T {76 fF refresh, half of c1, error falls to 0.66 a cycle} 840 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C4 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {300 fF refresh, twice c1, a third of the error left a cycle} 840 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l103 lab=refresh_n_sense}
 C {lab_pin.sym} 1200 930 0 0 {name=l104 lab=refresh_n_out}
-T {76 fF refresh, half of c1, error falls to 0.66 a cycle} 1240 890 0 0 0.2 0.2 {}
+T {300 fF refresh, twice c1, a third of the error left a cycle} 1240 890 0 0 0.2 0.2 {}
