@@ -180,3 +180,109 @@ The supply bench run once with mismatch off (``signoff sim signoff/maisa.toml su
 ff_cold most of the shift does not come from mismatch: the two outputs sit at 0.45 V and
 1.25 V at full scale, and the devices on them meet a supply edge at different operating
 points. Mismatch adds up to 0.16 mV (ss_cold, 0.620 mV over 8 samples).
+
+Function figure on the wrong base
+---------------------------------
+
+The function measurement divided the error by 1.6 V, so every figure it printed was half
+the share of the 0.8 V full-scale sample that the rows define (0.030 % at tt stood for
+0.060 %). The error is now divided by the 0.8 V full-scale held sample, and a test reads
+a 0.8 mV error on a full-scale sample as 0.100 %.
+
+Cases judged before the common-mode loop had settled
+----------------------------------------------------
+
+Each function and supply case ran two cycles from an operating point. The
+switched-capacitor CMFB corrects only a part of its error each cycle, so the cases were
+judged while the output common mode still moved. The benches now run the stage once
+through eight warm-up samples of alternating full scale and take their cases one after
+another in the same transient. A marker source in each deck, v(cases), is high at the
+sampling edge of every judged sample. The measurement prints the common mode of the OTA
+outputs at every sampling edge (P1E) with its change over the last cycle, and refuses a
+case where that change exceeds 0.5 mV. The input, supply and clock sources of the
+function, supply and settle decks are written by ``python3 -m maisa.drive``
+(``make drives``).
+
+With the first CMFB (76 fF refresh capacitors) the function bench at ss_hot refused its
+first case: the common mode had moved -1.143 mV over the ninth cycle, and each change was
+about two thirds of the one before (-23.4, -15.7, -9.2, -5.3 mV over the first cycles). That run used
+``signoff sim`` on the function bench at ss_hot with a copy of the netlists that kept the
+first CMFB. The refresh capacitors are now 300 fF (12 um by 12 um), twice the sense
+capacitors. The same bench at ss_hot (``signoff sim signoff/maisa.toml function --corner
+ss_hot``) then gives changes of -45.3, -16.8 and -2.8 mV over the first three cycles and
+none larger than 0.21 mV after them. A slower tail of a few tenths of a millivolt a cycle
+remains at the hot corners (-0.56 mV and -0.45 mV over the fifth and sixth cycles at
+ff_hot), where the bias lines VCN, VBP and VCP drift by up to 10 mV while the switching
+recharges their decoupling capacitors. Eight warm-up samples cover it at all five corners.
+
+The refresh capacitors are connected to the outputs only in P1, so the amplify-phase loops
+do not see them. ``signoff sim signoff/maisa.toml loop`` gives a common-mode margin of 92.3
+degrees at tt and 94.1 at ss_hot (92.0 and 93.9 with the first CMFB), and 97.8, 91.5 and
+92.0 degrees at ss_cold, ff_cold and ff_hot. The startup row falls from 1.00 us to 0.60 us
+at tt and from 1.10 us to 0.90 us at ss_hot, and the settle row stays at 0.0045 % (tt)
+and 0.031 % (ss_hot).
+
+Common mode that moves with the signal and the supply
+-----------------------------------------------------
+
+The first steady-state check read the output common mode at the converter's sampling
+edge (P2E). On a quiet supply it failed the function bench at ss_cold, where the common
+mode moved 1.3 mV between the inputs -0.2 V and -0.1 V, because in the amplify phase the
+output common mode follows the signal by a few millivolts. Under the square wave the same
+reading moved by up to 27 mV a cycle at ss_hot, because each edge moves the outputs while
+the sample is held. The check now reads the OTA outputs at the sampling edge (P1E), where
+they are shorted and the sample does not move them. The function and supply benches also
+run their sequence a second time on a quiet supply, and each case is judged by the
+common mode of that quiet run. With the new CMFB the largest change at a case is
+0.25 mV in the function bench (ss_cold) and 0.30 mV in the supply bench (tt, mismatch
+sample 8). Part of that is the sample before: after a zero-input sample the common mode
+at the next sampling edge sits about 0.2 mV higher than after a full-scale one.
+
+Transient time step
+-------------------
+
+With a print step of 0.1 ns, ngspice also limits its internal step to 0.1 ns, and a
+warm-up deck of 16 cycles (not kept) took 21.6 s at ss_hot. With 0.5 ns it took 7.2 s,
+and the held samples of the two runs differ by at most 6.5 uV (0.0008 % of a full-scale
+sample). The supply bench at tt with mismatch off gives 0.5255 mV with 0.5 ns and 0.5245
+mV with 1 ns, and the single cases differ by up to 12 uV, for only 13 % less time (30.4 s
+against 34.9 s). The function, supply, settle and offset decks use 0.5 ns. The supply and
+clock edges are breakpoints of their sources, so the solver still steps finely across
+them.
+
+Bench run times
+---------------
+
+Wall time of ``signoff sim signoff/maisa.toml BENCH --corner CORNER`` on the schematic,
+one thread, with the other benches of the project running beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - note
+   * - function
+     - 45.2 s
+     - 41.4 s
+     - 51 cycles, run twice; 50.4 s at ff_cold
+   * - supply, ``--samples 0``
+     - 34.9 s
+     - 33.5 s
+     - 40 cycles, run twice
+   * - supply, 8 samples
+     - 286.6 s
+     -
+     - ``-j 1``, 35.8 s a sample
+   * - settle
+     - 7.7 s
+     - 7.5 s
+     - ten cycles, the last 1 us long
+   * - offset, 30 samples
+     - 146.9 s
+     -
+     - ``-j 1``, 4.9 s a sample
+
+The supply row at five corners with 8 samples each takes about 24 CPU-minutes, which is
+3 minutes of wall time on 8 cores.

@@ -120,3 +120,19 @@ CI unless its last column says otherwise.
      - The bench's array is never reset: its plates float through P1 with the previous
        sample, as a bottom-plate SAR leaves them.
      - settle (-FS then +FS) and function (alternating signs) rows.
+   * - B1
+     - The function measurement divided the error by 1.6 V, so it reported half the share
+       of the 0.8 V full-scale sample and a stage 1.5 mV off would pass.
+     - serious
+     - The error is divided by the 0.8 V full-scale held sample.
+     - test of the function measurement: 0.8 mV on a full-scale sample reads 0.100 %.
+   * - B2
+     - Each function and supply case started two cycles after an operating point, while
+       the switched-capacitor CMFB still moved the output common mode by millivolts a
+       cycle.
+     - serious
+     - One transient a run: eight warm-up samples, then the cases one after another, with
+       the sequence run again on a quiet supply. CMFB refresh capacitors of 300 fF.
+     - function, supply, settle and offset benches print the common mode of the OTA
+       outputs at every sampling edge and refuse a case where it moved more than 0.5 mV
+       over the cycle before, in the quiet run.

@@ -4,7 +4,6 @@ Run as a bench's post step: python3 -m maisa.measure BENCH [FOLDER]. FOLDER defa
 to $SIGNOFF_DIR. Each figure is printed as 'name = value'; other lines start with '*'.
 """
 
-import glob
 import os
 import sys
 

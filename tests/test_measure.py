@@ -305,3 +305,18 @@ def test_no_kick_means_no_parasitic():
     from maisa.waveform import top_plate_share
     with pytest.raises(MeasureError, match="do not move"):
         top_plate_share([([0.5, 0.85, 1.2, 0.85], [0.5, 0.85, 1.2, 0.85])])
+
+
+def test_twin_records_fail_when_garbled_or_unmatched(tmp_path):
+    twin_records(tmp_path, "supply")
+    lines = (tmp_path / "supply_edged.dat").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "supply_edged.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.supply(str(tmp_path))
+    cycles = twin_records(tmp_path, "function")
+    marks = [cycle.case for cycle in cycles]
+    marks[20] = not marks[20]
+    write(tmp_path / "function_quiet.dat", [(cycle.vin, 2 * cycle.vin, 45e-9) for cycle in cycles], cases=marks, step=0.25e-9)
+    with pytest.raises(MeasureError, match="do not mark the same cases"):
+        measure.function(str(tmp_path))

@@ -51,8 +51,8 @@ extracted. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high passives), ss_
 | gain (dB, lowest of the centre and both swing ends) | >= 80 | 103.1 | 105.5 | 88.9 | 108.0 | met |
 | gain_typical, stretch (dB) | >= 95 | 103.1 | | | | met |
 | settle (%) | <= 0.1 | 0.0044 | 0.0044 | 0.0315 | 0.0029 | met |
-| function_typical (% of the full-scale sample) | <= 0.1 | 0.030 | | | | met |
-| function (% of the full-scale sample) | <= 0.1 | 0.030 | 0.038 | 0.263 | 0.035 | missed at ss_hot |
+| function_typical (% of the full-scale sample) | <= 0.1 | 0.057 | | | | met |
+| function (% of the full-scale sample) | <= 0.1 | 0.057 | 0.080 | 0.394 | 0.070 | missed at ss_hot and ff_hot |
 | phase_margin, main differential loop (deg) | >= 60 | 90.7 | 98.4 | 93.0 | 89.8 | met |
 | phase_margin_cm, main common-mode loop (deg) | >= 45 | 92.0 | 97.8 | 93.9 | 91.2 | met |
 | phase_margin_boost_n (deg) | >= 45 | 72.8 | 72.6 | 73.1 | 72.7 | met |
@@ -66,6 +66,12 @@ extracted. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high passives), ss_
 | startup (us) | <= 3 | 1.00 | 1.10 | 1.10 | 0.90 | met |
 | model agreement (% of full scale) | <= 0.03 | | | | | model not built |
 | sfdr, stretch (dB) | >= 66 | | | | | model not built |
+
+The function rows are not from that run. The first build's measurement gave half the
+share of the full-scale sample and judged each case two cycles after an operating point;
+the figures above come from `signoff sim signoff/maisa.toml function --corner X` with the
+benches that run in the periodic steady state, on the schematic. At ff_hot the row reads
+0.677 %.
 
 Each miss, with its measured figure and its cause, stands in `signoff/pending`, which also
 lists the parts not built yet (the layout of ota_core, the behavioural model and two planted
