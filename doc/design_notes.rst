@@ -219,8 +219,10 @@ The refresh capacitors are connected to the outputs only in P1, so the amplify-p
 do not see them. ``signoff sim signoff/maisa.toml loop`` gives a common-mode margin of 92.3
 degrees at tt and 94.1 at ss_hot (92.0 and 93.9 with the first CMFB), and 97.8, 91.5 and
 92.0 degrees at ss_cold, ff_cold and ff_hot. The startup row falls from 1.00 us to 0.60 us
-at tt and from 1.10 us to 0.90 us at ss_hot, and the settle row stays at 0.0045 % (tt)
-and 0.031 % (ss_hot).
+at tt and from 1.10 us to 0.90 us at ss_hot (0.80 us, 0.50 us and 0.60 us at ss_cold,
+ff_cold and ff_hot), and the settle row stays at 0.0045 % (tt) and 0.031 % (ss_hot), with
+0.0041 %, 0.0028 % and 0.014 % at ss_cold, ff_cold and ff_hot. At tt the noise (335 uV
+and 405 uV), power (2.26 mW) and boost benches give the figures of the first CMFB.
 
 Common mode that moves with the signal and the supply
 -----------------------------------------------------
@@ -244,9 +246,10 @@ Transient time step
 With a print step of 0.1 ns, ngspice also limits its internal step to 0.1 ns, and a
 warm-up deck of 16 cycles (not kept) took 21.6 s at ss_hot. With 0.5 ns it took 7.2 s,
 and the held samples of the two runs differ by at most 6.5 uV (0.0008 % of a full-scale
-sample). The supply bench at tt with mismatch off gives 0.5255 mV with 0.5 ns and 0.5245
-mV with 1 ns, and the single cases differ by up to 12 uV, for only 13 % less time (30.4 s
-against 34.9 s). The function, supply, settle and offset decks use 0.5 ns. The supply and
+sample). The supply bench at tt with mismatch off gives 0.5182 mV with 0.1 ns (109 s),
+0.5255 mV with 0.5 ns (34.9 s) and 0.5245 mV with 1 ns (30.4 s); single cases differ
+by up to 10 uV between 0.1 ns and 0.5 ns, and 1 ns saves too little to be worth its
+further 12 uV. The function, supply, settle and offset decks use 0.5 ns. The supply and
 clock edges are breakpoints of their sources, so the solver still steps finely across
 them.
 
@@ -284,5 +287,5 @@ one thread, with the other benches of the project running beside it:
      -
      - ``-j 1``, 4.9 s a sample
 
-The supply row at five corners with 8 samples each takes about 24 CPU-minutes, which is
-3 minutes of wall time on 8 cores.
+The supply row with 8 samples took 276.0 s at ss_cold and 292.6 s at ff_hot in the same
+way, so at five corners it takes about 24 CPU-minutes, 3 minutes of wall time on 8 cores.

@@ -118,8 +118,8 @@ fail; a listed item that passes fails, so the list stays current.
 |---|---|
 | xschem/ | leaf schematics, the xschemrc that points at the kit, and typeout.py, which types out bias, boost_n and boost_p from their device tables |
 | spice/ | ota_core, sc_network (the flip-around capacitors and their switches) and maisa, written by hand |
-| benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), and the sources and converter load they share (sources.inc, converter.inc) |
-| maisa/ | Python measurement code of the benches and the two project checks |
+| benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), the sources and converter load they share (sources.inc, converter.inc), and the input, supply and clock sources of the function, supply and settle decks (*_drive.inc, written by `make drives`) |
+| maisa/ | Python measurement code of the benches, the generator of the *_drive.inc sources (drive.py) and the two project checks |
 | signoff/ | maisa.toml, the copy of maisa.limits.toml, pending |
 | doc/ | design review and design notes |
 | tests/ | tests of the measurement code; cases/ written here, faults/ with the planted patches |
