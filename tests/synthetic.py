@@ -24,6 +24,7 @@ def write(path, cycles, supply=1.8, vdd=None, step=0.1e-9, hold_lag=0.0, common=
         starts.append(start)
         start += max(PERIOD, 52e-9 + amplify + 3e-9)
     count = int(start / step) + 1
+    levels = common or [0.85] * len(cycles)
     with open(path, "w") as handle:
         marker = " v(cases) v(xdut.otp) v(xdut.otn)" if cases is not None else ""
         handle.write(" time v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)" + marker + "\n")
@@ -35,7 +36,6 @@ def write(path, cycles, supply=1.8, vdd=None, step=0.1e-9, hold_lag=0.0, common=
             p1e = supply if time < sample_edge else 0.0
             p2 = supply if amplify_start <= time < amplify_end + 0.5e-9 else 0.0
             p2e = supply if amplify_start <= time < amplify_end else 0.0
-            levels = common or [0.85] * len(cycles)
             now = time >= amplify_end - hold_lag
             previous = number - 1 if number else None
             value = held if now else (cycles[previous][1] if previous is not None else 0.0)
