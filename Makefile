@@ -7,10 +7,12 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells_lvs/%.spic
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists stage test unit checks signoff clean
+.PHONY: all deps netlists layout layout-plot stage test unit checks signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS) $(CELL_NETLISTS)
 
@@ -41,6 +43,20 @@ build/cells_lvs/%.spice: build/lvs/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
+layout: build/layout/ota_core.gds
+
+# a script error leaves Magic at its prompt, so stdin is closed and the output is checked
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/layout/ota_core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ota_core.log; echo "no layout written"; exit 1; }
+
+layout-plot: doc/ota_core_layout.png
+
+doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 deps:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
 
@@ -55,10 +71,10 @@ checks: netlists
 	$(PYTHON) -m maisa.oplist
 	$(PYTHON) -m maisa.switch_sweep
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: deps netlists unit checks signoff
+test: deps netlists layout unit checks signoff
 
 clean:
 	rm -rf build
