@@ -67,36 +67,44 @@ set capacitors {
 
 set ports {VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB}
 
-# rows from the bottom up, each a list of rings: ring net then its units
-proc alternate {a b count} {
-  set units {}
-  for {set i 0} {$i < $count} {incr i} {lappend units $a $b}
-  return $units
+# rows from the bottom up, each a list of rings: ring net, then its units
+proc units {name} {
+  global devices
+  set index [lsearch -exact $devices $name]
+  lassign [lrange $devices [expr {$index + 4}] [expr {$index + 5}]] nf unit
+  if {$nf % $unit} { error "$name: $nf fingers are no whole number of $unit-finger units" }
+  return [expr {$nf / $unit}]
 }
-proc centroid {a b count} {
-  set units {}
-  for {set i 0} {$i < $count / 2} {incr i} {lappend units $a $b $b $a}
-  return $units
+proc repeat {name} { return [lrepeat [units $name] $name] }
+proc alternate {a b} {
+  set order {}
+  for {set i 0} {$i < [units $a]} {incr i} { lappend order $a $b }
+  return $order
+}
+proc centroid {a b} {
+  set order {}
+  for {set i 0} {$i < [units $a] / 2} {incr i} { lappend order $a $b $b $a }
+  return $order
 }
 
 set rows [list \
   [list [list VSS n.XM15 n.XM13 n.XM14 n.XM12 n.XM4 n.XM6 n.XM7 n.XM5 n.XM16 n.XM18 n.XM17 n.XM19]] \
   [list [list n.TAIL n.XM2 n.XM3]] \
   [list [list VDD n.XM10 n.XM8 n.XM1 n.XM9 n.XM11]] \
-  [list [list VSS dummy:m.XM9 {*}[alternate m.XM9 m.XM10 5] dummy:m.XM10]] \
-  [list [list VSS dummy:m.XM11 {*}[alternate m.XM11 m.XM12 5] dummy:m.XM12]] \
-  [list [list VSS dummy:m.XM3 {*}[centroid m.XM3 m.XM4 2] dummy:m.XM4]] \
-  [list [list TAIL dummy:m.XM1 {*}[centroid m.XM1 m.XM2 4] dummy:m.XM2]] \
-  [list [list VDD dummy:m.XM5 {*}[centroid m.XM5 m.XM6 8] dummy:m.XM6]] \
-  [list [list VDD dummy:m.XM7 {*}[alternate m.XM7 m.XM8 11] dummy:m.XM8]] \
-  [list [list VDD dummy:m.XMT m.XMT m.XMT m.XMT m.XMT m.XMT m.XMT dummy:m.XMT]] \
+  [list [list VSS dummy:m.XM9 {*}[alternate m.XM9 m.XM10] dummy:m.XM10]] \
+  [list [list VSS dummy:m.XM11 {*}[alternate m.XM11 m.XM12] dummy:m.XM12]] \
+  [list [list VSS dummy:m.XM3 {*}[centroid m.XM3 m.XM4] dummy:m.XM4]] \
+  [list [list TAIL dummy:m.XM1 {*}[centroid m.XM1 m.XM2] dummy:m.XM2]] \
+  [list [list VDD dummy:m.XM5 {*}[centroid m.XM5 m.XM6] dummy:m.XM6]] \
+  [list [list VDD dummy:m.XM7 {*}[alternate m.XM7 m.XM8] dummy:m.XM8]] \
+  [list [list VDD dummy:m.XMT {*}[repeat m.XMT] dummy:m.XMT]] \
   [list [list VDD p.XM12 p.XM4 p.XM6 p.XM7 p.XM5 p.XM16]] \
   [list [list p.CA p.XM15 p.XM13 p.XM14] [list p.CB p.XM18 p.XM17 p.XM19]] \
   [list [list VSS p.XM10 p.XM8 p.XM2 p.XM1 p.XM3 p.XM9 p.XM11]] \
   [list [list {} n.XC2 p.XC2 p.XC1 n.XC1]] \
 ]
 
-# spacing
+# spacing, in um
 set unit_gap 0.5
 set cap_gap 2.0
 set ring_x 1.5
@@ -104,7 +112,7 @@ set ring_y 0.8
 set ring_gap 4.0
 set track_pitch 0.8
 set channel_min 3.0
-set edge 0.8
+set channel_edge 0.8
 
 # painting
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
@@ -135,6 +143,10 @@ proc stub {x y0 y1} {
   rect m3 [expr {$x - 0.2}] [expr {min($y0, $y1) - 0.2}] [expr {$x + 0.2}] [expr {max($y0, $y1) + 0.2}]
 }
 
+# the generator's gate contact centre beyond the diffusion edge, and its finger pitch beyond L
+proc gate_offset {model} { return [expr {[string match nfet* $model] ? 0.275 : 0.32}] }
+set finger_extra 0.29
+
 drc off
 snap internal
 load ota_core
@@ -142,236 +154,208 @@ box values 0 0 0 0
 
 # generated cells
 foreach {name model w l nf unit drain gate source} $devices {
-  set device($name) [list $model $w $l $nf $unit $drain $gate $source]
+  set device($name) [list $model [expr {double($w) / $nf}] $l $unit $drain $gate $source]
 }
 foreach {name w l top bottom} $capacitors {
-  set device($name) [list cap_mim_m3_1 $w $l 1 1 $top {} $bottom]
+  set device($name) [list cap_mim_m3_1 $w $l 1 $top {} $bottom]
 }
 set count 0
 proc generate {name ring} {
   global device count
-  lassign $device([string map {dummy: {}} $name]) model w l nf unit drain gate source
+  lassign $device([string map {dummy: {}} $name]) model w l fingers drain gate source
   if {[string match dummy:* $name]} {
-    lassign [list 2 $ring $ring $ring] unit drain gate source
+    lassign [list 2 $ring $ring $ring] fingers drain gate source
   }
+  # two copies of one cell must not be placed on top of each other
   set instance u[incr count]
   box position [expr {$count * 50}]um -500um
   if {$model eq "cap_mim_m3_1"} {
     magic::gencell sky130::sky130_fd_pr__$model $instance w $w l $l
   } else {
-    magic::gencell sky130::sky130_fd_pr__$model $instance w [expr {double($w) / $nf}] l $l nf $unit guard 0
+    magic::gencell sky130::sky130_fd_pr__$model $instance w $w l $l nf $fingers guard 0
   }
   select cell $instance
   lassign [sky130::getbox] x0 y0 x1 y1
-  return [list $instance $model [expr {double($w) / $nf}] $l $unit $drain $gate $source \
-    [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+  return [dict create instance $instance model $model w $w l $l fingers $fingers \
+    drain $drain gate $gate source $source width [expr {$x1 - $x0}] height [expr {$y1 - $y0}]]
 }
 
 # placement along each row, centred on the axis
 set placed {}
-set row_index 0
 foreach row $rows {
   set x 0.0
   set units {}
   set rings {}
   set half 0.0
   foreach ring $row {
-    set ring_net [lindex $ring 0]
-    set first $x
+    set start $x
     foreach name [lrange $ring 1 end] {
-      set entry [generate $name $ring_net]
-      set width [lindex $entry 8]
-      lappend units [list {*}$entry [expr {$x + $ring_x + $width / 2.0}]]
+      set unit [generate $name [lindex $ring 0]]
+      set width [dict get $unit width]
+      dict set unit x [expr {$x + $ring_x + $width / 2.0}]
+      lappend units $unit
+      set half [expr {max($half, [dict get $unit height] / 2.0)}]
       set x [expr {$x + $width + ([string match *XC* $name] ? $cap_gap : $unit_gap)}]
-      set half [expr {max($half, [lindex $entry 9] / 2.0)}]
     }
-    set x [expr {[lindex $units end 10] + [lindex $units end 8] / 2.0 + $ring_x}]
-    lappend rings [list $ring_net $first $x]
+    set x [expr {[dict get $unit x] + $width / 2.0 + $ring_x}]
+    lappend rings [list [lindex $ring 0] $start $x]
     set x [expr {$x + $ring_gap}]
   }
-  set shift [expr {-($x - $ring_gap) / 2.0}]
-  lappend placed [list $units $rings $shift $half]
+  set shift [expr {($ring_gap - $x) / 2.0}]
+  foreach unit $units {
+    dict set unit x [expr {[dict get $unit x] + $shift}]
+    lappend shifted $unit
+  }
+  set moved {}
+  foreach ring $rings {
+    lassign $ring net x0 x1
+    lappend moved [list $net [expr {$x0 + $shift}] [expr {$x1 + $shift}]]
+  }
+  lappend placed [list $shifted $moved $half]
+  unset shifted
 }
 
-# pins: net, x, y from the row centre, up or down
-set row_pins {}
-foreach row $placed {
-  lassign $row units rings shift half
+# pins: net, x, y from the row centre, the side of the row it leaves by, and its kind
+proc pins {row} {
+  global ring_y
+  lassign $row units rings half
   set pins {}
   foreach unit $units {
-    lassign $unit instance model w l nf drain gate source width height xc
-    set xc [expr {$xc + $shift}]
-    if {$model eq "cap_mim_m3_1"} {
-      lappend pins [list $drain [expr {$xc - $width / 2.0 + 0.2 + $l / 2.0}] [expr {-$height / 2.0 - 1.7}] down top]
-      lappend pins [list $source [expr {$xc + $width / 2.0 - 0.26}] [expr {-$height / 2.0}] down bottom]
-      continue
+    dict with unit {
+      if {$model eq "cap_mim_m3_1"} {
+        lappend pins [list $drain [expr {$x - $width / 2.0 + 0.2 + $l / 2.0}] [expr {-$height / 2.0 - 1.7}] down top]
+        lappend pins [list $source [expr {$x + $width / 2.0 - 0.26}] [expr {-$height / 2.0}] down bottom]
+      } else {
+        lappend pins [list $source [expr {$x - 0.4}] [expr {-$w / 2.0 + 0.5}] up strap]
+        lappend pins [list $drain [expr {$x + 0.4}] [expr {$w / 2.0 - 0.5}] up strap]
+        lappend pins [list $gate $x [expr {-$w / 2.0 - [gate_offset $model]}] down gate]
+      }
     }
-    lappend pins [list $source [expr {$xc - 0.4}] [expr {-$w / 2.0 + 0.5}] up]
-    lappend pins [list $drain [expr {$xc + 0.4}] [expr {$w / 2.0 - 0.5}] up]
-    set pad [expr {[string match nfet* $model] ? 0.275 : 0.32}]
-    lappend pins [list $gate $xc [expr {-$w / 2.0 - $pad}] down]
   }
   foreach ring $rings {
     lassign $ring net x0 x1
     if {$net eq {}} continue
-    foreach x [list [expr {$x0 + 0.6}] [expr {$x1 - 0.6}]] {
-      lappend pins [list $net [expr {$x + $shift}] [expr {$half + $ring_y}] up ring]
-    }
+    lappend pins [list $net [expr {$x0 + 0.6}] [expr {$half + $ring_y}] up ring]
+    lappend pins [list $net [expr {$x1 - 0.6}] [expr {$half + $ring_y}] up ring]
   }
-  lappend row_pins $pins
+  return $pins
 }
 
-# channels: nets going up from the row below, then nets coming down from the row above
+# channels between rows: first the nets leaving the row below, then those leaving the row above
 set channels {}
-for {set i 0} {$i <= [llength $placed]} {incr i} {
-  set up {}
-  set down {}
-  if {$i > 0} {
-    foreach pin [lindex $row_pins [expr {$i - 1}]] {
-      if {[lindex $pin 3] eq "up" && [lsearch $up [lindex $pin 0]] < 0} { lappend up [lindex $pin 0] }
-    }
-  }
-  if {$i < [llength $placed]} {
-    foreach pin [lindex $row_pins $i] {
-      if {[lindex $pin 3] eq "down" && [lsearch $down [lindex $pin 0]] < 0} { lappend down [lindex $pin 0] }
-    }
-  }
-  lappend channels [list [lsort $up] [lsort $down]]
-}
-
-# vertical stacking
-set y 0.0
-set track_y {}
+set bottom 0.0
 set row_y {}
 for {set i 0} {$i <= [llength $placed]} {incr i} {
-  lassign [lindex $channels $i] up down
+  set ends {}
+  if {$i > 0} { lappend ends up [expr {$i - 1}] }
+  if {$i < [llength $placed]} { lappend ends down $i }
   set tracks {}
-  set t [expr {$y + $edge}]
-  foreach net $up {
-    lappend tracks $net $t up
-    set t [expr {$t + $track_pitch}]
+  set t [expr {$bottom + $channel_edge}]
+  foreach {side index} $ends {
+    set nets {}
+    foreach pin [pins [lindex $placed $index]] {
+      lassign $pin net x y leaves
+      if {$leaves eq $side} { dict lappend nets $net [list $x $y] }
+    }
+    foreach net [lsort [dict keys $nets]] {
+      lappend tracks [list $net $t $index [dict get $nets $net]]
+      set t [expr {$t + $track_pitch}]
+    }
   }
-  foreach net $down {
-    lappend tracks $net $t down
-    set t [expr {$t + $track_pitch}]
-  }
-  set height [expr {max($channel_min, $t - $track_pitch + $edge - $y)}]
-  lappend track_y $tracks
-  set y [expr {$y + $height}]
+  lappend channels $tracks
+  set bottom [expr {$bottom + max($channel_min, $t - $track_pitch + $channel_edge - $bottom)}]
   if {$i == [llength $placed]} break
-  set half [lindex $placed $i 3]
-  set outer [expr {$half + $ring_y + 0.5}]
-  lappend row_y [expr {$y + $outer}]
-  set y [expr {$y + 2 * $outer}]
+  set outer [expr {[lindex $placed $i 2] + $ring_y + 0.5}]
+  lappend row_y [expr {$bottom + $outer}]
+  set bottom [expr {$bottom + 2 * $outer}]
 }
 
-# devices and guard rings
+# devices, straps and guard rings
 set right 0.0
-foreach row $placed pins $row_pins yc $row_y {
-  lassign $row units rings shift half
+foreach row $placed yc $row_y {
+  lassign $row units rings half
   foreach unit $units {
-    lassign $unit instance model w l nf drain gate source width height xc
-    set xc [expr {$xc + $shift}]
-    select cell $instance
-    move to [grid [expr {$xc - $width / 2.0}]]um [grid [expr {$yc - $height / 2.0}]]um
-    if {$model eq "cap_mim_m3_1"} continue
-    set pitch [expr {$l + 0.29}]
-    set first [expr {$xc - $nf * $pitch / 2.0}]
-    set last [expr {$xc + $nf * $pitch / 2.0}]
-    set sy [expr {$yc - $w / 2.0 + 0.5}]
-    set dy [expr {$yc + $w / 2.0 - 0.5}]
-    rect m2 [expr {$first - 0.2}] [expr {$sy - 0.2}] [expr {$last + 0.2}] [expr {$sy + 0.2}]
-    rect m2 [expr {$first - 0.2}] [expr {$dy - 0.2}] [expr {$last + 0.2}] [expr {$dy + 0.2}]
-    for {set k 0} {$k <= $nf} {incr k} {
-      via1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $dy : $sy}]
+    dict with unit {
+      select cell $instance
+      move to [grid [expr {$x - $width / 2.0}]]um [grid [expr {$yc - $height / 2.0}]]um
+      if {$model eq "cap_mim_m3_1"} continue
+      set pitch [expr {$l + $finger_extra}]
+      set first [expr {$x - $fingers * $pitch / 2.0}]
+      set last [expr {$x + $fingers * $pitch / 2.0}]
+      set source_y [expr {$yc - $w / 2.0 + 0.5}]
+      set drain_y [expr {$yc + $w / 2.0 - 0.5}]
+      foreach strap [list $source_y $drain_y] {
+        rect m2 [expr {$first - 0.2}] [expr {$strap - 0.2}] [expr {$last + 0.2}] [expr {$strap + 0.2}]
+      }
+      for {set k 0} {$k <= $fingers} {incr k} {
+        via1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $drain_y : $source_y}]
+      }
+      # the top contacts are strapped too, since a lone one is below the metal1 area rule
+      foreach side {-1 1} {
+        set bar [expr {$yc + $side * ($w / 2.0 + [gate_offset $model])}]
+        rect m1 [expr {$first + 0.17}] [expr {$bar - 0.115}] [expr {$last - 0.17}] [expr {$bar + 0.115}]
+      }
     }
-    set pad [expr {[string match nfet* $model] ? 0.275 : 0.32}]
-    set gy [expr {$yc - $w / 2.0 - $pad}]
-    foreach bar [list $gy [expr {$yc + $w / 2.0 + $pad}]] {
-      rect m1 [expr {$first + 0.17}] [expr {$bar - 0.115}] [expr {$last - 0.17}] [expr {$bar + 0.115}]
-    }
-    via1 $xc $gy
   }
   foreach ring $rings {
     lassign $ring net x0 x1
     if {$net eq {}} continue
-    set x0 [expr {$x0 + $shift}]
-    set x1 [expr {$x1 + $shift}]
     set right [expr {max($right, $x1)}]
     box values [grid $x0]um [grid [expr {$yc - $half - $ring_y}]]um \
       [grid $x1]um [grid [expr {$yc + $half + $ring_y}]]um
-    if {$net in {VSS}} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+    if {$net eq "VSS"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
   }
-  foreach pin $pins {
-    lassign $pin net x y direction kind
+  foreach pin [pins $row] {
+    lassign $pin net x y leaves kind
     set y [expr {$yc + $y}]
-    if {$kind eq "ring"} {
-      square $x $y 0.17
-      sky130::mcon_draw
-      via1 $x $y
-    } elseif {$kind eq "top"} {
-      rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $yc
-      via3 $x $y
-      continue
-    } elseif {$kind eq "bottom"} {
-      continue
+    switch $kind {
+      ring { square $x $y 0.17; sky130::mcon_draw; via1 $x $y; via2 $x $y }
+      gate { via1 $x $y; via2 $x $y }
+      strap { via2 $x $y }
+      top { rect m4 [expr {$x - 0.5}] $y [expr {$x + 0.5}] $yc; via3 $x $y }
     }
-    via2 $x $y
   }
 }
 
-# tracks, and trunks on the right for nets on more than one track
-set trunk_x [expr {$right + 2.0}]
-foreach tracks $track_y {
-  foreach {net t side} $tracks { lappend on_tracks($net) $t }
+# tracks, with a trunk on the right for every port and every net on more than one track
+foreach channel $channels {
+  foreach track $channel { lappend on_tracks([lindex $track 0]) [lindex $track 1] }
 }
 set trunks {}
+set trunk_x [expr {$right + 2.0}]
 foreach net [lsort [array names on_tracks]] {
   if {[llength $on_tracks($net)] > 1 || $net in $ports} {
     dict set trunks $net $trunk_x
     set trunk_x [expr {$trunk_x + $track_pitch}]
   }
 }
-foreach tracks $track_y pins_below [concat {{}} $row_pins] pins_above [concat $row_pins {{}}] \
-    yc_below [concat {{}} $row_y] yc_above [concat $row_y {{}}] {
-  foreach {net t side} $tracks {
+foreach channel $channels {
+  foreach track $channel {
+    lassign $track net t index ends
     set xs {}
-    foreach pin $pins_below {
-      lassign $pin pin_net x y direction
-      if {$pin_net eq $net && $direction eq "up" && $side eq "up"} {
-        lappend xs $x
-        stub $x [expr {$yc_below + $y}] $t
-        via2 $x $t
-      }
-    }
-    foreach pin $pins_above {
-      lassign $pin pin_net x y direction
-      if {$pin_net eq $net && $direction eq "down" && $side eq "down"} {
-        lappend xs $x
-        stub $x [expr {$yc_above + $y}] $t
-        via2 $x $t
-      }
+    foreach end $ends {
+      lassign $end x y
+      stub $x [expr {[lindex $row_y $index] + $y}] $t
+      via2 $x $t
+      lappend xs $x
     }
     set xs [lsort -real $xs]
-    set x0 [lindex $xs 0]
     set x1 [lindex $xs end]
     if {[dict exists $trunks $net]} {
       set x1 [dict get $trunks $net]
       via2 $x1 $t
     }
-    rect m2 [expr {$x0 - 0.2}] [expr {$t - 0.2}] [expr {$x1 + 0.2}] [expr {$t + 0.2}]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$t - 0.2}] [expr {$x1 + 0.2}] [expr {$t + 0.2}]
   }
 }
 dict for {net x} $trunks {
-  set ts [lsort -real $on_tracks($net)]
-  stub $x [lindex $ts 0] [lindex $ts end]
+  set levels [lsort -real $on_tracks($net)]
+  stub $x [lindex $levels 0] [lindex $levels end]
 }
 
 # port labels on the trunks
 foreach net $ports {
-  set x [dict get $trunks $net]
-  set t [lindex [lsort -real $on_tracks($net)] 0]
-  square $x $t 0.2
+  square [dict get $trunks $net] [lindex [lsort -real $on_tracks($net)] 0] 0.2
   label $net c m3
   port make
 }
