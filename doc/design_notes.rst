@@ -11,6 +11,10 @@ operating-point, AC and transient decks of that block alone at the corner named,
 were run while it was sized and are not kept. Operating-point margins come from
 ``make checks``.
 
+The entries on the layout of ota_core come from ``signoff extract signoff/ota_core.toml
+ota_core`` and ``signoff run signoff/ota_core.toml``, and their one figure (the gain) is
+from the extracted layout.
+
 Input pair threshold
 --------------------
 
@@ -180,3 +184,47 @@ The supply bench run once with mismatch off (``signoff sim signoff/maisa.toml su
 ff_cold most of the shift does not come from mismatch: the two outputs sit at 0.45 V and
 1.25 V at full scale, and the devices on them meet a supply edge at different operating
 points. Mismatch adds up to 0.16 mV (ss_cold, 0.620 mV over 8 samples).
+
+Shorts between rising and falling stubs
+---------------------------------------
+
+The first extraction of the drawn core joined VDD, VSS, VBP and VCMFB into one net. A net
+that leaves both rows of a channel (VSS rises from the ring ties below and descends from
+the dummy gates above) has a track in each half of the channel, and every stub of that
+net was run to both tracks. The rising stubs then crossed the falling gate stubs, which lie
+0.4 um away, and touched them. Each track now takes only the stubs of its own half, and
+LVS matches.
+
+First cell generated with no box
+--------------------------------
+
+After the sizes were moved into the table, LVS failed with boost_n's gates GN1, GN2 and
+VRN joined. The first generated cell had been placed before the edit cell had a box, so
+its bounding box read 5 nm wide, and the next unit was placed on top of it. The script
+sets a box right after loading the cell.
+
+First DRC of the drawn core
+---------------------------
+
+Once LVS matched, DRC found four kinds of error, all of them fixed in the script.
+
+1. Metal1 area (0.083 um2): a lone top gate contact of an L = 0.3 um or 0.35 um finger
+   is 0.07 um2. The top contacts are now strapped like the bottom ones.
+2. Metal3 spacing (0.3 um): the source stub and the gate stub of one unit are 0.4 um
+   apart, and their via pads came within 0.225 um corner to corner. The source and drain
+   straps moved from 0.35 um to 0.5 um inside the diffusion.
+3. Metal3 area (0.24 um2): a trunk with one track was a 0.4 um square. Short stubs are
+   stretched to 0.8 um.
+4. MIM spacing (1.2 um from the bottom plate to other metal3, 1.34 um from the top plate):
+   the capacitors stood 0.5 um apart and the top plate's via 0.75 um below the plate.
+   They are now 2 um apart, with the via 1.7 um below the plate.
+
+Bias generator in the drawn core's configuration
+------------------------------------------------
+
+With bias listed as a cell of signoff/ota_core.toml (``layout = ""``), the gain row failed
+with "bias has no layout yet; met on the schematic", although ota_core itself was
+extracted. A cell without a layout turns the row into a schematic figure. The bias
+generator is now a ``[spice] include`` of ``build/cells/bias.spice`` and not a cell, and
+the row is judged on the extracted core (85.1 dB at ff_hot, the lowest corner).
+

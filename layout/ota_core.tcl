@@ -1,5 +1,3 @@
-# ota_core: ota_main with boost_n and boost_p, drawn from the kit's device generators
-
 # device sizes
 # name       model          W     L     nf  unit  drain   gate    source
 set devices {
@@ -150,6 +148,7 @@ set finger_extra 0.29
 drc off
 snap internal
 load ota_core
+# without a box the first generated cell reads back as a 5 nm square
 box values 0 0 0 0
 
 # generated cells

@@ -1,0 +1,141 @@
+Layout of ota_core
+==================
+
+ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage. It is
+drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
+kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
+vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
+does too. The cell is 122.6 um wide and 226.7 um tall (27,782 um2).
+
+.. image:: ota_core_layout.png
+
+``make layout-plot`` redraws the picture above from the built GDS with
+``layout/plot.py`` (KLayout's layout view).
+
+Floorplan
+---------
+
+The devices stand in rows, each centred on the vertical axis of the cell. The main
+amplifier is in the middle, boost_n below it and boost_p above it. Every row is closed by
+its own guard ring: a substrate ring tied to VSS around NMOS, and an n-well ring around
+PMOS that is tied to the well's net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row, from the bottom
+     - ring
+     - units, left to right
+   * - boost_n NMOS
+     - VSS
+     - XM15 XM13 XM14 XM12 XM4 XM6, then their mirror XM7 XM5 XM16 XM18 XM17 XM19
+   * - boost_n input pair
+     - boost_n's TAIL
+     - XM2 XM3
+   * - boost_n PMOS
+     - VDD
+     - XM10 XM8 XM1 XM9 XM11
+   * - main sinks
+     - VSS
+     - dummy, XM9 and XM10 alternating (5 units of 6 fingers each), dummy
+   * - main CMFB sinks
+     - VSS
+     - dummy, XM11 and XM12 alternating (5 units of 2 fingers each), dummy
+   * - main NMOS cascodes
+     - VSS
+     - dummy, XM3 XM4 XM4 XM3, dummy
+   * - main input pair
+     - TAIL
+     - dummy, XM1 XM2 XM2 XM1 XM1 XM2 XM2 XM1 (units of 4 fingers), dummy
+   * - main PMOS cascodes
+     - VDD
+     - dummy, XM5 XM6 XM6 XM5 four times (units of 2 fingers), dummy
+   * - main PMOS sources
+     - VDD
+     - dummy, XM7 and XM8 alternating (11 units of 2 fingers each), dummy
+   * - main tail
+     - VDD
+     - dummy, six units of XMT, dummy
+   * - boost_p PMOS
+     - VDD
+     - XM12 XM4 XM6, then their mirror XM7 XM5 XM16
+   * - boost_p sense pairs
+     - CA, and CB
+     - XM15 XM13 XM14 in the CA well, XM18 XM17 XM19 in the CB well
+   * - boost_p NMOS
+     - VSS
+     - XM10 XM8 XM2 XM1 XM3 XM9 XM11
+   * - capacitors
+     - none
+     - boost_n XC2, boost_p XC2, boost_p XC1, boost_n XC1
+
+Side 1 of each booster (its A half, which drives the side 1 cascode of the main
+amplifier) is on the left of the axis, and side 2 is its mirror image on the right. The
+input pair is a common centroid, and so are the two cascode pairs. The sinks and the
+PMOS sources alternate unit by unit. A dummy unit at each end of a matched row has its
+gate, source and drain on the ring's net, so LVS drops it as a shorted device.
+
+Devices and sizes
+-----------------
+
+All sizes are in one table at the top of the script, in the schematic's names and with
+the schematic's W, L and fingers. Its ``unit`` column gives the fingers of one drawn unit,
+which must divide the device's fingers. The rows take their unit counts from the table,
+and the placement is computed from the generated cells' bounding boxes, so a change of
+size needs no other edit. The table is not read from the netlist, so a change in
+``xschem/ota_main.sch``, ``boost_n.sch`` or ``boost_p.sch`` must be copied into it, and
+LVS fails until it is.
+
+Each unit is a generated transistor without its own ring. Its sources are strapped by a
+metal2 bar across the bottom of the diffusion, its drains by one across the top, and its
+gate contacts by metal1 bars on both ends of the fingers.
+
+Wiring
+------
+
+Between two rows lies a routing channel of horizontal metal2 tracks, one for each net.
+The source and drain straps of a row and the ties of its ring rise on metal3 to the
+channel above it, and its gates descend to the channel below. The
+tracks of the nets that leave the row below are placed under those of the row above, so
+rising and falling metal3 never meet. A net that has more than one track, and every port,
+has a vertical metal3 trunk on the right of the cell, where each port is labelled on
+metal3. The MIM capacitors reach their channel by a metal4 strap and a via from the top
+plate, and by metal3 from the bottom plate.
+
+Sign-off
+--------
+
+``signoff/ota_core.toml`` signs the drawn core off alone. It lists ota_core with its
+layout and its LVS netlist (``build/cells_lvs/ota_core.spice``, without the wire-load
+estimates), and simulates the gain bench on the extracted netlist at the five corners of
+``signoff/ota_core.limits.toml``. The bias generator stays a schematic: it is given as a
+``[spice] include`` of ``build/cells/bias.spice`` and is not listed as a cell, because a
+listed cell without a layout makes the row count as measured on the schematic.
+
+The figures below come from ``signoff run signoff/ota_core.toml -j 1`` (DRC, LVS,
+extraction with capacitance only, the gain bench and the planted fault). Every gain is
+from the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain, lowest of the centre and both swing ends (dB, limit 80)
+     - 103.2
+     - 105.6
+     - 89.1
+     - 108.0
+     - 85.1
+
+DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. In that
+run the extraction took 2.9 s, the five gain runs 48 s together on one core, DRC 13 s and
+the whole run 55 s. ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
+
+The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row
+out by hand with one unit of XM2 written as XM1. LVS catches it (XM1 100 um and XM2
+60 um against 80 um each).
