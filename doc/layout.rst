@@ -132,9 +132,10 @@ from the extracted layout.
      - 108.0
      - 85.1
 
-DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. In that
-run the extraction took 2.9 s, the five gain runs 48 s together on one core, DRC 13 s and
-the whole run 55 s. ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
+DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. Over
+two such runs the extraction took 3 s to 4 s, the five gain runs 48 s to 53 s together on
+one core, DRC 13 s to 19 s and the whole run about one minute.
+``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
 
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row
 out by hand with one unit of XM2 written as XM1. LVS catches it (XM1 100 um and XM2
