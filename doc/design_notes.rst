@@ -228,3 +228,29 @@ extracted. A cell without a layout turns the row into a schematic figure. The bi
 generator is now a ``[spice] include`` of ``build/cells/bias.spice`` and not a cell, and
 the row is judged on the extracted core (85.1 dB at ff_hot, the lowest corner).
 
+Supply edges and the drawn core
+-------------------------------
+
+The drawn core was tried in the stage with a copy of signoff/maisa.toml that names its
+layout, running ``signoff sim COPY function --corner tt``. The first layout read 0.070 %
+against 0.030 % on the schematic, with the quiet samples still within 0.001 %, so the
+supply edges caused the rise. Its extracted netlist had the two sides loaded unequally by
+the supply: the PMOS cascode gates had 8 fF and 20 fF to VDD, the NMOS cascode gates 2 fF
+and 8 fF, and the outputs 3 fF and 8 fF. Two causes were found and fixed.
+
+1. The dummy gates of every matched row had a VDD or VSS track beside the gate tracks of
+   the row, along its whole length. The dummy gates are now tied straight to their ring.
+2. Tracks and trunks were in alphabetical order, which put side 2 (GP2, OUTP) next to VDD.
+   They are now in mirror order (side 1, shared nets, side 2 reversed), and the booster
+   capacitors sit beside their own booster, which took the 13 fF between GN2 and GP1 off
+   two long trunks.
+
+That layout read 0.099 %, and now the quiet samples were off by 0.067 % at full scale, and
+the loop bench found the differential loop gain 47 degrees from negative feedback at 1 Hz.
+In the channel under the input pair the mirror order ended the lower half with OUTP and
+began the upper half with INP, so the side 2 output ran beside the side 1 summing node
+(3.6 fF, against 0.08 fF from OUTN to INN). A summing node has no DC path, so that
+coupling acts down to DC. A VSS track now separates the two halves of every channel.
+INP to OUTP fell below 0.1 fF, and at tt the function bench reads 0.032 %, settle
+0.0052 % (0.0044 % on the schematic) and the loop bench 90.1 degrees (90.7 degrees).
+

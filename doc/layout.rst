@@ -5,7 +5,7 @@ ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage
 drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
 kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
 vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
-does too. The cell is 122.6 um wide and 226.7 um tall (27,782 um2).
+does too. The cell is 122.6 um wide and 238.8 um tall (29,265 um2).
 
 .. image:: ota_core_layout.png
 
@@ -26,6 +26,9 @@ PMOS that is tied to the well's net.
    * - row, from the bottom
      - ring
      - units, left to right
+   * - boost_n capacitors
+     - none
+     - XC2 XC1
    * - boost_n NMOS
      - VSS
      - XM15 XM13 XM14 XM12 XM4 XM6, then their mirror XM7 XM5 XM16 XM18 XM17 XM19
@@ -65,15 +68,17 @@ PMOS that is tied to the well's net.
    * - boost_p NMOS
      - VSS
      - XM10 XM8 XM2 XM1 XM3 XM9 XM11
-   * - capacitors
+   * - boost_p capacitors
      - none
-     - boost_n XC2, boost_p XC2, boost_p XC1, boost_n XC1
+     - XC2 XC1
 
 Side 1 of each booster (its A half, which drives the side 1 cascode of the main
 amplifier) is on the left of the axis, and side 2 is its mirror image on the right. The
 input pair is a common centroid, and so are the two cascode pairs. The sinks and the
 PMOS sources alternate unit by unit. A dummy unit at each end of a matched row has its
-gate, source and drain on the ring's net, so LVS drops it as a shorted device.
+gate, source and drain on the ring's net, so LVS drops it as a shorted device. Its gate is
+tied straight down to the ring, so that no supply track runs beside the gate tracks of the
+row.
 
 Devices and sizes
 -----------------
@@ -93,13 +98,19 @@ gate contacts by metal1 bars on both ends of the fingers.
 Wiring
 ------
 
-Between two rows lies a routing channel of horizontal metal2 tracks, one for each net.
+Between two rows lies a routing channel of horizontal metal2 tracks, one for each net
+and side of the channel.
 The source and drain straps of a row and the ties of its ring rise on metal3 to the
 channel above it, and its gates descend to the channel below. The
 tracks of the nets that leave the row below are placed under those of the row above, so
 rising and falling metal3 never meet. A net that has more than one track, and every port,
 has a vertical metal3 trunk on the right of the cell, where each port is labelled on
-metal3. The MIM capacitors reach their channel by a metal4 strap and a via from the top
+metal3. Tracks and trunks are ordered as a mirror image: the side 1 nets first, then the
+nets that both sides share, then the side 2 nets in reverse order (the ``pairs`` list of
+the script), so that the two nets of a pair have like neighbours. Where a channel holds
+both halves, a VSS track between them shields the nets of one row from those of the
+other. Without it the side 2 output ran beside the side 1 summing node (see the design
+notes). The MIM capacitors reach their channel by a metal4 strap and a via from the top
 plate, and by metal3 from the bottom plate.
 
 Sign-off
@@ -132,9 +143,9 @@ from the extracted layout.
      - 108.0
      - 85.1
 
-DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. Over
-two such runs the extraction took 3 s to 4 s, the five gain runs 48 s to 53 s together on
-one core, DRC 13 s to 19 s and the whole run about one minute.
+DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. In
+that run the extraction took 2.7 s, the five gain runs 50 s together on one core, DRC
+11 s and the whole run 58 s.
 ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
 
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row

@@ -65,6 +65,23 @@ set capacitors {
 
 set ports {VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB}
 
+# side 1 and side 2 of every differential net, so that their tracks and trunks mirror
+set pairs {
+  INP OUTN FN1 FP1 GN1 GP1 n.FA n.PA n.CA p.FA p.NA p.CA
+  INN OUTP FN2 FP2 GN2 GP2 n.FB n.PB n.CB p.FB p.NB p.CB
+}
+proc arrange {nets} {
+  global pairs
+  set half [expr {[llength $pairs] / 2}]
+  set first {}
+  set last {}
+  foreach net [lrange $pairs 0 [expr {$half - 1}]] { if {$net in $nets} { lappend first $net } }
+  foreach net [lrange $pairs $half end] { if {$net in $nets} { set last [linsert $last 0 $net] } }
+  set shared {}
+  foreach net [lsort $nets] { if {$net ni $pairs} { lappend shared $net } }
+  return [concat $first $shared $last]
+}
+
 # rows from the bottom up, each a list of rings: ring net, then its units
 proc units {name} {
   global devices
@@ -86,6 +103,7 @@ proc centroid {a b} {
 }
 
 set rows [list \
+  [list [list {} n.XC2 n.XC1]] \
   [list [list VSS n.XM15 n.XM13 n.XM14 n.XM12 n.XM4 n.XM6 n.XM7 n.XM5 n.XM16 n.XM18 n.XM17 n.XM19]] \
   [list [list n.TAIL n.XM2 n.XM3]] \
   [list [list VDD n.XM10 n.XM8 n.XM1 n.XM9 n.XM11]] \
@@ -99,7 +117,7 @@ set rows [list \
   [list [list VDD p.XM12 p.XM4 p.XM6 p.XM7 p.XM5 p.XM16]] \
   [list [list p.CA p.XM15 p.XM13 p.XM14] [list p.CB p.XM18 p.XM17 p.XM19]] \
   [list [list VSS p.XM10 p.XM8 p.XM2 p.XM1 p.XM3 p.XM9 p.XM11]] \
-  [list [list {} n.XC2 p.XC2 p.XC1 n.XC1]] \
+  [list [list {} p.XC2 p.XC1]] \
 ]
 
 # spacing, in um
@@ -163,7 +181,7 @@ proc generate {name ring} {
   global device count
   lassign $device([string map {dummy: {}} $name]) model w l fingers drain gate source
   if {[string match dummy:* $name]} {
-    lassign [list 2 $ring $ring $ring] fingers drain gate source
+    lassign [list 2 $ring {} $ring] fingers drain gate source
   }
   # two copies of one cell must not be placed on top of each other
   set instance u[incr count]
@@ -227,7 +245,9 @@ proc pins {row} {
       } else {
         lappend pins [list $source [expr {$x - 0.4}] [expr {-$w / 2.0 + 0.5}] up strap]
         lappend pins [list $drain [expr {$x + 0.4}] [expr {$w / 2.0 - 0.5}] up strap]
-        lappend pins [list $gate $x [expr {-$w / 2.0 - [gate_offset $model]}] down gate]
+        if {$gate ne {}} {
+          lappend pins [list $gate $x [expr {-$w / 2.0 - [gate_offset $model]}] down gate]
+        }
       }
     }
   }
@@ -256,8 +276,13 @@ for {set i 0} {$i <= [llength $placed]} {incr i} {
       lassign $pin net x y leaves
       if {$leaves eq $side} { dict lappend nets $net [list $x $y] }
     }
-    foreach net [lsort [dict keys $nets]] {
+    foreach net [arrange [dict keys $nets]] {
       lappend tracks [list $net $t $index [dict get $nets $net]]
+      set t [expr {$t + $track_pitch}]
+    }
+    # a VSS shield between the halves, so that no side 2 net runs beside a side 1 net
+    if {$side eq "up" && [dict size $nets] && [llength $ends] > 2} {
+      lappend tracks [list VSS $t $index {}]
       set t [expr {$t + $track_pitch}]
     }
   }
@@ -294,6 +319,14 @@ foreach row $placed yc $row_y {
         set bar [expr {$yc + $side * ($w / 2.0 + [gate_offset $model])}]
         rect m1 [expr {$first + 0.17}] [expr {$bar - 0.115}] [expr {$last - 0.17}] [expr {$bar + 0.115}]
       }
+
+      # dummy gates go straight down to the ring, so no supply track runs beside the gate tracks
+      if {$gate eq {}} {
+        set ring_bottom [expr {$yc - $half - $ring_y}]
+        rect m1 [expr {$x - 0.15}] $ring_bottom [expr {$x + 0.15}] [expr {$yc - $w / 2.0 - [gate_offset $model]}]
+        square $x $ring_bottom 0.17
+        sky130::mcon_draw
+      }
     }
   }
   foreach ring $rings {
@@ -322,7 +355,7 @@ foreach channel $channels {
 }
 set trunks {}
 set trunk_x [expr {$right + 2.0}]
-foreach net [lsort [array names on_tracks]] {
+foreach net [arrange [array names on_tracks]] {
   if {[llength $on_tracks($net)] > 1 || $net in $ports} {
     dict set trunks $net $trunk_x
     set trunk_x [expr {$trunk_x + $track_pitch}]
@@ -337,6 +370,9 @@ foreach channel $channels {
       stub $x [expr {[lindex $row_y $index] + $y}] $t
       via2 $x $t
       lappend xs $x
+    }
+    if {$xs eq {}} {
+      foreach other $channel { foreach end [lindex $other 3] { lappend xs [lindex $end 0] } }
     }
     set xs [lsort -real $xs]
     set x1 [lindex $xs end]
