@@ -82,7 +82,7 @@ proc arrange {nets} {
   return [concat $first $shared $last]
 }
 
-# rows from the bottom up, each a list of rings: ring net, then its units
+# rows from the bottom up, each a list of rings: ring net, then its units (dummy: marks a dummy)
 proc units {name} {
   global devices
   set index [lsearch -exact $devices $name]
@@ -97,6 +97,7 @@ proc alternate {a b} {
   return $order
 }
 proc centroid {a b} {
+  if {[units $a] % 2} { error "$a: a common centroid needs an even number of units" }
   set order {}
   for {set i 0} {$i < [units $a] / 2} {incr i} { lappend order $a $b $b $a }
   return $order
