@@ -151,3 +151,54 @@ that run the extraction took 2.7 s, the five gain runs 50 s together on one core
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row
 out by hand with one unit of XM2 written as XM1. LVS catches it (XM1 100 um and XM2
 60 um against 80 um each).
+
+In the stage
+------------
+
+The stage rows in ``signoff/maisa.toml`` are still judged on the schematic, because that
+configuration does not name the layout yet. It needs one more entry:
+
+.. code-block:: toml
+
+   [[cell]]
+   name = "ota_core"
+   layout = "build/layout/ota_core.gds"
+   schematic = "build/cells_lvs/ota_core.spice"
+
+A copy of ``signoff/maisa.toml`` with this entry, which is not committed, was run one bench
+at a time with ``signoff sim COPY BENCH --corner CORNER -j 1``. The schematic figures are
+those of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - extracted core
+     - schematic
+   * - gain (dB)
+     - tt
+     - 103.2
+     - 103.1
+   * - loop, differential and common-mode phase margin (deg)
+     - tt
+     - 90.1, 92.3
+     - 90.7, 92.0
+   * - settle (%)
+     - tt
+     - 0.0052
+     - 0.0044
+   * - function (% of the full-scale sample)
+     - tt
+     - 0.032
+     - 0.030
+   * - function (% of the full-scale sample)
+     - ss_hot
+     - 0.275
+     - 0.263
+
+The function bench takes 6 to 7 minutes a corner on the extracted core, against 78 s on
+the schematic. The boost bench does not run on it: ``maisa.boostbench`` breaks the booster
+loops inside the subcircuits boost_n and boost_p, and the extracted netlist is flat. Its
+nets keep their names (``xboostn_fa``, ``xboostp_ca``), so the breaks can be found there by
+gate net and by a terminal on a net of the booster.
