@@ -12,8 +12,9 @@ were run while it was sized and are not kept. Operating-point margins come from
 ``make checks``.
 
 The entries on the layout of ota_core come from ``signoff extract signoff/ota_core.toml
-ota_core`` and ``signoff run signoff/ota_core.toml``, and their one figure (the gain) is
-from the extracted layout.
+ota_core``, ``signoff run signoff/ota_core.toml``, and ``signoff sim`` on a copy of
+signoff/maisa.toml that names the layout (see doc/layout.rst). Their figures are from the
+extracted layout, unless they are named as schematic figures.
 
 Input pair threshold
 --------------------

@@ -82,7 +82,9 @@ ota_core is drawn by `layout/ota_core.tcl` and signed off alone by
 `signoff run signoff/ota_core.toml` (DRC, LVS, the gain row on the extracted layout at
 five corners, and a planted layout fault). Its floorplan, wiring and figures are in
 `doc/layout.rst`. On the extracted layout the gain is 103.2 dB at tt and 85.1 dB at its
-lowest corner, ff_hot (limit 80 dB).
+lowest corner, ff_hot (limit 80 dB). With the drawn core in the stage, which
+signoff/maisa.toml does not do yet, the function bench reads 0.032 % at tt and 0.275 % at
+ss_hot (0.030 % and 0.263 % on the schematic).
 
 ## Set-up and use
 
