@@ -220,6 +220,7 @@ foreach row $rows {
     set x [expr {$x + $ring_gap}]
   }
   set shift [expr {($ring_gap - $x) / 2.0}]
+  set shifted {}
   foreach unit $units {
     dict set unit x [expr {[dict get $unit x] + $shift}]
     lappend shifted $unit
@@ -230,7 +231,6 @@ foreach row $rows {
     lappend moved [list $net [expr {$x0 + $shift}] [expr {$x1 + $shift}]]
   }
   lappend placed [list $shifted $moved $half]
-  unset shifted
 }
 
 # pins: net, x, y from the row centre, the side of the row it leaves by, and its kind
@@ -241,6 +241,7 @@ proc pins {row} {
   foreach unit $units {
     dict with unit {
       if {$model eq "cap_mim_m3_1"} {
+        # the top plate starts 0.2 um inside the cell, and its via keeps the MIM spacing below it
         lappend pins [list $drain [expr {$x - $width / 2.0 + 0.2 + $l / 2.0}] [expr {-$height / 2.0 - 1.7}] down top]
         lappend pins [list $source [expr {$x + $width / 2.0 - 0.26}] [expr {-$height / 2.0}] down bottom]
       } else {
