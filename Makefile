@@ -7,10 +7,12 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells_lvs/%.spic
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives stage test unit checks signoff offset-split offset-seed2 crossing clean
+.PHONY: all deps netlists drives layout layout-plot stage test unit checks signoff offset-split offset-seed2 crossing clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS) $(CELL_NETLISTS)
 
@@ -45,6 +47,20 @@ build/cells_lvs/%.spice: build/lvs/%.spice
 drives:
 	$(PYTHON) -m maisa.drive
 
+layout: build/layout/ota_core.gds
+
+# a script error leaves Magic at its prompt, so stdin is closed and the output is checked
+build/layout/ota_core.gds: layout/ota_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/layout/ota_core.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ota_core.log; echo "no layout written"; exit 1; }
+
+layout-plot: doc/ota_core_layout.png
+
+doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
 deps:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
 
@@ -59,20 +75,20 @@ checks: netlists
 	$(PYTHON) -m maisa.oplist
 	$(PYTHON) -m maisa.switch_sweep
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: deps netlists unit checks signoff
+test: deps netlists layout unit checks signoff
 
 # design runs outside CI, recorded in doc/design_notes.rst
-offset-split: netlists
+offset-split: netlists layout
 	$(PYTHON) -m maisa.offset_split
 
-offset-seed2: netlists
+offset-seed2: netlists layout
 	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources
 
 # ss transistors and high passives, cold, at the top of the supply range
-crossing: netlists
+crossing: netlists layout
 	signoff sim signoff/maisa.toml gain loop boost settle startup --corner ss_cold --at vdd=1.9 -j 2 --out build/crossing
 
 clean:
