@@ -68,7 +68,7 @@ stage: deps netlists
 	signoff sim signoff/maisa.toml function --corner tt
 	grep '^\*' build/signoff/maisa.sim.function/spec/function/tt/post.log
 
-unit: deps
+unit: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 
 checks: netlists
