@@ -10,9 +10,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives layout layout-plot stage test unit checks signoff offset-split offset-seed2 crossing clean
+.PHONY: all deps netlists drives layout extracted layout-plot stage test unit checks signoff offset-split offset-seed2 crossing clean
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(SIM_NETLISTS) $(LVS_NETLISTS) $(CELL_NETLISTS)
 
@@ -56,6 +56,13 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_core.tcl < /dev/null > build/layout/ota_core.log 2>&1
 	@test -s $@ || { tail -20 build/layout/ota_core.log; echo "no layout written"; exit 1; }
 
+# signoff extract writes one transistor a finger; the simulated netlist joins them again
+extracted: build/extracted/ota_core_merged.spice
+
+build/extracted/ota_core_merged.spice: build/layout/ota_core.gds $(CELL_NETLISTS) maisa/merge_fingers.py
+	signoff extract signoff/ota_core.toml ota_core
+	$(PYTHON) -m maisa.merge_fingers build/extracted/ota_core.spice $@
+
 layout-plot: doc/ota_core_layout.png
 
 doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
@@ -75,20 +82,20 @@ checks: netlists
 	$(PYTHON) -m maisa.oplist
 	$(PYTHON) -m maisa.switch_sweep
 
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-test: deps netlists layout unit checks signoff
+test: deps netlists layout extracted unit checks signoff
 
 # design runs outside CI, recorded in doc/design_notes.rst
-offset-split: netlists layout
+offset-split: netlists layout extracted
 	$(PYTHON) -m maisa.offset_split
 
-offset-seed2: netlists layout
+offset-seed2: netlists layout extracted
 	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources
 
 # ss transistors and high passives, cold, at the top of the supply range
-crossing: netlists layout
+crossing: netlists layout extracted
 	signoff sim signoff/maisa.toml gain loop boost settle startup --corner ss_cold --at vdd=1.9 -j 2 --out build/crossing
 
 clean:
