@@ -10,14 +10,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # name: process, supply, temperature, passives
 CORNERS = {
+    "tt": ("tt", 1.8, 27, "nom"),
     "ss_cold": ("ss", 1.7, -40, "high"),
     "ss_hot": ("ss", 1.7, 125, "high"),
-    "ss_cold_1v65": ("ss", 1.65, -40, "high"),
-    "ss_hot_1v65": ("ss", 1.65, 125, "high"),
-    "ff_hot_1v7": ("ff", 1.7, 125, "low"),
-    "tt": ("tt", 1.8, 27, "nom"),
     "ff_cold": ("ff", 1.9, -40, "low"),
+    "ff_hot": ("ff", 1.7, 125, "low"),
 }
+
+# the lowest supply that the 100 mV square wave reaches, on each corner of the rows
+CORNERS.update({f"{name}_1v65": (process, 1.65, temperature, passives)
+                for name, (process, supply, temperature, passives) in list(CORNERS.items())})
 
 
 def header(corner):

@@ -1,20 +1,21 @@
 """Operating-point listing of V_DS - V_DSsat for every transistor of ota_core and bias.
 
 ota_core runs open loop with its outputs held through 1e11 H at the centre and at both
-ends of the swing (0.45 V and 1.25 V), at the four corners of the stage's rows and at the
-slow corners with 1.65 V. A transistor with less than 50 mV of margin fails, unless it is off.
+ends of the swing (0.45 V and 1.25 V), at the five corners of the stage's rows and at each
+of them with 1.65 V. A transistor with less than 50 mV of margin fails, unless it is off.
 """
 
 import os
 import re
 import sys
 
+from maisa import kit
 from maisa.kit import ROOT, header, simulate, run_check
 from maisa.waveform import MeasureError
 
 MARGIN = 0.050
 OFF_CURRENT = 10e-9
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_1v65", "ss_hot_1v65")
+CORNERS = tuple(kit.CORNERS)
 LEVELS = {"centre": 0.0, "high": 0.8, "low": -0.8}
 NETLISTS = ("build/cells/ota_core.spice", "build/cells/bias.spice")
 

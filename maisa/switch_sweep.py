@@ -11,7 +11,7 @@ from maisa.kit import ROOT, header, simulate, run_check
 from maisa.waveform import MeasureError
 
 BUDGETS = {"switch_sample": 1300.0, "switch_loop": 300.0}
-CORNERS = ("ss_cold", "ss_cold_1v65", "ss_hot", "ff_hot_1v7")
+CORNERS = ("ss_cold", "ss_cold_1v65", "ss_hot", "ff_hot")
 STEP = 1e-3
 
 

@@ -56,25 +56,25 @@ C {lab_pin.sym} 1220 270 0 1 {name=l26 lab=SN}
 C {lab_pin.sym} 1220 240 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1180 240 0 0 {name=l28 lab=VCN}
 T {vcn replica, 10 ua at 2.5 ua/um} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=MNRR L=0.3 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=MNRR L=0.3 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 1 {name=l29 lab=VRN}
 C {lab_pin.sym} 1820 270 0 1 {name=l30 lab=SN}
 C {lab_pin.sym} 1820 240 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1780 240 0 0 {name=l32 lab=VRN}
 T {vrn replica, main cascode density 9.1 ua/um} 1860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPFC L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPFC L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 510 0 1 {name=l34 lab=VCN}
 C {lab_pin.sym} 20 480 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l36 lab=VBP}
 T {unit source into the vcn replica} 60 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPFR L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MPFR L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 450 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 620 510 0 1 {name=l38 lab=VRN}
 C {lab_pin.sym} 620 480 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 580 480 0 0 {name=l40 lab=VBP}
 T {unit source into the vrn replica} 660 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MP1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=MP1 L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1220 510 0 1 {name=l42 lab=PC1}
 C {lab_pin.sym} 1220 480 0 1 {name=l43 lab=VDD}
@@ -98,13 +98,13 @@ C {lab_pin.sym} 620 750 0 1 {name=l54 lab=N3D}
 C {lab_pin.sym} 620 720 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 580 720 0 0 {name=l56 lab=VCN}
 T {cascode, removes 5 % clm error of mn3} 660 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=MPB L=1 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 720 0 0 {name=MPB L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 1 {name=l57 lab=SP}
 C {lab_pin.sym} 1220 750 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1220 720 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1180 720 0 0 {name=l60 lab=GP}
 T {weak-inversion follower, sp tracks vdd - vdsat - 0.1 v} 1260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPS L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPS L=1 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1820 750 0 1 {name=l62 lab=SP}
 C {lab_pin.sym} 1820 720 0 1 {name=l63 lab=VDD}
@@ -116,13 +116,13 @@ C {lab_pin.sym} 20 990 0 1 {name=l66 lab=VCP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=VCP}
 T {vcp replica, 10 ua at 1.25 ua/um} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.35 W=9.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l69 lab=SP}
 C {lab_pin.sym} 620 990 0 1 {name=l70 lab=VRP}
 C {lab_pin.sym} 620 960 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 580 960 0 0 {name=l72 lab=VRP}
 T {vrp replica, main lvt cascode density 1.15 ua/um} 660 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MPG L=3.2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MPG L=2.7 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1220 990 0 1 {name=l74 lab=GP}
 C {lab_pin.sym} 1220 960 0 1 {name=l75 lab=VDD}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 20 1230 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} -20 1200 0 0 {name=l84 lab=GW}
 T {third-density diode, vdsat 72 mv at ss_cold} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MPFW L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MPFW L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 620 1230 0 1 {name=l86 lab=GW}
 C {lab_pin.sym} 620 1200 0 1 {name=l87 lab=VDD}

@@ -16,7 +16,7 @@ C {ipin.sym} -400 320 0 0 {name=p9 lab=VBP}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=VCN}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=VCP}
 T {typed out by typeout.py from its device table} -400 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VDD}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 20 510 0 1 {name=l34 lab=OUTP}
 C {lab_pin.sym} 20 480 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l36 lab=VCP}
 T {2 units at vcp density} 60 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=M10 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=M10 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 450 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 620 510 0 1 {name=l38 lab=PA}
 C {lab_pin.sym} 620 480 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 580 480 0 0 {name=l40 lab=VBP}
 T {4 units, branch plus half the cm tail} 660 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=M11 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 480 0 0 {name=M11 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 1220 510 0 1 {name=l42 lab=PB}
 C {lab_pin.sym} 1220 480 0 1 {name=l43 lab=VDD}

@@ -23,7 +23,7 @@ C {opin.sym} -300 -280 0 0 {name=p16 lab=FP1}
 C {opin.sym} -300 -240 0 0 {name=p17 lab=FP2}
 T {INP side folds into OUTN} -400 -180 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MT L=1 W=288 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MT L=1 W=864 nf=108 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 380 -700 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 420 -700 0 1 {name=l3 lab=VDD}
@@ -43,24 +43,24 @@ C {lab_pin.sym} 620 -470 0 1 {name=l12 lab=FN2}
 T {low-vt pair, standard vsg leaves no tail room at ss_cold
 40 um2 a side for 1.7 mV sigma, well on TAIL} 160 -460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=M7 L=1 W=176 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=M7 L=1 W=528 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -730 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 980 -700 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1020 -700 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1020 -670 0 1 {name=l16 lab=FP1}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=M8 L=1 W=176 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=M8 L=1 W=528 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -730 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1380 -700 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1420 -700 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1420 -670 0 1 {name=l20 lab=FP2}
 T {22 units, 0.22 mA, I_B1 - I_D1} 1440 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.5 W=576 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l21 lab=FP1}
 C {lab_pin.sym} 980 -500 0 0 {name=l22 lab=GP1}
 C {lab_pin.sym} 1020 -500 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1020 -470 0 1 {name=l24 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.35 W=192 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.5 W=576 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l25 lab=FP2}
 C {lab_pin.sym} 1380 -500 0 0 {name=l26 lab=GP2}
 C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=VDD}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 1420 -470 0 1 {name=l28 lab=OUTP}
 T {low-vt at its shortest, vdsat 0.15 V at ss_hot
 gate stays above 0.55 V for boost_p at ss_cold} 1440 -520 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M3 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M3 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=OUTN}
 C {lab_pin.sym} 980 -300 0 0 {name=l30 lab=GN1}
 C {lab_pin.sym} 1020 -300 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1020 -270 0 1 {name=l32 lab=FN1}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M4 L=0.3 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M4 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 1 {name=l33 lab=OUTP}
 C {lab_pin.sym} 1380 -300 0 0 {name=l34 lab=GN2}
 C {lab_pin.sym} 1420 -300 0 1 {name=l35 lab=VSS}
