@@ -116,7 +116,7 @@ C {lab_pin.sym} 20 990 0 1 {name=l66 lab=VCP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=VCP}
 T {vcp replica, 10 ua at 1.25 ua/um} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.75 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l69 lab=SP}
 C {lab_pin.sym} 620 990 0 1 {name=l70 lab=VRP}
 C {lab_pin.sym} 620 960 0 1 {name=l71 lab=VDD}

@@ -130,11 +130,11 @@ C {lab_pin.sym} 1220 990 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1220 960 0 1 {name=l75 lab=CB}
 C {lab_pin.sym} 1180 960 0 0 {name=l76 lab=VCM}
 T {lvt, twice the sense width} 1260 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 960 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 960 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 930 0 1 {name=l77 lab=OUTP}
 C {lab_pin.sym} 1800 990 0 1 {name=l78 lab=VDD}
 T {34 ff to vdd, boost loop pm above 53 deg} 1860 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l79 lab=OUTN}
 C {lab_pin.sym} 0 1230 0 1 {name=l80 lab=VDD}
 T {34 ff to vdd, boost loop pm above 53 deg} 60 1240 0 0 0.2 0.2 {}

@@ -30,12 +30,12 @@ C {lab_pin.sym} 420 -700 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 420 -670 0 1 {name=l4 lab=TAIL}
 T {tail, 36 PMOS units, 0.36 mA} 460 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M1 L=0.5 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M1 L=0.35 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 220 -500 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 -470 0 1 {name=l8 lab=FN1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M2 L=0.5 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M2 L=0.35 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 580 -500 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 620 -500 0 1 {name=l11 lab=TAIL}
@@ -55,18 +55,18 @@ C {lab_pin.sym} 1420 -700 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1420 -670 0 1 {name=l20 lab=FP2}
 T {22 units, 0.22 mA, I_B1 - I_D1} 1440 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.5 W=576 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.75 W=864 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l21 lab=FP1}
 C {lab_pin.sym} 980 -500 0 0 {name=l22 lab=GP1}
-C {lab_pin.sym} 1020 -500 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 1020 -500 0 1 {name=l23 lab=NWF}
 C {lab_pin.sym} 1020 -470 0 1 {name=l24 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.5 W=576 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.75 W=864 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l25 lab=FP2}
 C {lab_pin.sym} 1380 -500 0 0 {name=l26 lab=GP2}
-C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=NWF}
 C {lab_pin.sym} 1420 -470 0 1 {name=l28 lab=OUTP}
-T {low-vt at its shortest, vdsat 0.15 V at ss_hot
-gate stays above 0.55 V for boost_p at ss_cold} 1440 -520 0 0 0.2 0.2 {}
+T {low-vt, L 0.75 for low dibl, vdsat 0.13 V at 1.25 V out, ff_hot 1.65 V
+n-well on the filtered NWF, drains meet no supply edge} 1440 -520 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M3 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=OUTN}
@@ -141,3 +141,12 @@ C {capa.sym} 1900 0 0 0 {name=CW12 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1900 -30 0 0 {name=l75 lab=INN}
 C {lab_pin.sym} 1900 30 0 0 {name=l76 lab=VSS}
 T {wire estimates, absent from the lvs netlist} 1800 60 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 2300 -500 0 0 {name=RNW W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 -530 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 2300 -470 0 1 {name=l78 lab=NWF}
+C {lab_pin.sym} 2280 -500 0 0 {name=l79 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -500 0 0 {name=CNW model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -530 0 1 {name=l80 lab=NWF}
+C {lab_pin.sym} 2500 -470 0 1 {name=l81 lab=VSS}
+T {20 kohm and 1 pf, cascode n-well off the supply edges} 2300 -420 0 0 0.2 0.2 {}
