@@ -21,8 +21,8 @@ BOOSTER_PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "INP"), ("ipin", "
 CELLS = {
     "boost_n": (BOOSTER_PORTS, [
         ("M1", "pfet_01v8", 96, 1, 12, "TAIL", "VBP", "VDD", "VDD", "4 units, 20 ua into each input"),
-        ("M2", "pfet_01v8_lvt", 10, 0.5, 2, "FA", "INP", "TAIL", "TAIL", "lvt for the 0.25 v input, l 0.5 for gain"),
-        ("M3", "pfet_01v8_lvt", 10, 0.5, 2, "FB", "INN", "TAIL", "TAIL", "lvt for the 0.25 v input, l 0.5 for gain"),
+        ("M2", "pfet_01v8_lvt", 20, 0.5, 4, "FA", "INP", "TAIL", "TAIL", "lvt for the 0.25 v input, l 0.5 for gain"),
+        ("M3", "pfet_01v8_lvt", 20, 0.5, 4, "FB", "INN", "TAIL", "TAIL", "lvt for the 0.25 v input, l 0.5 for gain"),
         ("M4", "nfet_01v8", 16, 1, 4, "FA", "VBN", "VSS", "VSS", "4 units, input plus 2-unit branch"),
         ("M5", "nfet_01v8", 16, 1, 4, "FB", "VBN", "VSS", "VSS", "4 units, input plus 2-unit branch"),
         ("M6", "nfet_01v8", 8, 0.5, 2, "OUTN", "VCN", "FA", "VSS", "2 units at vcn density"),
