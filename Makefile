@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all deps netlists stage test unit checks signoff clean
+.PHONY: all deps netlists stage test unit checks supply-nodes signoff clean
 
 all: netlists
 
@@ -54,6 +54,10 @@ unit: deps
 checks: netlists
 	$(PYTHON) -m maisa.oplist
 	$(PYTHON) -m maisa.switch_sweep
+
+# a supply edge 1 ns before P2E at full scale, with the PMOS drain nodes probed; outside CI
+supply-nodes: netlists
+	$(PYTHON) -m maisa.supply_nodes ss_hot ff_hot
 
 signoff: netlists
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

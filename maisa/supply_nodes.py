@@ -22,12 +22,13 @@ LEAD = 1e-9
 WRITTEN = "v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(vdd)"
 
 
-def deck(corner):
+def deck(corner, way=1):
+    head = header(corner)
     supply = kit.CORNERS[corner][1]
     edge = (CYCLES - 1) * 100e-9 + P2E_FALLS - LEAD
-    low, high = supply - 0.05, supply + 0.05
+    low, high = supply - 0.05 * way, supply + 0.05 * way
     probes = " ".join(f"v(xdut.xota.{node})" if node[0] in "fg" else f"v(xdut.{node})" for node in NODES)
-    lines = [f"supply edge with inner nodes at {corner}", header(corner)]
+    lines = [f"supply edge with inner nodes at {corner}", head]
     lines += [f".include {os.path.join(ROOT, 'build', 'cells', cell + '.spice')}" for cell in CELLS]
     lines += [
         ".include benches/stage_load.inc",
@@ -65,7 +66,7 @@ def moves(quiet, edge, start, end):
     return result
 
 
-def report(folder, corner):
+def report(folder, corner, way=1):
     quiet, edge = load(os.path.join(folder, "quiet.dat")), load(os.path.join(folder, "edge.dat"))
     held_quiet, held_edge = samples(quiet)[-1].steady(), samples(edge)[-1].steady()
     if abs(held_quiet.vin - 0.4) > 1e-3 or abs(held_edge.vin - 0.4) > 1e-3:
@@ -74,7 +75,7 @@ def report(folder, corner):
     centre = p2e - LEAD
     supply = column(edge, "v(vdd)")
     step = value_at(column(edge, "time"), supply, p2e) - value_at(column(edge, "time"), supply, centre - 1e-9)
-    if abs(step - 0.1) > 0.005:
+    if abs(step - 0.1 * way) > 0.005:
         raise MeasureError(f"the supply moves {step * 1e3:+.1f} mV, not the 100 mV edge")
     moved = moves(quiet, edge, centre - 1e-9, p2e)
     print(f"{corner}: held +FS sample {held_quiet.held:.6f} V, shifted {1e3 * (held_edge.held - held_quiet.held):+.3f} mV by the edge")

@@ -97,3 +97,28 @@ def test_a_check_that_cannot_collect_fails(tmp_path, capsys):
         raise MeasureError("no operating point")
     assert kit.run_check("oplist", broken) == 1
     assert "error: no operating point" in capsys.readouterr().err
+
+
+def test_supply_nodes_moves_against_the_quiet_run():
+    from maisa import supply_nodes
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    quiet = {"time": time, "v(xdut.xota.fp1)": [1.0, 1.0, 1.001, 1.001], "v(xdut.xota.fp2)": [1.0, 1.0, 1.0, 1.0]}
+    edge = {"time": time, "v(xdut.xota.fp1)": [1.0, 1.0, 1.091, 1.091], "v(xdut.xota.fp2)": [1.0, 1.0, 1.06, 1.06]}
+    moved = supply_nodes.moves(quiet, edge, 0.5e-9, 2.5e-9)
+    assert moved["fp1"] == pytest.approx(0.090)
+    assert moved["fp2"] == pytest.approx(0.060)
+    reverse = supply_nodes.moves(edge, quiet, 0.5e-9, 2.5e-9)
+    assert reverse["fp1"] == pytest.approx(-0.090)
+    with pytest.raises(MeasureError, match="no inner node"):
+        supply_nodes.moves({"time": time}, {"time": time}, 0.5e-9, 2.5e-9)
+    with pytest.raises(MeasureError):
+        supply_nodes.moves(quiet, edge, 0.5e-9, 5e-9)
+
+
+def test_supply_nodes_deck_names_the_corner_supply():
+    from maisa import supply_nodes
+    text = supply_nodes.deck("ff_hot")
+    assert "vsup vdd 0 pwl(0 1.7 1 1.7)" in text
+    assert "[ 0 1.65 " in text and " 1.75 ]" in text
+    with pytest.raises(MeasureError, match="unknown corner"):
+        supply_nodes.deck("ff_warm")

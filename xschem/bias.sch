@@ -61,7 +61,7 @@ C {lab_pin.sym} 1820 210 0 1 {name=l29 lab=VRN}
 C {lab_pin.sym} 1820 270 0 1 {name=l30 lab=SN}
 C {lab_pin.sym} 1820 240 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1780 240 0 0 {name=l32 lab=VRN}
-T {vrn replica, main cascode density 9.1 ua/um} 1860 280 0 0 0.2 0.2 {}
+T {vrn replica, main cascode density 4.6 ua/um} 1860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPFC L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 20 510 0 1 {name=l34 lab=VCN}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1220 690 0 1 {name=l57 lab=SP}
 C {lab_pin.sym} 1220 750 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1220 720 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1180 720 0 0 {name=l60 lab=GP}
-T {weak-inversion follower, sp tracks vdd - vdsat - 0.1 v} 1260 760 0 0 0.2 0.2 {}
+T {moderate-inversion follower, sp tracks vdd - vdsat - 55 to 80 mv} 1260 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPS L=1 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 690 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1820 750 0 1 {name=l62 lab=SP}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 20 990 0 1 {name=l66 lab=VCP}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=VCP}
 T {vcp replica, 10 ua at 1.25 ua/um} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.75 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=MPRR L=0.5 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l69 lab=SP}
 C {lab_pin.sym} 620 990 0 1 {name=l70 lab=VRP}
 C {lab_pin.sym} 620 960 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 580 960 0 0 {name=l72 lab=VRP}
-T {vrp replica, main lvt cascode density 1.15 ua/um} 660 1000 0 0 0.2 0.2 {}
+T {vrp replica, 0.6 ua/um against the cascode 0.76, lifts fp to sp} 660 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MPG L=2.7 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1220 990 0 1 {name=l74 lab=GP}

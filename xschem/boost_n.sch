@@ -27,13 +27,13 @@ C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 620 30 0 1 {name=l6 lab=FA}
 C {lab_pin.sym} 620 0 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=INP}
-T {lvt for the 0.25 v input, l 0.5 for gain} 660 40 0 0 0.2 0.2 {}
+T {lvt, 20 um for less booster noise, l 0.5 for gain} 660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M3 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 1220 30 0 1 {name=l10 lab=FB}
 C {lab_pin.sym} 1220 0 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=INN}
-T {lvt for the 0.25 v input, l 0.5 for gain} 1260 40 0 0 0.2 0.2 {}
+T {lvt, 20 um for less booster noise, l 0.5 for gain} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M4 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=FA}
 C {lab_pin.sym} 1820 30 0 1 {name=l14 lab=VSS}

@@ -87,19 +87,19 @@ C {lab_pin.sym} 1820 450 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1820 510 0 1 {name=l46 lab=CA}
 C {lab_pin.sym} 1820 480 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1780 480 0 0 {name=l48 lab=VBP}
-T {4 units, tail keeps 0.24 v margin at ss_cold 1.65 v} 1860 520 0 0 0.2 0.2 {}
+T {4 units, wide sense pair keeps the tail saturated at 1.65 v} 1860 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=M13 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l49 lab=CA}
 C {lab_pin.sym} 20 750 0 1 {name=l50 lab=NA}
 C {lab_pin.sym} 20 720 0 1 {name=l51 lab=CA}
 C {lab_pin.sym} -20 720 0 0 {name=l52 lab=OUTP}
-T {lvt, 2 fingers of 5 um, 10 ua} 60 760 0 0 0.2 0.2 {}
+T {lvt, 3 fingers of 5 um, 10 ua} 60 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 720 0 0 {name=M14 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 690 0 1 {name=l53 lab=CA}
 C {lab_pin.sym} 620 750 0 1 {name=l54 lab=NA}
 C {lab_pin.sym} 620 720 0 1 {name=l55 lab=CA}
 C {lab_pin.sym} 580 720 0 0 {name=l56 lab=OUTN}
-T {lvt, 2 fingers of 5 um, 10 ua} 660 760 0 0 0.2 0.2 {}
+T {lvt, 3 fingers of 5 um, 10 ua} 660 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 720 0 0 {name=M15 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 1 {name=l57 lab=CA}
 C {lab_pin.sym} 1220 750 0 1 {name=l58 lab=VSS}
@@ -111,30 +111,30 @@ C {lab_pin.sym} 1820 690 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1820 750 0 1 {name=l62 lab=CB}
 C {lab_pin.sym} 1820 720 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1780 720 0 0 {name=l64 lab=VBP}
-T {4 units, tail keeps 0.24 v margin at ss_cold 1.65 v} 1860 760 0 0 0.2 0.2 {}
+T {4 units, wide sense pair keeps the tail saturated at 1.65 v} 1860 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=M17 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l65 lab=CB}
 C {lab_pin.sym} 20 990 0 1 {name=l66 lab=NB}
 C {lab_pin.sym} 20 960 0 1 {name=l67 lab=CB}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=OUTP}
-T {lvt, 2 fingers of 5 um, 10 ua} 60 1000 0 0 0.2 0.2 {}
+T {lvt, 3 fingers of 5 um, 10 ua} 60 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=M18 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 1 {name=l69 lab=CB}
 C {lab_pin.sym} 620 990 0 1 {name=l70 lab=NB}
 C {lab_pin.sym} 620 960 0 1 {name=l71 lab=CB}
 C {lab_pin.sym} 580 960 0 0 {name=l72 lab=OUTN}
-T {lvt, 2 fingers of 5 um, 10 ua} 660 1000 0 0 0.2 0.2 {}
+T {lvt, 3 fingers of 5 um, 10 ua} 660 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 960 0 0 {name=M19 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l73 lab=CB}
 C {lab_pin.sym} 1220 990 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 1220 960 0 1 {name=l75 lab=CB}
 C {lab_pin.sym} 1180 960 0 0 {name=l76 lab=VCM}
 T {lvt, twice the sense width} 1260 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 960 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 960 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 930 0 1 {name=l77 lab=OUTP}
 C {lab_pin.sym} 1800 990 0 1 {name=l78 lab=VDD}
 T {34 ff to vdd, boost loop pm above 53 deg} 1860 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l79 lab=OUTN}
 C {lab_pin.sym} 0 1230 0 1 {name=l80 lab=VDD}
 T {34 ff to vdd, boost loop pm above 53 deg} 60 1240 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 -730 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 380 -700 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 420 -700 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 420 -670 0 1 {name=l4 lab=TAIL}
-T {tail, 36 PMOS units, 0.36 mA} 460 -720 0 0 0.2 0.2 {}
+T {tail, 36 PMOS units of 24 um, 0.36 mA} 460 -720 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M1 L=0.35 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=TAIL}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 580 -500 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 620 -500 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 620 -470 0 1 {name=l12 lab=FN2}
 T {low-vt pair, standard vsg leaves no tail room at ss_cold
-40 um2 a side for 1.7 mV sigma, well on TAIL} 160 -460 0 0 0.2 0.2 {}
+56 um2 a side, l 0.35 for gm/id, well on TAIL} 160 -460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=M7 L=1 W=528 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -730 0 1 {name=l13 lab=VDD}
@@ -53,20 +53,21 @@ C {lab_pin.sym} 1420 -730 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1380 -700 0 0 {name=l18 lab=VBP}
 C {lab_pin.sym} 1420 -700 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1420 -670 0 1 {name=l20 lab=FP2}
-T {22 units, 0.22 mA, I_B1 - I_D1} 1440 -720 0 0 0.2 0.2 {}
+T {22 units of 24 um, 0.22 mA, I_B1 - I_D1
+third of the old density, vdsat 0.14 V hot} 1440 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.75 W=864 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -500 0 0 {name=M5 L=0.5 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 1 {name=l21 lab=FP1}
 C {lab_pin.sym} 980 -500 0 0 {name=l22 lab=GP1}
-C {lab_pin.sym} 1020 -500 0 1 {name=l23 lab=NWF}
+C {lab_pin.sym} 1020 -500 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1020 -470 0 1 {name=l24 lab=OUTN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.75 W=864 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -500 0 0 {name=M6 L=0.5 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l25 lab=FP2}
 C {lab_pin.sym} 1380 -500 0 0 {name=l26 lab=GP2}
-C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=NWF}
+C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1420 -470 0 1 {name=l28 lab=OUTP}
-T {low-vt, L 0.75 for low dibl, vdsat 0.13 V at 1.25 V out, ff_hot 1.65 V
-n-well on the filtered NWF, drains meet no supply edge} 1440 -520 0 0 0.2 0.2 {}
+T {low-vt, l 0.5 for less dibl at the 1.25 V end
+vdsat 0.15 V at ff_hot, gate load kept small for boost_p} 1440 -520 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M3 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=OUTN}
@@ -78,7 +79,8 @@ C {lab_pin.sym} 1420 -330 0 1 {name=l33 lab=OUTP}
 C {lab_pin.sym} 1380 -300 0 0 {name=l34 lab=GN2}
 C {lab_pin.sym} 1420 -300 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1420 -270 0 1 {name=l36 lab=FN2}
-T {short, boosted, keeps the fold pole high} 1440 -320 0 0 0.2 0.2 {}
+T {short, boosted, keeps the fold pole high
+48 um, vdsat 0.13 V at ff_hot} 1440 -320 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=M9 L=1 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l37 lab=FN1}
@@ -141,12 +143,3 @@ C {capa.sym} 1900 0 0 0 {name=CW12 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1900 -30 0 0 {name=l75 lab=INN}
 C {lab_pin.sym} 1900 30 0 0 {name=l76 lab=VSS}
 T {wire estimates, absent from the lvs netlist} 1800 60 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/res_high_po.sym} 2300 -500 0 0 {name=RNW W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 -530 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 2300 -470 0 1 {name=l78 lab=NWF}
-C {lab_pin.sym} 2280 -500 0 0 {name=l79 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -500 0 0 {name=CNW model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -530 0 1 {name=l80 lab=NWF}
-C {lab_pin.sym} 2500 -470 0 1 {name=l81 lab=VSS}
-T {20 kohm and 1 pf, cascode n-well off the supply edges} 2300 -420 0 0 0.2 0.2 {}
