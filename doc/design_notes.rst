@@ -180,3 +180,145 @@ The supply bench run once with mismatch off (``signoff sim signoff/maisa.toml su
 ff_cold most of the shift does not come from mismatch: the two outputs sit at 0.45 V and
 1.25 V at full scale, and the devices on them meet a supply edge at different operating
 points. Mismatch adds up to 0.16 mV (ss_cold, 0.620 mV over 8 samples).
+
+Upper stack at the hot corners
+------------------------------
+
+With the supply at 1.65 V and an output at 1.25 V the two PMOS devices of each side
+share 0.40 V. In the first build the sources (unit 8/1 at 10 uA) needed a V_DSsat of
+0.215 V at ss_hot and sat 0.1 V above it, so the cascode had 78 mV across it at ss_hot
+and 74 mV at ff_hot. The listing now runs at the five corners of the rows and at each of
+them with 1.65 V, and it listed 26 misses against the first build. The following changes
+were made, each checked with ``make checks``:
+
+1. Every PMOS on VBP is at a third of its density (unit 24/1 at 10 uA, so the tail is
+   864/1 and each main source 528/1). The main sources' V_DSsat at ss_hot fell from
+   0.215 V to 0.137 V.
+2. The follower that places SP (and with it VCP and the PMOS drain nodes) had a
+   weak-inversion device (MPB, 80/1) and a 3.2 um diode (MPG). VDD - SP then grew by 70 mV
+   from -40 C to 125 C while V_DSsat grew by 38 mV. A moderate-inversion follower (16/1)
+   with an 8/2.7 diode keeps SP 55 mV (ss_cold) to 79 mV (ff_hot) above V_DSsat at 1.65 V.
+   Every flatter pair that was tried (MPG 8/1.5 to 8/6, MPB 4/1 to 80/1) moved the whole
+   curve and kept its slope near 25 mV.
+3. The main PMOS cascodes went from 192/0.35 to 288/0.5. At L = 0.35 um the low-threshold
+   device has so much DIBL that at 0.18 V across it its V_DSsat rose to 0.18 V. The VRP
+   replica (MPRR 18/0.5, 0.6 uA/um against 0.76 uA/um in the cascode) puts the drain nodes
+   at SP, about 20 mV higher than a replica at the cascode's own density.
+4. The main NMOS cascodes went from 24 um to 48 um and the VRN replica from 1.1 um to 2.2 um,
+   which took their margin at ss_hot and 0.45 V from 9 mV to 55 mV.
+5. boost_p's common-mode sense devices went from 10 um to 15 um (30 um for the reference
+   side), because the higher VRP left their tails 17 mV at ss_cold and 1.65 V.
+
+``make checks`` now gives six misses, all main PMOS cascodes at the 1.25 V end: 49 mV at
+ff_hot (1.7 V), 21 mV at ss_hot with 1.65 V and 1 mV at ff_hot with 1.65 V. They are
+listed in signoff/pending. A cascode of 864/0.75 with a replica of 60/0.75 cleared the
+listing at every corner (57 mV at ff_hot with 1.65 V), but its 650 um2 of gate made
+boost_p too slow to hold the two drain nodes together after a supply edge (next entry),
+so it was not kept.
+
+Supply coupling at full scale
+-----------------------------
+
+``make supply-nodes`` runs the stage for ten cycles of a +FS sample and puts a 100 mV
+rising edge, from 50 mV under the corner's supply, 1 ns before P2E of the eleventh; each
+node's move is taken against the same run on a quiet supply. The deck was also run
+with the edge 5 ns before P2E and with falling edges, on the schematic, to compare the
+changes below (held +FS sample shift, mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - tt, 1 ns, falling
+     - ss_cold, 1 ns, falling
+     - ss_hot, 1 ns
+     - ss_hot, 5 ns
+     - ff_hot, 1 ns
+     - ff_hot, 5 ns
+   * - cascode 192/0.35 with the new sources
+     - 0.002
+     -
+     -
+     - 0.38
+     - 2.13
+     - 0.30
+   * - cascode 864/0.75, n-well on VDD
+     - -0.17
+     -
+     -
+     - 1.58
+     - 2.96
+     -
+   * - cascode 864/0.75, n-well on a 20 kohm, 1 pF copy of VDD
+     - 1.77
+     -
+     - -0.26
+     - 1.04
+     - 0.32
+     -
+   * - cascode 288/0.5, n-well on VDD (kept)
+     - 0.15
+     - 0.81
+     - 1.20
+     - 0.59
+     - 2.55
+     - 0.46
+   * - cascode 288/0.5, n-well on the filtered copy
+     - 1.92
+     - 2.62
+     - -0.47
+     - 0.79
+     - 0.13
+     - 0.90
+   * - cascode 288/0.5, boost_p's output capacitors and VRP decoupled to VSS
+     - 0.86
+     - 1.54
+     - 1.20
+     - -0.06
+     - 1.87
+     - -0.07
+
+The filtered n-well removes the hot-corner shift but adds about 2 mV of the opposite
+sign at tt and at the cold corners, and a 2 pF or 4 pF filter capacitor made tt worse
+(2.47 mV with 4 pF), so no single filter serves both ends of the temperature range.
+The well follows the drain nodes through the cascodes' source junctions: with the filter
+it moved 31 mV within 0.5 ns of the edge at ss_hot. Capacitors of 1 pF from each drain
+node to VDD took ff_hot to 3.85 mV, and each cascode's well on its own source to 3.07 mV.
+
+The hot-corner shift comes from the cascode on the 1.25 V output, which sits at the edge
+of saturation when the square wave is at its low level. At ff_hot its output conductance
+is 0.29 mS to 0.43 mS against 0.07 mS to 0.11 mS on the other side, so the drain nodes,
+which follow the supply by about 90 %, push unequal currents into the two outputs within
+the nanosecond before P2E. At the other corners the two outputs move apart within 0.5 ns
+of the edge (1.1 mV at ss_cold), so that part reaches them through capacitance. These
+runs did not separate the loop switches, whose NMOS gates sit at VDD during P2, from the
+cascodes' drain junctions.
+
+Noise at 125 C
+--------------
+
+The noise row (``signoff sim signoff/maisa.toml noise --corner tt``, schematic, an
+estimate from .noise and kT/C) gave 335 uV at 27 C and 405 uV at 125 C on the first
+build, against 300 uV at both. The amplify-phase share was 307 uV at 27 C, with 144 uV
+from each main NMOS sink (XM9, XM10), 85 uV from each sink on VCMFB and 55 uV from each
+input transistor. Per unit of transconductance the NMOS sinks make about twice the
+thermal noise of the PMOS devices, and a third of each sink's noise power is flicker
+noise (52 uV of its 114 uV). Three changes were tried, each with the row rerun:
+
+1. Input pair from 80/0.5 to 160/0.35 (56 um2 a side instead of 40 um2, so its offset
+   share falls; beta stays at 0.450). The row went from 335/401 uV to 312/387 uV with
+   the upper stack as it then stood. Kept.
+2. A 0.5 pF kit MIM capacitor on each OTA output in sc_network, with the tail, sinks,
+   sources and cascodes scaled by 4/3 and the pair at 200/0.35, for about 0.34 mW more.
+   The row went to 298/373 uV, and beta fell to 0.440. Not kept: 125 C still missed by
+   73 uV, and every loop and booster margin would have had to be taken again.
+3. boost_n's input pair from 10 um to 20 um, which lowers the booster's own noise at
+   the folding nodes. The row went from 308/382 uV to 297/363 uV. Kept.
+
+With the cascodes of the upper-stack entry the row reads 306.6 uV at 27 C and 372.9 uV at
+125 C (amplify phase 274.9 uV and 338.1 uV), so it still misses and stays in
+signoff/pending. The sinks' V_OV cannot rise on its own, because VBN sets every NMOS
+source in the stage. Raising the NMOS unit density everywhere (4/2 instead of 4/1, with
+the SN follower re-trimmed as SP was) is the remaining lever inside ota_core. A rough
+estimate from the sinks' share gives about 236 uV at 27 C for the amplify phase, which
+still leaves about 330 uV in all at 125 C unless the load grows as in the second change.

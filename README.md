@@ -41,7 +41,8 @@ reset it.
 
 Figures of the whole run `signoff run signoff/maisa.toml` that `.ci/run` made on a clean
 clone on 2026-12-25, at commit ea17eca ("Project checks report their counts without
-runner words"); the circuits have not changed since. Every figure comes from the
+runner words"). ota_core and bias have changed since (design notes, Upper stack at the hot
+corners), and ff_hot has joined the corners, so the table is not current. Every figure comes from the
 schematic with estimated wire loads; ota_core is not drawn yet, so nothing is
 extracted. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high passives), ss_hot (1.7 V,
 125 C, high passives), ff_cold (1.9 V, -40 C, low passives).
@@ -105,6 +106,11 @@ Two checks stand beside the signoff rows and run in `make test` on the schematic
 
 A miss that is listed under `check:CHECK:ITEM` in signoff/pending is printed and does not
 fail; a listed item that passes fails, so the list stays current.
+
+`make supply-nodes` runs outside CI. It takes the stage at ss_hot and ff_hot through ten
+cycles of a +FS sample, puts a 100 mV rising supply edge 1 ns before P2E of the eleventh
+and prints how far the held sample and the inner nodes (FP1, FP2, GP1, GP2, FN1, FN2, OTP,
+OTN) move against the same run on a quiet supply.
 
 ## Source tree
 
