@@ -278,12 +278,58 @@ changes below (held +FS sample shift, mV):
      - 1.87
      - -0.07
 
+``make supply-nodes`` on the kept design gives the moves below (mV, rising edge 1 ns
+before P2E). The drain nodes do not yet move alike at the hot corners, and with the
+filtered n-well they did (43.1 and 41.8 mV at ss_hot, 44.3 and 42.6 mV at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - held sample
+     - FP1
+     - FP2
+     - GP1
+     - GP2
+     - FN1
+     - FN2
+     - OTP
+     - OTN
+   * - ss_hot
+     - +1.20
+     - +91.5
+     - +83.3
+     - +91.0
+     - +87.6
+     - +5.2
+     - +4.7
+     - +19.7
+     - +17.8
+   * - ff_hot
+     - +2.55
+     - +91.1
+     - +80.5
+     - +90.6
+     - +85.9
+     - +5.1
+     - +4.5
+     - +20.7
+     - +18.0
+
 The filtered n-well removes the hot-corner shift but adds about 2 mV of the opposite
 sign at tt and at the cold corners, and a 2 pF or 4 pF filter capacitor made tt worse
 (2.47 mV with 4 pF), so no single filter serves both ends of the temperature range.
 The well follows the drain nodes through the cascodes' source junctions: with the filter
 it moved 31 mV within 0.5 ns of the edge at ss_hot. Capacitors of 1 pF from each drain
 node to VDD took ff_hot to 3.85 mV, and each cascode's well on its own source to 3.07 mV.
+
+A wider VRP replica lifts the drain nodes above SP and gives the cascodes more room at
+the cost of the sources. With MPRR at 80/0.5 instead of 18/0.5 the deck gave 1.19 mV at
+ff_hot and 0.42 mV at ss_hot (1 ns), but 0.95 mV at ss_cold, and 82 transistors fell under
+the listing's margin, most of them main sources at 0 mV to 20 mV at every corner (at
+40/0.5, 1.59 mV at ff_hot). That step moved the drain nodes up by 57 mV at ss_cold and by
+80 mV at the hot corners, so the sources at ss_cold run out of margin long before the
+hot cascodes gain enough. The replica stays at 18/0.5.
 
 The hot-corner shift comes from the cascode on the 1.25 V output, which sits at the edge
 of saturation when the square wave is at its low level. At ff_hot its output conductance
@@ -322,3 +368,74 @@ source in the stage. Raising the NMOS unit density everywhere (4/2 instead of 4/
 the SN follower re-trimmed as SP was) is the remaining lever inside ota_core. A rough
 estimate from the sinks' share gives about 236 uV at 27 C for the amplify phase, which
 still leaves about 330 uV in all at 125 C unless the load grows as in the second change.
+
+Figures of the present design
+-----------------------------
+
+Each figure below comes from ``signoff sim signoff/maisa.toml BENCH --corner CORNER`` on
+the schematic with estimated wire loads, on the design as this entry leaves it. The
+supply figures were taken with ``--samples 0`` (mismatch off). The function and supply
+benches start each case from an operating point, and the function bench divides by
+1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain (dB)
+     - 105.7
+     - 107.6
+     - 98.1
+     - 109.2
+     - 92.5
+   * - settle (%)
+     - 0.0016
+     - 0.0014
+     - 0.0013
+     - 0.0025
+     - 0.0002
+   * - function (%, bench base 1.6 V)
+     - 0.025
+     - 0.056
+     - 0.124
+     - 0.034
+     - 0.247
+   * - supply, mismatch off (mV)
+     - 0.385
+     - 0.463
+     - 0.956
+     - 0.450
+     - 1.027
+   * - phase margin, differential / common mode (deg)
+     - 90.5 / 92.7
+     - 99.9 / 98.5
+     - 93.3 / 94.5
+     - 89.2 / 91.9
+     - 89.2 / 92.2
+   * - boost_n margin, differential / common mode (deg)
+     - 70.4 / 69.3
+     - 70.2 / 68.5
+     - 69.8 / 71.4
+     - 70.7 / 68.0
+     - 71.8 / 69.8
+   * - boost_p margin, differential / common mode (deg)
+     - 66.6 / 93.2
+     - 64.7 / 95.8
+     - 67.8 / 92.1
+     - 65.4 / 94.1
+     - 68.3 / 91.8
+   * - startup (us)
+     - 1.70
+     - 1.80
+     - 1.60
+     - 1.60
+     - 1.50
+
+Power at tt is 2.27 mW, and the offset row at tt gives 2.85 mV sigma over 30 samples
+(3.50 mV on the first build), with the larger input pair. Noise is in the entry above.
+The supply row with its 8 mismatch samples was not run again.
