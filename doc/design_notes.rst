@@ -273,7 +273,7 @@ changes below (held +FS sample shift, mV):
    * - cascode 288/0.5, boost_p's output capacitors and VRP decoupled to VSS
      - 0.86
      - 1.54
-     - 1.20
+     - 0.60
      - -0.06
      - 1.87
      - -0.07
@@ -317,8 +317,8 @@ filtered n-well they did (43.1 and 41.8 mV at ss_hot, 44.3 and 42.6 mV at ff_hot
      - +18.0
 
 The filtered n-well removes the hot-corner shift but adds about 2 mV of the opposite
-sign at tt and at the cold corners, and a 2 pF or 4 pF filter capacitor made tt worse
-(2.47 mV with 4 pF), so no single filter serves both ends of the temperature range.
+sign at tt and at the cold corners, and a 4 pF filter capacitor made tt worse
+(2.47 mV), so no single filter serves both ends of the temperature range.
 The well follows the drain nodes through the cascodes' source junctions: with the filter
 it moved 31 mV within 0.5 ns of the edge at ss_hot. Capacitors of 1 pF from each drain
 node to VDD took ff_hot to 3.85 mV, and each cascode's well on its own source to 3.07 mV.
@@ -333,7 +333,7 @@ hot cascodes gain enough. The replica stays at 18/0.5.
 
 The hot-corner shift comes from the cascode on the 1.25 V output, which sits at the edge
 of saturation when the square wave is at its low level. At ff_hot its output conductance
-is 0.29 mS to 0.43 mS against 0.07 mS to 0.11 mS on the other side, so the drain nodes,
+is 0.29 mS to 0.49 mS against 0.07 mS to 0.11 mS on the other side, so the drain nodes,
 which follow the supply by about 90 %, push unequal currents into the two outputs within
 the nanosecond before P2E. At the other corners the two outputs move apart within 0.5 ns
 of the edge (1.1 mV at ss_cold), so that part reaches them through capacitance. These
@@ -349,7 +349,7 @@ build, against 300 uV at both. The amplify-phase share was 307 uV at 27 C, with 
 from each main NMOS sink (XM9, XM10), 85 uV from each sink on VCMFB and 55 uV from each
 input transistor. Per unit of transconductance the NMOS sinks make about twice the
 thermal noise of the PMOS devices, and a third of each sink's noise power is flicker
-noise (52 uV of its 114 uV). Three changes were tried, each with the row rerun:
+noise (52 uV of its 114 uV). The changes below were tried, each with the row rerun:
 
 1. Input pair from 80/0.5 to 160/0.35 (56 um2 a side instead of 40 um2, so its offset
    share falls; beta stays at 0.450). The row went from 335/401 uV to 312/387 uV with
@@ -360,6 +360,11 @@ noise (52 uV of its 114 uV). Three changes were tried, each with the row rerun:
    73 uV, and every loop and booster margin would have had to be taken again.
 3. boost_n's input pair from 10 um to 20 um, which lowers the booster's own noise at
    the folding nodes. The row went from 308/382 uV to 297/363 uV. Kept.
+
+A fourth change, the sinks at 240/2 and 80/2 instead of 120/1 and 40/1 to cut their
+flicker noise, made the longer devices carry 442 uA instead of 300 uA from the same VBN,
+turned the VCMFB sinks off in the listing's fixture and took the row to 330/497 uV. Not
+kept.
 
 With the cascodes of the upper-stack entry the row reads 306.6 uV at 27 C and 372.9 uV at
 125 C (amplify phase 274.9 uV and 338.1 uV), so it still misses and stays in
@@ -438,4 +443,5 @@ benches start each case from an operating point, and the function bench divides 
 
 Power at tt is 2.27 mW, and the offset row at tt gives 2.85 mV sigma over 30 samples
 (3.50 mV on the first build), with the larger input pair. Noise is in the entry above.
-The supply row with its 8 mismatch samples was not run again.
+The supply row with its 8 mismatch samples gives 0.454 mV at tt (0.570 mV on the first
+build).

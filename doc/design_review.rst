@@ -52,8 +52,8 @@ CI unless its last column says otherwise.
      - serious
      - Low-threshold PMOS cascodes and boost_n input. A standard input pair needs
        V_SG = 1.27 V at ss_cold and 0.18 mA, which leaves its tail no room at 1.65 V, so
-       the pair is low-threshold too, in its own n-well on the tail, W L = 40 um2 a device.
-     - project check oplist at the four corners of the rows and at ss_cold and ss_hot with
+       the pair is low-threshold too, in its own n-well on the tail, W L = 56 um2 a device.
+     - project check oplist at the five corners of the rows and at each of them with
        1.65 V; gain row at ss_cold; offset
        row with the low-threshold pair.
    * - DR6
@@ -64,8 +64,8 @@ CI unless its last column says otherwise.
        0.1 V.
      - oplist with the outputs held at 0.45 V, 0.85 V and 1.25 V; gain bench prints the
        gain at all three and reports the lowest; function row at ss_hot. The listing
-       still misses at ss_hot (1.7 V and 1.65 V) and at ss_cold with 1.65 V, at the output
-       cascodes (see signoff/pending).
+       still misses at ff_hot (1.7 V and 1.65 V) and at ss_hot with 1.65 V, at the PMOS
+       cascodes on the 1.25 V output (see signoff/pending).
    * - DR7
      - Transmission gates near 0.85 V do not conduct at ss_cold, 2 kohm to 3 kohm.
      - serious

@@ -67,7 +67,7 @@ C {lab_pin.sym} 1380 -500 0 0 {name=l26 lab=GP2}
 C {lab_pin.sym} 1420 -500 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1420 -470 0 1 {name=l28 lab=OUTP}
 T {low-vt, l 0.5 for less dibl at the 1.25 V end
-vdsat 0.15 V at ff_hot, gate load kept small for boost_p} 1440 -520 0 0 0.2 0.2 {}
+vdsat 0.15 V at ff_hot, 0.18 V at that end, small gate for boost_p} 1440 -520 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M3 L=0.3 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l29 lab=OUTN}
