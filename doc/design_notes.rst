@@ -443,5 +443,6 @@ benches start each case from an operating point, and the function bench divides 
 
 Power at tt is 2.27 mW, and the offset row at tt gives 2.85 mV sigma over 30 samples
 (3.50 mV on the first build), with the larger input pair. Noise is in the entry above.
-The supply row with its 8 mismatch samples gives 0.454 mV at tt (0.570 mV on the first
-build).
+The supply row with its 8 mismatch samples gives 0.454 mV at tt, 0.631 mV at ss_cold and
+0.510 mV at ff_cold (0.570 mV, 0.620 mV and 0.573 mV on the first build). It was not
+run with mismatch at the hot corners.

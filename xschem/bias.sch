@@ -151,7 +151,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l89 lab=VCP}
 C {lab_pin.sym} 1220 1230 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1180 1200 0 0 {name=l92 lab=GW}
-T {low-vdsat sink, vcp falls to 0.15 v at ss_cold 1.65 v} 1260 1240 0 0 0.2 0.2 {}
+T {low-vdsat sink, vcp falls to 0.25 v at ss_cold 1.65 v} 1260 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MN5 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l93 lab=VRP}
 C {lab_pin.sym} 1820 1230 0 1 {name=l94 lab=VSS}

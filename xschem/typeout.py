@@ -89,7 +89,7 @@ CELLS = {
         ("MNFG", "nfet_01v8", 4, 1, 1, "GP", "VBN", "VSS", "VSS", "unit sink for mpg"),
         ("MNW", "nfet_01v8", 12, 1, 3, "GW", "GW", "VSS", "VSS", "third-density diode, vdsat 72 mv at ss_cold"),
         ("MPFW", "pfet_01v8", 24, 1, 3, "GW", "VBP", "VDD", "VDD", "unit source into mnw"),
-        ("MN4", "nfet_01v8", 12, 1, 3, "VCP", "GW", "VSS", "VSS", "low-vdsat sink, vcp falls to 0.15 v at ss_cold 1.65 v"),
+        ("MN4", "nfet_01v8", 12, 1, 3, "VCP", "GW", "VSS", "VSS", "low-vdsat sink, vcp falls to 0.25 v at ss_cold 1.65 v"),
         ("MN5", "nfet_01v8", 12, 1, 3, "VRP", "GW", "VSS", "VSS", "low-vdsat sink for the vrp replica"),
         ("R1", "res_high_po", 0.35, 5, 0, "IREF", "VBN", "VSS", None, "5 kohm, no dc current, splits iref from the vbn line"),
         ("C1", "mim", 22, 22, 0, "VBN", "VSS", None, None, "1 pf decoupling to the rail of its devices"),
