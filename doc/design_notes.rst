@@ -198,23 +198,25 @@ were made, each checked with ``make checks``:
    weak-inversion device (MPB, 80/1) and a 3.2 um diode (MPG). VDD - SP then grew by 70 mV
    from -40 C to 125 C while V_DSsat grew by 38 mV. A moderate-inversion follower (16/1)
    with an 8/2.7 diode keeps SP 55 mV (ss_cold) to 79 mV (ff_hot) above V_DSsat at 1.65 V.
-   Every flatter pair that was tried (MPG 8/1.5 to 8/6, MPB 4/1 to 80/1) moved the whole
-   curve and kept its slope near 25 mV.
-3. The main PMOS cascodes went from 192/0.35 to 288/0.5. At L = 0.35 um the low-threshold
-   device has so much DIBL that at 0.18 V across it its V_DSsat rose to 0.18 V. The VRP
-   replica (MPRR 18/0.5, 0.6 uA/um against 0.76 uA/um in the cascode) puts the drain nodes
-   at SP, about 20 mV higher than a replica at the cascode's own density.
+   The pairs that were tried (MPG 8/1.5 to 16/6, MPB 4/1 to 24/3) were flat only where SP
+   sat at V_DSsat itself, and each pair that kept 50 mV at ss_cold gave 20 mV to 35 mV
+   more at the hot corners.
+3. The main PMOS cascodes went from 192/0.35 to 288/0.5, and the VRP replica (MPRR 18/0.5,
+   0.6 uA/um against 0.76 uA/um in the cascode) puts the drain nodes near SP. Near the edge
+   of saturation the low-threshold cascode's threshold falls with its drain voltage, so on
+   the 1.25 V output its V_DSsat reaches 0.18 V at ff_hot against 0.15 V on the other side.
 4. The main NMOS cascodes went from 24 um to 48 um and the VRN replica from 1.1 um to 2.2 um,
    which took their margin at ss_hot and 0.45 V from 9 mV to 55 mV.
 5. boost_p's common-mode sense devices went from 10 um to 15 um (30 um for the reference
-   side), because the higher VRP left their tails 17 mV at ss_cold and 1.65 V.
+   side), because the higher VRP left their tails under 50 mV at ss_cold and 1.65 V.
 
 ``make checks`` now gives six misses, all main PMOS cascodes at the 1.25 V end: 49 mV at
 ff_hot (1.7 V), 21 mV at ss_hot with 1.65 V and 1 mV at ff_hot with 1.65 V. They are
 listed in signoff/pending. A cascode of 864/0.75 with a replica of 60/0.75 cleared the
-listing at every corner (57 mV at ff_hot with 1.65 V), but its 650 um2 of gate made
-boost_p too slow to hold the two drain nodes together after a supply edge (next entry),
-so it was not kept.
+listing at every corner (57 mV at ff_hot with 1.65 V). With it an edge 5 ns before P2E
+moved the held sample by 1.58 mV at ss_hot, against 0.59 mV with the kept cascode, which
+points to boost_p settling slower with 650 um2 of gate on its outputs (next entry), so
+it was not kept.
 
 Supply coupling at full scale
 -----------------------------
@@ -316,8 +318,8 @@ filtered n-well they did (43.1 and 41.8 mV at ss_hot, 44.3 and 42.6 mV at ff_hot
      - +20.7
      - +18.0
 
-The filtered n-well removes the hot-corner shift but adds about 2 mV of the opposite
-sign at tt and at the cold corners, and a 4 pF filter capacitor made tt worse
+The filtered n-well removes most of the hot-corner shift but adds about 2 mV at tt and
+at the cold corners, and a 4 pF filter capacitor made tt worse
 (2.47 mV), so no single filter serves both ends of the temperature range.
 The well follows the drain nodes through the cascodes' source junctions: with the filter
 it moved 31 mV within 0.5 ns of the edge at ss_hot. Capacitors of 1 pF from each drain
@@ -338,7 +340,9 @@ which follow the supply by about 90 %, push unequal currents into the two output
 the nanosecond before P2E. At the other corners the two outputs move apart within 0.5 ns
 of the edge (1.1 mV at ss_cold), so that part reaches them through capacitance. These
 runs did not separate the loop switches, whose NMOS gates sit at VDD during P2, from the
-cascodes' drain junctions.
+cascodes' drain junctions. Closing the hot corners needs more room on the 1.25 V side
+than 0.40 V leaves for two PMOS devices at 0.22 mA, or a smaller share of the current in
+the upper stack.
 
 Noise at 125 C
 --------------
