@@ -122,3 +122,13 @@ def test_supply_nodes_deck_names_the_corner_supply():
     assert "[ 0 1.65 " in text and " 1.75 ]" in text
     with pytest.raises(MeasureError, match="unknown corner"):
         supply_nodes.deck("ff_warm")
+
+
+def test_supply_nodes_report_needs_both_runs(tmp_path):
+    from maisa import supply_nodes
+    with pytest.raises(MeasureError, match="cannot read"):
+        supply_nodes.report(str(tmp_path), "ss_hot")
+    (tmp_path / "quiet.dat").write_text("time v(vdd)\n0 1.7\n1e-9 oops\n")
+    (tmp_path / "edge.dat").write_text("time v(vdd)\n0 1.7\n1e-9 1.7\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        supply_nodes.report(str(tmp_path), "ss_hot")
