@@ -264,6 +264,52 @@ Bench run times
 Wall time of ``signoff sim signoff/maisa.toml BENCH --corner CORNER`` on the schematic,
 one thread, with the other benches of the project running beside it:
 
+Upper stack at the hot corners
+------------------------------
+
+With the supply at 1.65 V and an output at 1.25 V the two PMOS devices of each side
+share 0.40 V. In the first build the sources (unit 8/1 at 10 uA) needed a V_DSsat of
+0.215 V at ss_hot and sat 0.1 V above it, so the cascode had 78 mV across it at ss_hot
+and 74 mV at ff_hot. The listing now runs at the five corners of the rows and at each of
+them with 1.65 V, and it listed 26 misses against the first build. The following changes
+were made, each checked with ``make checks``:
+
+1. Every PMOS on VBP is at a third of its density (unit 24/1 at 10 uA, so the tail is
+   864/1 and each main source 528/1). The main sources' V_DSsat at ss_hot fell from
+   0.215 V to 0.137 V.
+2. The follower that places SP (and with it VCP and the PMOS drain nodes) had a
+   weak-inversion device (MPB, 80/1) and a 3.2 um diode (MPG). VDD - SP then grew by 70 mV
+   from -40 C to 125 C while V_DSsat grew by 38 mV. A moderate-inversion follower (16/1)
+   with an 8/2.7 diode keeps SP 55 mV (ss_cold) to 79 mV (ff_hot) above V_DSsat at 1.65 V.
+   The pairs that were tried (MPG 8/1.5 to 16/6, MPB 4/1 to 24/3) were flat only where SP
+   sat at V_DSsat itself, and each pair that kept 50 mV at ss_cold gave 20 mV to 35 mV
+   more at the hot corners.
+3. The main PMOS cascodes went from 192/0.35 to 288/0.5, and the VRP replica (MPRR 18/0.5,
+   0.6 uA/um against 0.76 uA/um in the cascode) puts the drain nodes near SP. Near the edge
+   of saturation the low-threshold cascode's threshold falls with its drain voltage, so on
+   the 1.25 V output its V_DSsat reaches 0.18 V at ff_hot against 0.15 V on the other side.
+4. The main NMOS cascodes went from 24 um to 48 um and the VRN replica from 1.1 um to 2.2 um,
+   which took their margin at ss_hot and 0.45 V from 9 mV to 55 mV.
+5. boost_p's common-mode sense devices went from 10 um to 15 um (30 um for the reference
+   side), because the higher VRP left their tails under 50 mV at ss_cold and 1.65 V.
+
+``make checks`` now gives six misses, all main PMOS cascodes at the 1.25 V end: 49 mV at
+ff_hot (1.7 V), 21 mV at ss_hot with 1.65 V and 1 mV at ff_hot with 1.65 V. They are
+listed in signoff/pending. A cascode of 864/0.75 with a replica of 60/0.75 cleared the
+listing at every corner (57 mV at ff_hot with 1.65 V). With it an edge 5 ns before P2E
+moved the held sample by 1.58 mV at ss_hot, against 0.59 mV with the kept cascode, which
+points to boost_p settling slower with 650 um2 of gate on its outputs (next entry), so
+it was not kept.
+
+Supply coupling at full scale
+-----------------------------
+
+``make supply-nodes`` runs the stage for ten cycles of a +FS sample and puts a 100 mV
+rising edge, from 50 mV under the corner's supply, 1 ns before P2E of the eleventh; each
+node's move is taken against the same run on a quiet supply. The deck was also run
+with the edge 5 ns before P2E and with falling edges, on the schematic, to compare the
+changes below (held +FS sample shift, mV):
+
 .. list-table::
    :header-rows: 1
 
@@ -364,3 +410,224 @@ coupling acts down to DC. A VSS track now separates the two halves of every chan
 INP to OUTP fell below 0.1 fF, and at tt the function bench reads 0.032 %, settle
 0.0052 % (0.0044 % on the schematic) and the loop bench 90.1 degrees (90.7 degrees).
 
+
+   * - design
+     - tt, 1 ns, falling
+     - ss_cold, 1 ns, falling
+     - ss_hot, 1 ns
+     - ss_hot, 5 ns
+     - ff_hot, 1 ns
+     - ff_hot, 5 ns
+   * - cascode 192/0.35 with the new sources
+     - 0.002
+     -
+     -
+     - 0.38
+     - 2.13
+     - 0.30
+   * - cascode 864/0.75, n-well on VDD
+     - -0.17
+     -
+     -
+     - 1.58
+     - 2.96
+     -
+   * - cascode 864/0.75, n-well on a 20 kohm, 1 pF copy of VDD
+     - 1.77
+     -
+     - -0.26
+     - 1.04
+     - 0.32
+     -
+   * - cascode 288/0.5, n-well on VDD (kept)
+     - 0.15
+     - 0.81
+     - 1.20
+     - 0.59
+     - 2.55
+     - 0.46
+   * - cascode 288/0.5, n-well on the filtered copy
+     - 1.92
+     - 2.62
+     - -0.47
+     - 0.79
+     - 0.13
+     - 0.90
+   * - cascode 288/0.5, boost_p's output capacitors and VRP decoupled to VSS
+     - 0.86
+     - 1.54
+     - 0.60
+     - -0.06
+     - 1.87
+     - -0.07
+
+``make supply-nodes`` on the kept design gives the moves below (mV, rising edge 1 ns
+before P2E). The drain nodes do not yet move alike at the hot corners, and with the
+filtered n-well they did (43.1 and 41.8 mV at ss_hot, 44.3 and 42.6 mV at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - held sample
+     - FP1
+     - FP2
+     - GP1
+     - GP2
+     - FN1
+     - FN2
+     - OTP
+     - OTN
+   * - ss_hot
+     - +1.20
+     - +91.5
+     - +83.3
+     - +91.0
+     - +87.6
+     - +5.2
+     - +4.7
+     - +19.7
+     - +17.8
+   * - ff_hot
+     - +2.55
+     - +91.1
+     - +80.5
+     - +90.6
+     - +85.9
+     - +5.1
+     - +4.5
+     - +20.7
+     - +18.0
+
+The filtered n-well removes most of the hot-corner shift but adds about 2 mV at tt and
+at the cold corners, and a 4 pF filter capacitor made tt worse
+(2.47 mV), so no single filter serves both ends of the temperature range.
+The well follows the drain nodes through the cascodes' source junctions: with the filter
+it moved 31 mV within 0.5 ns of the edge at ss_hot. Capacitors of 1 pF from each drain
+node to VDD took ff_hot to 3.85 mV, and each cascode's well on its own source to 3.07 mV.
+
+A wider VRP replica lifts the drain nodes above SP and gives the cascodes more room at
+the cost of the sources. With MPRR at 80/0.5 instead of 18/0.5 the deck gave 1.19 mV at
+ff_hot and 0.42 mV at ss_hot (1 ns), but 0.95 mV at ss_cold, and 82 transistors fell under
+the listing's margin, most of them main sources at 0 mV to 20 mV at every corner (at
+40/0.5, 1.59 mV at ff_hot). That step moved the drain nodes up by 57 mV at ss_cold and by
+80 mV at the hot corners, so the sources at ss_cold run out of margin long before the
+hot cascodes gain enough. The replica stays at 18/0.5.
+
+The hot-corner shift comes from the cascode on the 1.25 V output, which sits at the edge
+of saturation when the square wave is at its low level. At ff_hot its output conductance
+is 0.29 mS to 0.49 mS against 0.07 mS to 0.11 mS on the other side, so the drain nodes,
+which follow the supply by about 90 %, push unequal currents into the two outputs within
+the nanosecond before P2E. At the other corners the two outputs move apart within 0.5 ns
+of the edge (1.1 mV at ss_cold), so that part reaches them through capacitance. These
+runs did not separate the loop switches, whose NMOS gates sit at VDD during P2, from the
+cascodes' drain junctions. Closing the hot corners needs more room on the 1.25 V side
+than 0.40 V leaves for two PMOS devices at 0.22 mA, or a smaller share of the current in
+the upper stack.
+
+Noise at 125 C
+--------------
+
+The noise row (``signoff sim signoff/maisa.toml noise --corner tt``, schematic, an
+estimate from .noise and kT/C) gave 335 uV at 27 C and 405 uV at 125 C on the first
+build, against 300 uV at both. The amplify-phase share was 307 uV at 27 C, with 144 uV
+from each main NMOS sink (XM9, XM10), 85 uV from each sink on VCMFB and 55 uV from each
+input transistor. Per unit of transconductance the NMOS sinks make about twice the
+thermal noise of the PMOS devices, and a third of each sink's noise power is flicker
+noise (52 uV of its 114 uV). The changes below were tried, each with the row rerun:
+
+1. Input pair from 80/0.5 to 160/0.35 (56 um2 a side instead of 40 um2, so its offset
+   share falls; beta stays at 0.450). The row went from 335/401 uV to 312/387 uV with
+   the upper stack as it then stood. Kept.
+2. A 0.5 pF kit MIM capacitor on each OTA output in sc_network, with the tail, sinks,
+   sources and cascodes scaled by 4/3 and the pair at 200/0.35, for about 0.34 mW more.
+   The row went to 298/373 uV, and beta fell to 0.440. Not kept: 125 C still missed by
+   73 uV, and every loop and booster margin would have had to be taken again.
+3. boost_n's input pair from 10 um to 20 um, which lowers the booster's own noise at
+   the folding nodes. The row went from 308/382 uV to 297/363 uV. Kept.
+
+A fourth change, the sinks at 240/2 and 80/2 instead of 120/1 and 40/1 to cut their
+flicker noise, made the longer devices carry 442 uA instead of 300 uA from the same VBN,
+turned the VCMFB sinks off in the listing's fixture and took the row to 330/497 uV. Not
+kept.
+
+With the cascodes of the upper-stack entry the row reads 306.6 uV at 27 C and 372.9 uV at
+125 C (amplify phase 274.9 uV and 338.1 uV), so it still misses and stays in
+signoff/pending. The sinks' V_OV cannot rise on its own, because VBN sets every NMOS
+source in the stage. Raising the NMOS unit density everywhere (4/2 instead of 4/1, with
+the SN follower re-trimmed as SP was) is the remaining lever inside ota_core. A rough
+estimate from the sinks' share gives about 236 uV at 27 C for the amplify phase, which
+still leaves about 330 uV in all at 125 C unless the load grows as in the second change.
+
+Figures of the present design
+-----------------------------
+
+Each figure below comes from ``signoff sim signoff/maisa.toml BENCH --corner CORNER`` on
+the schematic with estimated wire loads, on the design as this entry leaves it. The
+supply figures were taken with ``--samples 0`` (mismatch off). The function and supply
+benches start each case from an operating point, and the function bench divides by
+1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain (dB)
+     - 105.7
+     - 107.6
+     - 98.1
+     - 109.2
+     - 92.5
+   * - settle (%)
+     - 0.0016
+     - 0.0014
+     - 0.0013
+     - 0.0025
+     - 0.0002
+   * - function (%, bench base 1.6 V)
+     - 0.025
+     - 0.056
+     - 0.124
+     - 0.034
+     - 0.247
+   * - supply, mismatch off (mV)
+     - 0.385
+     - 0.463
+     - 0.956
+     - 0.450
+     - 1.027
+   * - phase margin, differential / common mode (deg)
+     - 90.5 / 92.7
+     - 99.9 / 98.5
+     - 93.3 / 94.5
+     - 89.2 / 91.9
+     - 89.2 / 92.2
+   * - boost_n margin, differential / common mode (deg)
+     - 70.4 / 69.3
+     - 70.2 / 68.5
+     - 69.8 / 71.4
+     - 70.7 / 68.0
+     - 71.8 / 69.8
+   * - boost_p margin, differential / common mode (deg)
+     - 66.6 / 93.2
+     - 64.7 / 95.8
+     - 67.8 / 92.1
+     - 65.4 / 94.1
+     - 68.3 / 91.8
+   * - startup (us)
+     - 1.70
+     - 1.80
+     - 1.60
+     - 1.60
+     - 1.50
+
+Power at tt is 2.27 mW, and the offset row at tt gives 2.85 mV sigma over 30 samples
+(3.50 mV on the first build), with the larger input pair. Noise is in the entry above.
+The supply row with its 8 mismatch samples gives 0.454 mV at tt, 0.631 mV at ss_cold and
+0.510 mV at ff_cold (0.570 mV, 0.620 mV and 0.573 mV on the first build). It was not
+run with mismatch at the hot corners.
