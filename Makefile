@@ -60,7 +60,7 @@ build/layout/ota_core.gds: layout/ota_core.tcl
 extracted: build/extracted/ota_core_merged.spice
 
 build/extracted/ota_core_merged.spice: build/layout/ota_core.gds $(CELL_NETLISTS) maisa/merge_fingers.py
-	signoff extract signoff/ota_core.toml ota_core
+	signoff extract signoff/ota_core.toml ota_core -D simulated=
 	$(PYTHON) -m maisa.merge_fingers build/extracted/ota_core.spice $@
 
 layout-plot: doc/ota_core_layout.png

@@ -1,30 +1,30 @@
 # device sizes
 # name       model          W     L     nf  unit  drain   gate    source
 set devices {
-  m.XMT      pfet_01v8      288   1     36  6     TAIL    VBP     VDD
-  m.XM1      pfet_01v8_lvt  80    0.5   16  4     FN1     INP     TAIL
-  m.XM2      pfet_01v8_lvt  80    0.5   16  4     FN2     INN     TAIL
-  m.XM7      pfet_01v8      176   1     22  2     FP1     VBP     VDD
-  m.XM8      pfet_01v8      176   1     22  2     FP2     VBP     VDD
-  m.XM5      pfet_01v8_lvt  192   0.35  16  2     OUTN    GP1     FP1
-  m.XM6      pfet_01v8_lvt  192   0.35  16  2     OUTP    GP2     FP2
-  m.XM3      nfet_01v8      24    0.3   4   2     OUTN    GN1     FN1
-  m.XM4      nfet_01v8      24    0.3   4   2     OUTP    GN2     FN2
+  m.XMT      pfet_01v8      864   1     108 12    TAIL    VBP     VDD
+  m.XM1      pfet_01v8_lvt  160   0.35  32  4     FN1     INP     TAIL
+  m.XM2      pfet_01v8_lvt  160   0.35  32  4     FN2     INN     TAIL
+  m.XM7      pfet_01v8      528   1     66  6     FP1     VBP     VDD
+  m.XM8      pfet_01v8      528   1     66  6     FP2     VBP     VDD
+  m.XM5      pfet_01v8_lvt  288   0.5   24  4     OUTN    GP1     FP1
+  m.XM6      pfet_01v8_lvt  288   0.5   24  4     OUTP    GP2     FP2
+  m.XM3      nfet_01v8      48    0.3   8   2     OUTN    GN1     FN1
+  m.XM4      nfet_01v8      48    0.3   8   2     OUTP    GN2     FN2
   m.XM9      nfet_01v8      120   1     30  6     FN1     VBN     VSS
   m.XM10     nfet_01v8      120   1     30  6     FN2     VBN     VSS
   m.XM11     nfet_01v8      40    1     10  2     FN1     VCMFB   VSS
   m.XM12     nfet_01v8      40    1     10  2     FN2     VCMFB   VSS
-  n.XM1      pfet_01v8      32    1     4   4     n.TAIL  VBP     VDD
-  n.XM2      pfet_01v8_lvt  10    0.5   2   2     n.FA    FN1     n.TAIL
-  n.XM3      pfet_01v8_lvt  10    0.5   2   2     n.FB    FN2     n.TAIL
+  n.XM1      pfet_01v8      96    1     12  12    n.TAIL  VBP     VDD
+  n.XM2      pfet_01v8_lvt  20    0.5   4   4     n.FA    FN1     n.TAIL
+  n.XM3      pfet_01v8_lvt  20    0.5   4   4     n.FB    FN2     n.TAIL
   n.XM4      nfet_01v8      16    1     4   4     n.FA    VBN     VSS
   n.XM5      nfet_01v8      16    1     4   4     n.FB    VBN     VSS
   n.XM6      nfet_01v8      8     0.5   2   2     GN1     VCN     n.FA
   n.XM7      nfet_01v8      8     0.5   2   2     GN2     VCN     n.FB
   n.XM8      pfet_01v8      16    0.5   2   2     GN1     VCP     n.PA
   n.XM9      pfet_01v8      16    0.5   2   2     GN2     VCP     n.PB
-  n.XM10     pfet_01v8      32    1     4   4     n.PA    VBP     VDD
-  n.XM11     pfet_01v8      32    1     4   4     n.PB    VBP     VDD
+  n.XM10     pfet_01v8      96    1     12  12    n.PA    VBP     VDD
+  n.XM11     pfet_01v8      96    1     12  12    n.PB    VBP     VDD
   n.XM12     nfet_01v8      16    1     4   4     n.CA    VBN     VSS
   n.XM13     nfet_01v8      6     0.5   3   3     n.PA    GN2     n.CA
   n.XM14     nfet_01v8      6     0.5   3   3     n.PA    GN1     n.CA
@@ -36,22 +36,22 @@ set devices {
   p.XM1      nfet_01v8      16    1     4   4     p.TAIL  VBN     VSS
   p.XM2      nfet_01v8      8     0.5   2   2     p.FA    FP1     p.TAIL
   p.XM3      nfet_01v8      8     0.5   2   2     p.FB    FP2     p.TAIL
-  p.XM4      pfet_01v8      32    1     4   4     p.FA    VBP     VDD
-  p.XM5      pfet_01v8      32    1     4   4     p.FB    VBP     VDD
+  p.XM4      pfet_01v8      96    1     12  12    p.FA    VBP     VDD
+  p.XM5      pfet_01v8      96    1     12  12    p.FB    VBP     VDD
   p.XM6      pfet_01v8      16    0.5   2   2     GP1     VCP     p.FA
   p.XM7      pfet_01v8      16    0.5   2   2     GP2     VCP     p.FB
   p.XM8      nfet_01v8      8     0.5   2   2     GP1     VCN     p.NA
   p.XM9      nfet_01v8      8     0.5   2   2     GP2     VCN     p.NB
   p.XM10     nfet_01v8      16    1     4   4     p.NA    VBN     VSS
   p.XM11     nfet_01v8      16    1     4   4     p.NB    VBN     VSS
-  p.XM12     pfet_01v8      32    1     4   4     p.CA    VBP     VDD
-  p.XM13     pfet_01v8_lvt  10    0.5   2   2     p.NA    GP2     p.CA
-  p.XM14     pfet_01v8_lvt  10    0.5   2   2     p.NA    GP1     p.CA
-  p.XM15     pfet_01v8_lvt  20    0.5   4   4     VSS     VRP     p.CA
-  p.XM16     pfet_01v8      32    1     4   4     p.CB    VBP     VDD
-  p.XM17     pfet_01v8_lvt  10    0.5   2   2     p.NB    GP2     p.CB
-  p.XM18     pfet_01v8_lvt  10    0.5   2   2     p.NB    GP1     p.CB
-  p.XM19     pfet_01v8_lvt  20    0.5   4   4     VSS     VRP     p.CB
+  p.XM12     pfet_01v8      96    1     12  12    p.CA    VBP     VDD
+  p.XM13     pfet_01v8_lvt  15    0.5   3   3     p.NA    GP2     p.CA
+  p.XM14     pfet_01v8_lvt  15    0.5   3   3     p.NA    GP1     p.CA
+  p.XM15     pfet_01v8_lvt  30    0.5   6   6     VSS     VRP     p.CA
+  p.XM16     pfet_01v8      96    1     12  12    p.CB    VBP     VDD
+  p.XM17     pfet_01v8_lvt  15    0.5   3   3     p.NB    GP2     p.CB
+  p.XM18     pfet_01v8_lvt  15    0.5   3   3     p.NB    GP1     p.CB
+  p.XM19     pfet_01v8_lvt  30    0.5   6   6     VSS     VRP     p.CB
 }
 
 # mim capacitors, top plate first

@@ -12,7 +12,7 @@ def extracted_core():
     """The netlist that signoff extract writes from the built layout; make layout comes first."""
     layout = os.path.join(ROOT, "build", "layout", "ota_core.gds")
     assert os.path.exists(layout), "no built layout: run make layout first"
-    done = subprocess.run(["signoff", "extract", "signoff/ota_core.toml", "ota_core"], cwd=ROOT,
+    done = subprocess.run(["signoff", "extract", "signoff/ota_core.toml", "ota_core", "-D", "simulated="], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     with open(EXTRACTED) as handle:
