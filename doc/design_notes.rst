@@ -2,14 +2,16 @@ Design notes
 ============
 
 Each entry is a failure met while the stage was designed, with its cause and the fix.
-Every figure comes from the schematic with estimated wire loads: nothing is extracted and
-no model exists yet. A figure of a row comes from that row's bench, run alone with
-``signoff sim signoff/maisa.toml BENCH --corner CORNER`` at the corner named, on the
-design as it stood in that entry. A figure of one block (a booster's margins and levels,
-the bias levels, a switch's resistance and charge) comes from the boost bench or from
-operating-point, AC and transient decks of that block alone at the corner named, which
-were run while it was sized and are not kept. Operating-point margins come from
-``make checks``.
+A figure of a row comes from that row's bench, run alone with ``signoff sim
+signoff/maisa.toml BENCH --corner CORNER`` at the corner named, on the design as it stood
+in that entry. Until the entry "Extracted core in the stage benches" every such figure
+comes from the schematic with estimated wire loads; from that entry on, ota_core is
+simulated as extracted from its layout (capacitance only) and the other blocks as
+schematics, unless an entry says ``--schematic``. A figure of one block (a booster's
+margins and levels, the bias levels, a switch's resistance and charge) comes from the
+boost bench or from operating-point, AC and transient decks of that block alone at the
+corner named, which were run while it was sized and are not kept. Operating-point margins
+come from ``make checks``. No behavioural model exists yet.
 
 The entries on the layout of ota_core come from ``signoff extract signoff/ota_core.toml
 ota_core``, ``signoff run signoff/ota_core.toml``, and ``signoff sim`` on a copy of
@@ -631,3 +633,56 @@ Power at tt is 2.27 mW, and the offset row at tt gives 2.85 mV sigma over 30 sam
 The supply row with its 8 mismatch samples gives 0.454 mV at tt, 0.631 mV at ss_cold and
 0.510 mV at ff_cold (0.570 mV, 0.620 mV and 0.573 mV on the first build). It was not
 run with mismatch at the hot corners.
+
+
+Booster loops in the flat extracted core
+----------------------------------------
+
+The boost bench found each booster by its subcircuit and moved the gates on its input and
+output ports. The extracted ota_core is one flat subcircuit, so the bench stopped with "no
+subcircuit boost_n". The core is now flattened first, in the bench itself, with inner nets
+named as the extraction names them (xboostn_fa). The differential loops break at the
+gates on the folding nodes, which only the booster input pairs have, and the common-mode
+loops at the gates on GN or GP of devices that touch neither a main output nor a folding
+node, which leaves the main cascodes alone. On the schematic the flat bench reproduces
+the margins of the hierarchical one to the printed digit at tt (72.81, 70.07, 67.67 and
+88.85 degrees). A test runs ``signoff extract`` on the built layout and checks that each of
+the four breaks moves only devices of its own booster.
+
+Extracted core in the stage benches
+-----------------------------------
+
+Magic writes every finger as a transistor of its own, 662 of them for the present core
+against 56 in the schematic, and the function bench took 142 s at tt on that netlist
+against 45 s on the schematic (supply with mismatch off 114 s against 35 s). The
+sign-off run would have taken most of the 30 minutes that CI allows. ``make extracted``
+now joins parallel fingers (same model, length, gate and bulk, drain and source on the
+same two nets) into one device with the summed width, nf set to the finger count and the
+junction areas summed on their own side, and every bench simulates that netlist
+(build/extracted/ota_core_merged.spice, named as ``extracted`` in both configurations, so
+LVS compares it with the schematic as well). At tt the joined netlist gives the gain
+within 0.01 dB, the booster margins within 0.1 degree and the function figure within
+0.0001 % of the finger-by-finger netlist, and the function bench takes 52 s.
+
+Planted faults after the core was drawn
+---------------------------------------
+
+Both circuit faults patched spice/ota_core.spice, which no bench simulates once the core
+has its layout key. Four slips in blocks that stay schematic were tried against the gain
+row on the extracted core at the five corners.
+
+1. The two booster references swapped at the bias generator's ports (VRN and VRP): the
+   lowest gain was 81.1 dB at ff_hot, so the row did not catch it.
+2. The VRN replica MNRR at ten times its width: 82.9 dB at ff_hot, not caught.
+3. The VRP replica MPRR at a tenth of its width: 89.9 dB, not caught.
+4. MPRR at ten times its width (180 um for 18 um): 76.9 dB at ff_hot, caught, with a
+   figure at every corner. This is the planted fault bias_replica_width_slip.
+
+boost_n_inputs_swapped was replaced by a slip of the same kind in the stage netlist. The
+core's two inputs crossed at its instance made the stage latch every amplify phase, and
+the function measurement refused the record because the output common mode moved
+0.85 mV a cycle, which counts as no figure. The boosters' cascode bias lines crossed at
+the core's pins (VCP on VCN and VCN on VCP) give 5.67 % at tt, 6.77 % at ss_cold, 5.24 %
+at ss_hot, 3.87 % at ff_cold and 3.08 % at ff_hot in the function row, a figure at every
+corner. This is the planted fault core_cascode_bias_crossed.
+
