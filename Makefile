@@ -98,9 +98,9 @@ offset-split: netlists layout extracted
 offset-seed2: netlists layout extracted
 	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources
 
-# ss transistors and high passives, cold, at the top of the supply range
+# ss at -40 C and 1.9 V, and each process corner with the other passives
 crossing: netlists layout extracted
-	signoff sim signoff/maisa.toml gain loop boost settle startup --corner ss_cold --at vdd=1.9 -j 2 --out build/crossing
+	$(PYTHON) -m maisa.crossing -j 2
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ The kit draws every device's threshold (and every MIM capacitor's area) mismatch
 AGAUSS(0, 1, 1) / sqrt(l w mult), where mult enters nothing else. A copy of the project is
 made for each group, in which every device outside the group gets mult = 1e12, so its draw
 is still made, in the same order, but moves nothing. Each copy then runs the offset row with
-the row's own seeds, so the shares add up, in power, to the whole run.
+the row's own seeds, so the shares add up, in power, to the whole run. Every run uses the
+schematic of ota_core (--schematic), whose devices carry the instance names of the groups.
 
 python3 -m maisa.offset_split [--seed N] [--corner tt] [--groups a,b] [-j CORES] [--samples N]
 """
@@ -24,7 +25,7 @@ QUIET_MULT = "1e12"
 FILES = ["build/cells/ota_core.spice", "build/cells/bias.spice", "build/cells/cmfb.spice",
          "build/cells/switch_sample.spice", "build/cells/switch_loop.spice",
          "spice/sc_network.spice", "benches/converter.inc"]
-TREE = ["signoff", "benches", "spice", "maisa", "build/cells"]
+TREE = ["signoff", "benches", "spice", "maisa", "build/cells", "build/layout", "build/extracted"]
 OTA_MAIN = {"xm1": "pair", "xm2": "pair", "xmt": "tail", "xm7": "sources", "xm8": "sources",
             "xm3": "cascodes", "xm4": "cascodes", "xm5": "cascodes", "xm6": "cascodes",
             "xm9": "sinks", "xm10": "sinks", "xm11": "cmfb_sinks", "xm12": "cmfb_sinks"}
