@@ -136,3 +136,56 @@ CI unless its last column says otherwise.
      - function, supply, settle and offset benches print the common mode of the OTA
        outputs at every sampling edge and refuse a case where it moved more than 0.5 mV
        over the cycle before, in the quiet run.
+   * - B3
+     - At 1.65 V on the hot corners the PMOS cascode on the 1.25 V output leaves
+       saturation, and a supply edge 1 ns before P2E moves the held full-scale sample by
+       millivolts.
+     - serious
+     - Every PMOS on VBP at a third of its density, wider NMOS cascodes, PMOS cascodes of
+       288/0.5, the VRP replica and boost_p levels re-placed. Not closed: the two PMOS
+       devices need more than the 0.40 V that 1.65 V leaves them at 125 C (design notes,
+       Upper stack at the hot corners and Supply coupling at full scale).
+     - oplist at the five corners and at 1.65 V on each (its misses at ss_hot and ff_hot
+       are listed in signoff/pending); function and supply rows at the five corners;
+       ``make supply-nodes`` with inner nodes at ss_hot and ff_hot, outside CI.
+   * - B4
+     - The folded devices dominate the noise, and 125 C sets the budget.
+     - serious
+     - Sinks and pair resized within the headroom of B3; four attempts in the design
+       notes (Noise at 125 C). Not closed.
+     - noise row at 27 C and 125 C with each device's contribution.
+   * - B5
+     - The 3.5 mV offset sigma was not split into its shares.
+     - eats margin
+     - ``make offset-split`` runs the offset row with the mismatch of one device group at a
+       time (the kit's per-device mult quietens the others). The input pair was the
+       largest share and grew to 160/0.35 a side.
+     - offset row with 30 samples; the split and the second seed set (``make
+       offset-seed2``) run outside CI and are recorded in the design notes.
+   * - B6
+     - Planted circuit faults patched spice/ota_core.spice, which no bench simulates once
+       the core is drawn, and one ended in an error.
+     - serious
+     - bias_replica_width_slip (bias.sch) against the gain row and
+       core_cascode_bias_crossed (maisa.spice) against the function row, both with a
+       figure at every corner on the extracted core.
+     - faults check of signoff/maisa.toml; layout_pair_crossed in signoff/ota_core.toml.
+   * - B7
+     - The boost bench found the boosters by subcircuit, which the flat extracted core
+       does not have.
+     - serious
+     - The bench flattens the core and breaks each loop at device terminals: booster input
+       gates on the folding nodes, common-mode sense gates on GN or GP of devices that
+       touch no main output or folding node.
+     - the four booster rows on the extracted core at every corner; a test of the breaker
+       on the netlist that ``signoff extract`` writes.
+   * - B8
+     - The model row cannot tell a right model from a wrong one.
+     - eats margin
+     - Not built yet: the model and its goals come with the behavioural model.
+     - none yet (signoff/pending, behavioural_model).
+   * - B9
+     - Leaf schematics have no wires.
+     - style
+     - Not built yet: bias, boost_n and boost_p are still typed out by typeout.py.
+     - none yet.
