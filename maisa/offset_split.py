@@ -22,10 +22,10 @@ from maisa.kit import ROOT
 from maisa.waveform import MeasureError, exit_status
 
 QUIET_MULT = "1e12"
-FILES = ["build/cells/ota_core.spice", "build/cells/bias.spice", "build/cells/cmfb.spice",
+FILES = ["build/cells/ota_core.spice", "build/cells_lvs/ota_core.spice", "build/cells/bias.spice", "build/cells/cmfb.spice",
          "build/cells/switch_sample.spice", "build/cells/switch_loop.spice",
          "spice/sc_network.spice", "benches/converter.inc"]
-TREE = ["signoff", "benches", "spice", "maisa", "build/cells", "build/layout", "build/extracted"]
+TREE = ["signoff", "benches", "spice", "maisa", "build/cells", "build/cells_lvs", "build/layout", "build/extracted"]
 OTA_MAIN = {"xm1": "pair", "xm2": "pair", "xmt": "tail", "xm7": "sources", "xm8": "sources",
             "xm3": "cascodes", "xm4": "cascodes", "xm5": "cascodes", "xm6": "cascodes",
             "xm9": "sinks", "xm10": "sinks", "xm11": "cmfb_sinks", "xm12": "cmfb_sinks"}
@@ -140,9 +140,9 @@ def split(corner, seed, groups, cores, out, samples=None):
         if group == "all":
             total = share
         rows.append((group, kept, len(values), share))
-        print(f"* {group}: {kept} devices, sigma {share:.3f} mV over {len(values)} samples", flush=True)
+        print(f"* {group}: {kept} device lines, sigma {share:.3f} mV over {len(values)} samples", flush=True)
     print(f"\noffset shares at {corner}, seed {'of the row' if seed is None else seed}\n")
-    print("| group | devices | sigma (mV) | share of the variance |")
+    print("| group | device lines | sigma (mV) | share of the variance |")
     print("|---|---|---|---|")
     power = 0.0
     for group, kept, count, share in rows:
