@@ -96,7 +96,7 @@ offset-split: netlists layout extracted
 	$(PYTHON) -m maisa.offset_split
 
 offset-seed2: netlists layout extracted
-	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources
+	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources,boost_n
 
 # ss at -40 C and 1.9 V, and each process corner with the other passives
 crossing: netlists layout extracted

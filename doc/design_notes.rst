@@ -686,3 +686,101 @@ the core's pins (VCP on VCN and VCN on VCP) give 5.67 % at tt, 6.77 % at ss_cold
 at ss_hot, 3.87 % at ff_cold and 3.08 % at ff_hot in the function row, a figure at every
 corner. This is the planted fault core_cascode_bias_crossed.
 
+
+Offset shares
+-------------
+
+The offset row gave 3.50 mV sigma over its 30 samples on the first build, against 3 mV.
+``make offset-split`` runs the row at tt once with every device's mismatch and then once
+for each device group, with every device outside the group at ``mult = 1e12``. The kit
+divides each device's threshold draw by sqrt(l w mult) and uses mult nowhere else, so the
+other devices still make their draws, in the same order, and move nothing. Every run uses
+the row's own seeds and the schematic of the core (``--schematic``), whose devices carry
+the group names. Groups whose share printed as 0.000 mV (tail, cascodes, cmfb, bias) are
+below 0.5 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - first build (mV)
+     - present design (mV)
+   * - all devices
+     - 3.501
+     - 2.836
+   * - input pair XM1, XM2
+     - 2.695
+     - 2.365
+   * - boost_n
+     - 1.247
+     - 1.017
+   * - NMOS sinks XM9, XM10
+     - 1.191
+     - 0.858
+   * - PMOS sources XM7, XM8
+     - 0.937
+     - 0.552
+   * - sinks on VCMFB XM11, XM12
+     - 0.599
+     - 0.441
+   * - boost_p
+     - 0.075
+     - 0.113
+   * - switches
+     - 0.051
+     - 0.039
+   * - network capacitors and the converter's switch
+     - not run
+     - 0.008
+
+The root sum of squares of the groups is 2.807 mV against 2.836 mV for all devices, so
+the groups cover the offset. The input pair is the largest share, 70 % of the variance.
+It grew from 80/0.5 to 160/0.35 a side (40 um2 to 56 um2), which took the row from
+3.50 mV to 2.84 mV. The second share is boost_n: its input offset moves the folding
+nodes, where the sinks sit 0.23 V from their source and conduct about 0.5 mS, and the
+wider boost_n pair (20/0.5) took it from 1.25 mV to 1.02 mV. A larger main pair was tried
+on the first build: 160/1 a side (four times the area) took the feedback factor from 0.45
+to 0.36 and the row only to 3.16 mV, because every share is read through 1/beta, and the
+settle row at ss_hot rose from 0.032 % to 0.094 %. 112/0.7 with the boost_n pair at 20/1
+gave 2.92 mV with the settle row unchanged; the present sizes came from the noise and
+headroom work instead.
+
+Crossings
+---------
+
+``make crossing`` runs the shortest bench of each block (gain for ota_core, loop for the
+main and common-mode loops with cmfb, boost for the boosters, settle for the stage with
+its switches, startup for bias) at the crossings that the five corners leave out. The
+rows are those of the locked table, unchanged. Every figure below is from the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - loop, differential / common mode (deg)
+     - boosters, lowest (deg)
+     - settle (%)
+     - startup (us)
+   * - ss, -40 C, 1.9 V, high passives
+     - 111.0
+     - 90.1 / 94.2
+     - 65.5
+     - 0.00038
+     - 1.70
+   * - ss, -40 C, 1.7 V, low passives
+     - 107.7
+     - 94.8 / 97.3
+     - 64.8
+     - 0.00049
+     - 1.60
+   * - ff, 125 C, 1.7 V, high passives
+     - 92.6
+     - 88.6 / 93.2
+     - 68.4
+     - 0.0024
+     - 1.50
+
+Every block works and every row holds at the three crossings. The function and supply
+rows, which miss at the hot table corners, were not run at the crossings.
