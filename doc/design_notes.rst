@@ -784,3 +784,8 @@ core.
 
 Every block works and every row holds at the three crossings. The function and supply
 rows, which miss at the hot table corners, were not run at the crossings.
+
+The second seed set (``make offset-seed2``, seed 2, 30 samples at tt on the present
+design) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair, 0.883 mV
+from boost_n, 0.802 mV from the NMOS sinks, 0.543 mV from the PMOS sources and 0.391 mV
+from the sinks on VCMFB, in the same order as the row's own seeds.
