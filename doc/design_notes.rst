@@ -678,13 +678,15 @@ row on the extracted core at the five corners.
 4. MPRR at ten times its width (180 um for 18 um): 76.9 dB at ff_hot, caught, with a
    figure at every corner. This is the planted fault bias_replica_width_slip.
 
-boost_n_inputs_swapped was replaced by a slip of the same kind in the stage netlist. The
-core's two inputs crossed at its instance made the stage latch every amplify phase, and
-the function measurement refused the record because the output common mode moved
-0.85 mV a cycle, which counts as no figure. The boosters' cascode bias lines crossed at
-the core's pins (VCP on VCN and VCN on VCP) give 5.67 % at tt, 6.77 % at ss_cold, 5.24 %
-at ss_hot, 3.87 % at ff_cold and 3.08 % at ff_hot in the function row, a figure at every
-corner. This is the planted fault core_cascode_bias_crossed.
+boost_n_inputs_swapped was replaced by a slip of the same kind. The core's two inputs
+crossed at its instance in the stage netlist made the stage latch every amplify phase, and
+the function measurement refused the record because the output common mode moved 0.85 mV
+a cycle, which counts as no figure. The boosters' cascode bias lines crossed at the
+core's pins (VCP on VCN and VCN on VCP) gave 3.08 % to 6.77 % in the function row at the
+five corners, but that row already misses at the hot corners, so the slip could turn no
+passing item into a failing one. The same two lines crossed at the bias generator's own
+pins reach the gain bench: 73.9 dB at tt, 65.5 dB at ss_cold, 71.6 dB at ss_hot, 80.9 dB
+at ff_cold and 70.5 dB at ff_hot. This is the planted fault bias_cascode_outputs_swapped.
 
 
 Offset shares

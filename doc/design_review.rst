@@ -166,9 +166,8 @@ CI unless its last column says otherwise.
      - Planted circuit faults patched spice/ota_core.spice, which no bench simulates once
        the core is drawn, and one ended in an error.
      - serious
-     - bias_replica_width_slip (bias.sch) against the gain row and
-       core_cascode_bias_crossed (maisa.spice) against the function row, both with a
-       figure at every corner on the extracted core.
+     - bias_replica_width_slip and bias_cascode_outputs_swapped, both in bias.sch and
+       both against the gain row, with a figure at every corner on the extracted core.
      - faults check of signoff/maisa.toml; layout_pair_crossed in signoff/ota_core.toml.
    * - B7
      - The boost bench found the boosters by subcircuit, which the flat extracted core
