@@ -266,6 +266,37 @@ Bench run times
 Wall time of ``signoff sim signoff/maisa.toml BENCH --corner CORNER`` on the schematic,
 one thread, with the other benches of the project running beside it:
 
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_hot
+     - note
+   * - function
+     - 45.2 s
+     - 41.4 s
+     - 51 cycles, run twice; 50.4 s at ff_cold
+   * - supply, ``--samples 0``
+     - 34.9 s
+     - 33.5 s
+     - 40 cycles, run twice
+   * - supply, 8 samples
+     - 286.6 s
+     -
+     - ``-j 1``, 35.8 s a sample
+   * - settle
+     - 7.7 s
+     - 7.5 s
+     - ten cycles, the last 1 us long
+   * - offset, 30 samples
+     - 146.9 s
+     -
+     - ``-j 1``, 4.9 s a sample
+
+The supply row with 8 samples took 276.0 s at ss_cold and 292.6 s at ff_hot in the same
+way, so at five corners it takes about 24 CPU-minutes, 3 minutes of wall time on 8 cores.
+
 Upper stack at the hot corners
 ------------------------------
 
@@ -314,104 +345,6 @@ changes below (held +FS sample shift, mV):
 
 .. list-table::
    :header-rows: 1
-
-   * - bench
-     - tt
-     - ss_hot
-     - note
-   * - function
-     - 45.2 s
-     - 41.4 s
-     - 51 cycles, run twice; 50.4 s at ff_cold
-   * - supply, ``--samples 0``
-     - 34.9 s
-     - 33.5 s
-     - 40 cycles, run twice
-   * - supply, 8 samples
-     - 286.6 s
-     -
-     - ``-j 1``, 35.8 s a sample
-   * - settle
-     - 7.7 s
-     - 7.5 s
-     - ten cycles, the last 1 us long
-   * - offset, 30 samples
-     - 146.9 s
-     -
-     - ``-j 1``, 4.9 s a sample
-
-The supply row with 8 samples took 276.0 s at ss_cold and 292.6 s at ff_hot in the same
-way, so at five corners it takes about 24 CPU-minutes, 3 minutes of wall time on 8 cores.
-
-Shorts between rising and falling stubs
----------------------------------------
-
-The first extraction of the drawn core joined VDD, VSS, VBP and VCMFB into one net. A net
-that leaves both rows of a channel (VSS rises from the ring ties below and descends from
-the dummy gates above) has a track in each half of the channel, and every stub of that
-net was run to both tracks. The rising stubs then crossed the falling gate stubs, which lie
-0.4 um away, and touched them. Each track now takes only the stubs of its own half, and
-LVS matches.
-
-First cell generated with no box
---------------------------------
-
-After the sizes were moved into the table, LVS failed with boost_n's gates GN1, GN2 and
-VRN joined. The first generated cell had been placed before the edit cell had a box, so
-its bounding box read 5 nm wide, and the next unit was placed on top of it. The script
-sets a box right after loading the cell.
-
-First DRC of the drawn core
----------------------------
-
-Once LVS matched, DRC found four kinds of error, all of them fixed in the script.
-
-1. Metal1 area (0.083 um2): a lone top gate contact of an L = 0.3 um or 0.35 um finger
-   is 0.07 um2. The top contacts are now strapped like the bottom ones.
-2. Metal3 spacing (0.3 um): the source stub and the gate stub of one unit are 0.4 um
-   apart, and their via pads came within 0.225 um corner to corner. The source and drain
-   straps moved from 0.35 um to 0.5 um inside the diffusion.
-3. Metal3 area (0.24 um2): a trunk with one track was a 0.4 um square. Short stubs are
-   stretched to 0.8 um.
-4. MIM spacing (1.2 um from the bottom plate to other metal3, 1.34 um from the top plate):
-   the capacitors stood 0.5 um apart and the top plate's via 0.75 um below the plate.
-   They are now 2 um apart, with the via 1.7 um below the plate.
-
-Bias generator in the drawn core's configuration
-------------------------------------------------
-
-With bias listed as a cell of signoff/ota_core.toml (``layout = ""``), the gain row failed
-with "bias has no layout yet; met on the schematic", although ota_core itself was
-extracted. A cell without a layout turns the row into a schematic figure. The bias
-generator is now a ``[spice] include`` of ``build/cells/bias.spice`` and not a cell, and
-the row is judged on the extracted core (85.1 dB at ff_hot, the lowest corner).
-
-Supply edges and the drawn core
--------------------------------
-
-The drawn core was tried in the stage with a copy of signoff/maisa.toml that names its
-layout, running ``signoff sim COPY function --corner tt``. The first layout read 0.070 %
-against 0.030 % on the schematic, with the quiet samples still within 0.001 %, so the
-supply edges caused the rise. Its extracted netlist had the two sides loaded unequally by
-the supply: the PMOS cascode gates had 8 fF and 20 fF to VDD, the NMOS cascode gates 2 fF
-and 8 fF, and the outputs 3 fF and 8 fF. Two causes were found and fixed.
-
-1. The dummy gates of every matched row had a VDD or VSS track beside the gate tracks of
-   the row, along its whole length. The dummy gates are now tied straight to their ring.
-2. Tracks and trunks were in alphabetical order, which put side 2 (GP2, OUTP) next to VDD.
-   They are now in mirror order (side 1, shared nets, side 2 reversed), and the booster
-   capacitors sit beside their own booster, which took the 13 fF between GN2 and GP1 off
-   two long trunks.
-
-That layout read 0.099 %, and now the quiet samples were off by 0.067 % at full scale, and
-the loop bench found the differential loop gain 47 degrees from negative feedback at 1 Hz.
-In the channel under the input pair the mirror order ended the lower half with OUTP and
-began the upper half with INP, so the side 2 output ran beside the side 1 summing node
-(3.6 fF, against 0.08 fF from OUTN to INN). A summing node has no DC path, so that
-coupling acts down to DC. A VSS track now separates the two halves of every channel.
-INP to OUTP fell below 0.1 fF, and at tt the function bench reads 0.032 %, settle
-0.0052 % (0.0044 % on the schematic) and the loop bench 90.1 degrees (90.7 degrees).
-
 
    * - design
      - tt, 1 ns, falling
@@ -633,6 +566,76 @@ Power at tt is 2.27 mW, and the offset row at tt gives 2.85 mV sigma over 30 sam
 The supply row with its 8 mismatch samples gives 0.454 mV at tt, 0.631 mV at ss_cold and
 0.510 mV at ff_cold (0.570 mV, 0.620 mV and 0.573 mV on the first build). It was not
 run with mismatch at the hot corners.
+
+
+Shorts between rising and falling stubs
+---------------------------------------
+
+The first extraction of the drawn core joined VDD, VSS, VBP and VCMFB into one net. A net
+that leaves both rows of a channel (VSS rises from the ring ties below and descends from
+the dummy gates above) has a track in each half of the channel, and every stub of that
+net was run to both tracks. The rising stubs then crossed the falling gate stubs, which lie
+0.4 um away, and touched them. Each track now takes only the stubs of its own half, and
+LVS matches.
+
+First cell generated with no box
+--------------------------------
+
+After the sizes were moved into the table, LVS failed with boost_n's gates GN1, GN2 and
+VRN joined. The first generated cell had been placed before the edit cell had a box, so
+its bounding box read 5 nm wide, and the next unit was placed on top of it. The script
+sets a box right after loading the cell.
+
+First DRC of the drawn core
+---------------------------
+
+Once LVS matched, DRC found four kinds of error, all of them fixed in the script.
+
+1. Metal1 area (0.083 um2): a lone top gate contact of an L = 0.3 um or 0.35 um finger
+   is 0.07 um2. The top contacts are now strapped like the bottom ones.
+2. Metal3 spacing (0.3 um): the source stub and the gate stub of one unit are 0.4 um
+   apart, and their via pads came within 0.225 um corner to corner. The source and drain
+   straps moved from 0.35 um to 0.5 um inside the diffusion.
+3. Metal3 area (0.24 um2): a trunk with one track was a 0.4 um square. Short stubs are
+   stretched to 0.8 um.
+4. MIM spacing (1.2 um from the bottom plate to other metal3, 1.34 um from the top plate):
+   the capacitors stood 0.5 um apart and the top plate's via 0.75 um below the plate.
+   They are now 2 um apart, with the via 1.7 um below the plate.
+
+Bias generator in the drawn core's configuration
+------------------------------------------------
+
+With bias listed as a cell of signoff/ota_core.toml (``layout = ""``), the gain row failed
+with "bias has no layout yet; met on the schematic", although ota_core itself was
+extracted. A cell without a layout turns the row into a schematic figure. The bias
+generator is now a ``[spice] include`` of ``build/cells/bias.spice`` and not a cell, and
+the row is judged on the extracted core (85.1 dB at ff_hot, the lowest corner).
+
+Supply edges and the drawn core
+-------------------------------
+
+The drawn core was tried in the stage with a copy of signoff/maisa.toml that names its
+layout, running ``signoff sim COPY function --corner tt``. The first layout read 0.070 %
+against 0.030 % on the schematic, with the quiet samples still within 0.001 %, so the
+supply edges caused the rise. Its extracted netlist had the two sides loaded unequally by
+the supply: the PMOS cascode gates had 8 fF and 20 fF to VDD, the NMOS cascode gates 2 fF
+and 8 fF, and the outputs 3 fF and 8 fF. Two causes were found and fixed.
+
+1. The dummy gates of every matched row had a VDD or VSS track beside the gate tracks of
+   the row, along its whole length. The dummy gates are now tied straight to their ring.
+2. Tracks and trunks were in alphabetical order, which put side 2 (GP2, OUTP) next to VDD.
+   They are now in mirror order (side 1, shared nets, side 2 reversed), and the booster
+   capacitors sit beside their own booster, which took the 13 fF between GN2 and GP1 off
+   two long trunks.
+
+That layout read 0.099 %, and now the quiet samples were off by 0.067 % at full scale, and
+the loop bench found the differential loop gain 47 degrees from negative feedback at 1 Hz.
+In the channel under the input pair the mirror order ended the lower half with OUTP and
+began the upper half with INP, so the side 2 output ran beside the side 1 summing node
+(3.6 fF, against 0.08 fF from OUTN to INN). A summing node has no DC path, so that
+coupling acts down to DC. A VSS track now separates the two halves of every channel.
+INP to OUTP fell below 0.1 fF, and at tt the function bench reads 0.032 %, settle
+0.0052 % (0.0044 % on the schematic) and the loop bench 90.1 degrees (90.7 degrees).
 
 
 Booster loops in the flat extracted core
