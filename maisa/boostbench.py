@@ -14,7 +14,7 @@ import re
 import sys
 
 from maisa import loopgain
-from maisa.kit import simulate
+from maisa.kit import logical_lines, simulate
 from maisa.waveform import MeasureError, exit_status
 
 CORE = "ota_core"
@@ -29,17 +29,6 @@ BREAKS = {
 }
 
 NETWORK = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "amplify_network.inc")
-
-
-def logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuits(lines):

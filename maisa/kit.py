@@ -37,6 +37,17 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def run_ngspice(folder, name, body):
     """Writes body to FOLDER/NAME.sp and runs it in batch with one ngspice thread; returns the
     exit code and the log. Relative .include paths resolve from the project's root, as they

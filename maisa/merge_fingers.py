@@ -13,19 +13,10 @@ python3 -m maisa.merge_fingers EXTRACTED MERGED
 import re
 import sys
 
+from maisa.kit import logical_lines
 from maisa.waveform import MeasureError, exit_status
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def number(text):

@@ -18,7 +18,7 @@ import shutil
 import subprocess
 import sys
 
-from maisa.kit import ROOT
+from maisa.kit import logical_lines, ROOT
 from maisa.waveform import MeasureError, exit_status
 
 QUIET_MULT = "1e12"
@@ -41,16 +41,6 @@ def group_of(subckt, instance):
     if subckt in BLOCKS:
         return BLOCKS[subckt]
     raise MeasureError(f"device {instance} lies in subcircuit {subckt}, which belongs to no group")
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def quieten(text, keep):
