@@ -82,6 +82,52 @@ proc arrange {nets} {
   return [concat $first $shared $last]
 }
 
+# the supply a net may run beside: VDD for the nets over the n-well, VSS for all others
+proc quiet {net} {
+  global under
+  return [expr {$net in $under ? "VDD" : "VSS"}]
+}
+
+# supplies on the side of the row they leave, so that their stubs cross no signal track,
+# and a shield at either end of the signals where a main signal ends them
+proc order {nets side} {
+  set supplies [lsort [lmap net $nets { expr {$net in {VDD VSS} ? $net : [continue]} }]]
+  set signals [arrange [lmap net $nets { expr {$net in {VDD VSS} ? [continue] : $net} }]]
+  if {$signals eq {}} { return $supplies }
+  set first [lindex $signals 0]
+  set last [lindex $signals end]
+  if {[main $first]} { set signals [linsert $signals 0 [quiet $first]] }
+  if {[main $last]} { lappend signals [quiet $last] }
+  if {$side eq "up"} {
+    set ordered [concat $supplies $signals]
+  } else {
+    set ordered [concat $signals $supplies]
+  }
+  set merged {}
+  foreach net $ordered { if {$net ne [lindex $merged end] } { lappend merged $net } }
+  return $merged
+}
+
+# a shield of the right supply between a supply track and a main signal track beside it
+proc main {net} {
+  global pairs
+  return [expr {$net in $pairs && ![string match *.* $net]}]
+}
+proc guard {nets} {
+  set guarded {}
+  foreach net $nets {
+    set last [lindex $guarded end]
+    foreach {supply signal} [list $last $net $net $last] {
+      if {$supply in {VDD VSS} && [main $signal] && [quiet $signal] ne $supply} {
+        lappend guarded [quiet $signal]
+        break
+      }
+    }
+    lappend guarded $net
+  }
+  return $guarded
+}
+
 # rows from the bottom up, each a list of rings: ring net, then its units (dummy: marks a dummy)
 proc units {name} {
   global devices
@@ -130,6 +176,11 @@ set ring_gap 4.0
 set track_pitch 0.8
 set channel_min 3.0
 set channel_edge 0.8
+set well_spacing 1.27
+set well_margin 0.6
+
+# nets routed over an n-well on VDD
+set under {GP1 GP2}
 
 # painting
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
@@ -270,23 +321,64 @@ for {set i 0} {$i <= [llength $placed]} {incr i} {
   set ends {}
   if {$i > 0} { lappend ends up [expr {$i - 1}] }
   if {$i < [llength $placed]} { lappend ends down $i }
-  set tracks {}
-  set t [expr {$bottom + $channel_edge}]
+  set halves {}
   foreach {side index} $ends {
     set nets {}
     foreach pin [pins [lindex $placed $index]] {
       lassign $pin net x y leaves
       if {$leaves eq $side} { dict lappend nets $net [list $x $y] }
     }
-    foreach net [arrange [dict keys $nets]] {
-      lappend tracks [list $net $t $index [dict get $nets $net]]
+    # the pins go to the track of a net nearest the row, any other track of it is a shield
+    set ordered [guard [order [dict keys $nets] $side]]
+    if {$side eq "down"} { set ordered [lreverse $ordered] }
+    set half {}
+    foreach net $ordered {
+      set ends {}
+      if {[dict exists $nets $net]} {
+        set ends [dict get $nets $net]
+        dict unset nets $net
+      }
+      lappend half [list $net $index $ends]
+    }
+    if {$side eq "down"} { set half [lreverse $half] }
+    lappend halves $half
+  }
+
+  # shields between the halves, chosen by the tracks on either side
+  if {[llength $halves] == 2 && [llength [lindex $halves 0]] && [llength [lindex $halves 1]]} {
+    set below [lindex $halves 0 end 0]
+    set above [lindex $halves 1 0 0]
+    set shields {}
+    if {$below ni {VDD VSS}} { lappend shields [quiet $below] }
+    if {$above ni {VDD VSS} && [quiet $above] ni [concat $shields $below]} {
+      lappend shields [quiet $above]
+    }
+    set lower [lindex $halves 0]
+    foreach net $shields { lappend lower [list $net [lindex $ends 1] {}] }
+    lset halves 0 $lower
+    if {[lindex $lower end 0] eq $above && [lindex $halves 1 0 2] eq {}} {
+      lset halves 1 [lrange [lindex $halves 1] 1 end]
+    }
+  }
+
+  set tracks {}
+  set t [expr {$bottom + $channel_edge}]
+  foreach half $halves {
+    foreach track $half {
+      lassign $track net index pins
+      lappend tracks [list $net $t $index $pins]
       set t [expr {$t + $track_pitch}]
     }
-    # a VSS shield between the halves, so that no side 2 net runs beside a side 1 net
-    if {$side eq "up" && [dict size $nets] && [llength $ends] > 2} {
-      lappend tracks [list VSS $t $index {}]
-      set t [expr {$t + $track_pitch}]
-    }
+  }
+  # room for the n-well under a cascode gate track below a well of another net
+  set top {}
+  foreach track [lreverse $tracks] {
+    if {[lindex $track 0] ni [concat $under VDD]} break
+    lappend top [lindex $track 0]
+  }
+  if {$i < [llength $placed] && [llength [lsearch -all -inline -not $top VDD]]} {
+    set above [lsort -unique [lmap ring [lindex $placed $i 1] { lindex $ring 0 }]]
+    if {$above ni {{} VDD VSS}} { set t [expr {$t + 2 * $track_pitch}] }
   }
   lappend channels $tracks
   set bottom [expr {$bottom + max($channel_min, $t - $track_pitch + $channel_edge - $bottom)}]
@@ -363,7 +455,9 @@ foreach net [arrange [array names on_tracks]] {
     set trunk_x [expr {$trunk_x + $track_pitch}]
   }
 }
+set spans {}
 foreach channel $channels {
+  set span {}
   foreach track $channel {
     lassign $track net t index ends
     set xs {}
@@ -383,11 +477,78 @@ foreach channel $channels {
       via2 $x1 $t
     }
     rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$t - 0.2}] [expr {$x1 + 0.2}] [expr {$t + 0.2}]
+    lappend span [list $net $t [lindex $xs 0] $x1]
   }
+  lappend spans $span
 }
 dict for {net x} $trunks {
   set levels [lsort -real $on_tracks($net)]
   stub $x [lindex $levels 0] [lindex $levels end]
+}
+
+# n-well on VDD under the PMOS cascode gate wiring
+proc well_edges {index} {
+  global placed row_y ring_y
+  if {$index < 0 || $index >= [llength $placed]} { return {} }
+  lassign [lindex $placed $index] units rings half
+  set nets [lsort -unique [lmap ring $rings { lindex $ring 0 }]]
+  if {$nets eq {} || $nets eq "VSS"} { return {} }
+  set yc [lindex $row_y $index]
+  set reach [expr {$half + $ring_y + 0.265}]
+  return [list [expr {$nets eq "VDD"}] [expr {$yc - $reach}] [expr {$yc + $reach}]]
+}
+set index -1
+foreach span $spans {
+  incr index
+  set runs {}
+  set run {}
+  foreach track $span {
+    if {[lindex $track 0] in [concat $under VDD]} { lappend run $track; continue }
+    if {$run ne {}} { lappend runs $run }
+    set run {}
+  }
+  if {$run ne {}} { lappend runs $run }
+  set below [well_edges [expr {$index - 1}]]
+  set above [well_edges $index]
+  set strips {}
+  foreach run $runs {
+    if {[lsearch -index 0 -regexp $run {^GP}] < 0} continue
+    set y0 [expr {[lindex $run 0 1] - $well_margin}]
+    set y1 [expr {[lindex $run end 1] + $well_margin}]
+    set x0 [tcl::mathfunc::min {*}[lmap track $run { lindex $track 2 }]]
+    set x1 [tcl::mathfunc::max {*}[lmap track $run { lindex $track 3 }]]
+    if {$below ne {} && $y0 - [lindex $below 2] < $well_spacing} {
+      if {![lindex $below 0]} continue
+      set y0 [lindex $below 2]
+    }
+    if {$above ne {} && [lindex $above 1] - $y1 < $well_spacing} {
+      if {![lindex $above 0]} continue
+      set y1 [lindex $above 1]
+    }
+    lappend strips [list $y0 $y1 [expr {$x0 - $well_margin}] [expr {$x1 + $well_margin}]]
+  }
+
+  # strips closer than the well spacing become one
+  set merged {}
+  foreach strip [lsort -real -index 0 $strips] {
+    set last [lindex $merged end]
+    if {$last ne {} && [lindex $strip 0] - [lindex $last 1] < $well_spacing} {
+      lset merged end [list [lindex $last 0] [expr {max([lindex $last 1], [lindex $strip 1])}] \
+        [expr {min([lindex $last 2], [lindex $strip 2])}] [expr {max([lindex $last 3], [lindex $strip 3])}]]
+    } else {
+      lappend merged $strip
+    }
+  }
+  foreach strip $merged {
+    lassign $strip y0 y1 x0 x1
+    rect nwell $x0 $y0 $x1 $y1
+  }
+}
+foreach net $under {
+  set levels [lsort -real $on_tracks($net)]
+  set x [dict get $trunks $net]
+  rect nwell [expr {$x - $well_margin}] [expr {[lindex $levels 0] - $well_margin}] \
+    [expr {$x + $well_margin}] [expr {[lindex $levels end] + $well_margin}]
 }
 
 # port labels on the trunks
