@@ -92,7 +92,12 @@ proc quiet {net} {
 # and a shield at either end of the signals where a main signal ends them
 proc order {nets side} {
   set supplies [lsort [lmap net $nets { expr {$net in {VDD VSS} ? $net : [continue]} }]]
-  set signals [arrange [lmap net $nets { expr {$net in {VDD VSS} ? [continue] : $net} }]]
+  set signals {}
+  foreach net [arrange [lmap net $nets { expr {$net in {VDD VSS} ? [continue] : $net} }]] {
+    set last [lindex $signals end]
+    if {[main $last] && [main $net] && [side $last] != [side $net]} { lappend signals [quiet $net] }
+    lappend signals $net
+  }
   if {$signals eq {}} { return $supplies }
   set first [lindex $signals 0]
   set last [lindex $signals end]
@@ -109,6 +114,10 @@ proc order {nets side} {
 }
 
 # a shield of the right supply between a supply track and a main signal track beside it
+proc side {net} {
+  global pairs
+  return [expr {[lsearch -exact $pairs $net] >= [llength $pairs] / 2}]
+}
 proc main {net} {
   global pairs
   return [expr {$net in $pairs && ![string match *.* $net]}]
@@ -286,7 +295,7 @@ foreach row $rows {
 
 # pins: net, x, y from the row centre, the side of the row it leaves by, and its kind
 proc pins {row} {
-  global ring_y
+  global ring_y finger_extra
   lassign $row units rings half
   set pins {}
   foreach unit $units {
@@ -296,7 +305,14 @@ proc pins {row} {
         lappend pins [list $drain [expr {$x - $width / 2.0 + 0.2 + $l / 2.0}] [expr {-$height / 2.0 - 1.7}] down top]
         lappend pins [list $source [expr {$x + $width / 2.0 - 0.26}] [expr {-$height / 2.0}] down bottom]
       } else {
-        lappend pins [list $source [expr {$x - 0.4}] [expr {-$w / 2.0 + 0.5}] up strap]
+        # the source rises over a source finger, not beside a drain finger, and clears the drain stub
+        set pitch [expr {$l + $finger_extra}]
+        set rise [expr {$x - $fingers * $pitch / 2.0}]
+        for {set k 2} {$k <= $fingers} {incr k 2} {
+          set finger [expr {$x - $fingers * $pitch / 2.0 + $k * $pitch}]
+          if {$finger <= $x - 0.4} { set rise $finger }
+        }
+        lappend pins [list $source $rise [expr {-$w / 2.0 + 0.5}] up strap]
         lappend pins [list $drain [expr {$x + 0.4}] [expr {$w / 2.0 - 0.5}] up strap]
         if {$gate ne {}} {
           lappend pins [list $gate $x [expr {-$w / 2.0 - [gate_offset $model]}] down gate]
