@@ -189,7 +189,7 @@ set well_spacing 1.27
 set well_margin 0.6
 
 # nets routed over an n-well on VDD
-set under {GP1 GP2}
+set under {GP1 GP2 VBP}
 
 # painting
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
@@ -502,7 +502,7 @@ dict for {net x} $trunks {
   stub $x [lindex $levels 0] [lindex $levels end]
 }
 
-# n-well on VDD under the PMOS cascode gate wiring
+# n-well on VDD under the PMOS cascode gates and their bias
 proc well_edges {index} {
   global placed row_y ring_y
   if {$index < 0 || $index >= [llength $placed]} { return {} }
