@@ -5,7 +5,7 @@ ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage
 drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
 kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
 vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
-does too. The cell is 122.6 um wide and 238.8 um tall (29,265 um2).
+does too. The cell is 233.6 um wide and 266.0 um tall (62,139 um2).
 
 .. image:: ota_core_layout.png
 
@@ -103,15 +103,34 @@ and side of the channel.
 The source and drain straps of a row and the ties of its ring rise on metal3 to the
 channel above it, and its gates descend to the channel below. The
 tracks of the nets that leave the row below are placed under those of the row above, so
-rising and falling metal3 never meet. A net that has more than one track, and every port,
+rising and falling metal3 never meet. A unit's source rises over its own source finger
+nearest the centre, so that the stub does not run beside a drain finger across the
+diffusion. A net that has more than one track, and every port,
 has a vertical metal3 trunk on the right of the cell, where each port is labelled on
 metal3. Tracks and trunks are ordered as a mirror image: the side 1 nets first, then the
 nets that both sides share, then the side 2 nets in reverse order (the ``pairs`` list of
-the script), so that the two nets of a pair have like neighbours. Where a channel holds
-both halves, a VSS track between them shields the nets of one row from those of the
-other. Without it the side 2 output ran beside the side 1 summing node (see the design
-notes). The MIM capacitors reach their channel by a metal4 strap and a via from the top
-plate, and by metal3 from the bottom plate.
+the script), so that the two nets of a pair have like neighbours. The MIM capacitors
+reach their channel by a metal4 strap and a via from the top plate, and by metal3 from
+the bottom plate.
+
+Within each half of a channel the supply tracks lie next to the row they leave, so their
+stubs cross no signal track. Shield tracks, which have no stubs, keep the main
+amplifier's nets apart from each other and from the wrong supply:
+
+* a shield closes both ends of the signal tracks of a half where a main net ends them,
+* a shield separates a side 1 net from a side 2 net (FN1 from FN2, INP from INN),
+* a shield separates the two halves of a channel,
+* a shield lies between a supply track and a main net that must not run beside it.
+
+The shield's net is the supply that its neighbour may see. The PMOS cascode gates GP1
+and GP2 and the PMOS bias VBP (the ``under`` list of the script) take VDD, and every
+other net takes VSS. The tracks and trunks of the ``under`` nets also run over an n-well
+on VDD. Where such a track lies next to a row with a VDD ring, the strip of well joins
+that ring's well. Otherwise it is tied through the well strip under the net's trunk. The
+wiring of these nets then couples to VDD and not to the substrate. A channel whose top
+track is one of these nets under a well of another net (the sense pairs of boost_p)
+gets 1.6 um more room, so that the two wells keep their spacing. Strips closer than the
+well spacing are merged.
 
 Sign-off
 --------
@@ -137,15 +156,15 @@ from the extracted layout.
      - ff_cold
      - ff_hot
    * - gain, lowest of the centre and both swing ends (dB, limit 80)
-     - 103.2
-     - 105.6
-     - 89.1
-     - 108.0
-     - 85.1
+     - 105.8
+     - 107.7
+     - 98.2
+     - 109.3
+     - 92.6
 
 DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. In
-that run the extraction took 2.7 s, the five gain runs 50 s together on one core, DRC
-11 s and the whole run 58 s.
+that run the extraction took 4.2 s, the five gain runs 24 s together on one core, DRC
+17 s and the whole run 33 s.
 ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
 
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row

@@ -91,11 +91,15 @@ proc quiet {net} {
 # supplies on the side of the row they leave, so that their stubs cross no signal track,
 # and a shield at either end of the signals where a main signal ends them
 proc order {nets side} {
+  global pairs
   set supplies [lsort [lmap net $nets { expr {$net in {VDD VSS} ? $net : [continue]} }]]
   set signals {}
   foreach net [arrange [lmap net $nets { expr {$net in {VDD VSS} ? [continue] : $net} }]] {
     set last [lindex $signals end]
-    if {[main $last] && [main $net] && [side $last] != [side $net]} { lappend signals [quiet $net] }
+    if {[main $last] && [main $net] && $last in $pairs && $net in $pairs
+        && [side $last] != [side $net]} {
+      lappend signals [quiet $net]
+    }
     lappend signals $net
   }
   if {$signals eq {}} { return $supplies }
@@ -120,7 +124,7 @@ proc side {net} {
 }
 proc main {net} {
   global pairs
-  return [expr {$net in $pairs && ![string match *.* $net]}]
+  return [expr {($net in $pairs || $net eq "TAIL") && ![string match *.* $net]}]
 }
 proc guard {nets} {
   set guarded {}
