@@ -390,7 +390,7 @@ for {set i 0} {$i <= [llength $placed]} {incr i} {
       set t [expr {$t + $track_pitch}]
     }
   }
-  # room for the n-well under a cascode gate track below a well of another net
+  # room for the n-well under a track of those nets below a well of another net
   set top {}
   foreach track [lreverse $tracks] {
     if {[lindex $track 0] ni [concat $under VDD]} break
@@ -398,7 +398,7 @@ for {set i 0} {$i <= [llength $placed]} {incr i} {
   }
   if {$i < [llength $placed] && [llength [lsearch -all -inline -not $top VDD]]} {
     set above [lsort -unique [lmap ring [lindex $placed $i 1] { lindex $ring 0 }]]
-    if {$above ni {{} VDD VSS}} { set t [expr {$t + 2 * $track_pitch}] }
+    if {[llength $above] > 1 || [lindex $above 0] ni {{} VDD VSS}} { set t [expr {$t + 2 * $track_pitch}] }
   }
   lappend channels $tracks
   set bottom [expr {$bottom + max($channel_min, $t - $track_pitch + $channel_edge - $bottom)}]
@@ -511,7 +511,7 @@ proc well_edges {index} {
   global placed row_y ring_y
   if {$index < 0 || $index >= [llength $placed]} { return {} }
   lassign [lindex $placed $index] units rings half
-  set nets [lsort -unique [lmap ring $rings { lindex $ring 0 }]]
+  set nets [lsort -unique [lmap ring $rings { expr {[lindex $ring 0] eq {} ? [continue] : [lindex $ring 0]} }]]
   if {$nets eq {} || $nets eq "VSS"} { return {} }
   set yc [lindex $row_y $index]
   set reach [expr {$half + $ring_y + 0.265}]
@@ -532,7 +532,7 @@ foreach span $spans {
   set above [well_edges $index]
   set strips {}
   foreach run $runs {
-    if {[lsearch -index 0 -regexp $run {^GP}] < 0} continue
+    if {![llength [lmap track $run { expr {[lindex $track 0] in $under ? 1 : [continue]} }]]} continue
     set y0 [expr {[lindex $run 0 1] - $well_margin}]
     set y1 [expr {[lindex $run end 1] + $well_margin}]
     set x0 [tcl::mathfunc::min {*}[lmap track $run { lindex $track 2 }]]
