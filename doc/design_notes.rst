@@ -525,6 +525,117 @@ cascodes' drain junctions. Closing the hot corners needs more room on the 1.25 V
 than 0.40 V leaves for two PMOS devices at 0.22 mA, or a smaller share of the current in
 the upper stack.
 
+Supply coupling of the PMOS wiring
+----------------------------------
+
+With the drawn core in every stage bench, the function row read 0.111 % at tt
+(``signoff sim signoff/maisa.toml function --corner tt -j 1``, extracted layout) against
+0.0514 % on the schematic (the same command with ``--schematic``). The same command gave
+0.162 % at ss_cold and 0.148 % at ff_cold. The worst cases were supply edges 1 ns before
+P2E at full scale, and the error followed the sign of the sample. The extracted netlist
+gave the PMOS drain nodes FP1 and FP2 90 fF and 86 fF to VDD (the schematic's wire
+estimate is 10 fF to VSS), and the PMOS cascode gates GP1 and GP2 48 fF to VSS. In edited
+copies of the merged netlist, run with the same command at tt, moving the FP capacitors to
+VSS gave 0.074 %, moving the GP capacitors to VDD gave 0.074 %, and both 0.060 %.
+Making side 1 equal to side 2 gave 0.113 %, and turning every shield among the PMOS rows
+to VDD gave 0.208 %, because FP and the outputs then ran beside VDD.
+
+Most of the FP capacitance lies in the devices. A 6-finger unit of XM7, drawn and
+extracted alone by a Magic deck that is not kept, has 3.3 fF from drain to source and 1.0 fF from drain to its well, which is 47 fF for the
+11 units of a side, and each cascode unit has 2.0 fF from its source to the VDD well
+(12 fF a side). About 59 fF a side is therefore out of reach of the wiring. The rest came
+from FP tracks beside VDD tracks in both channels of the PMOS rows and from VDD stubs that
+crossed the FP tracks. The GP capacitance came from tracks over the substrate and beside
+the VSS shields, in the channel under the cascodes and in the boost_p channels.
+
+The script was changed in steps, and each step was extracted with ``make layout
+extracted`` and run with the function command above. Capacitances are summed from the
+merged netlist and given for side 1 and side 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - FP to VDD (fF)
+     - GP to VSS (fF)
+     - tt (%)
+     - ss_cold (%)
+     - ff_cold (%)
+   * - as drawn before
+     - 90, 86
+     - 48, 48
+     - 0.111
+     - 0.162
+     - 0.148
+   * - shields chosen by their neighbours: VSS beside FP, VDD beside GP
+     - 66, 62
+     - 23, 31
+     - 0.095
+     -
+     -
+   * - and an n-well on VDD under the GP tracks and trunks
+     - 67, 63
+     - 14, 24
+     - 0.096
+     -
+     -
+   * - and supplies at the row side of each half, shields at both ends of the signals
+     - 65, 63
+     - 6, 8
+     - 0.072
+     - 0.127
+     - 0.111
+   * - and a shield between side 1 and side 2 nets, source stubs over a source finger
+     - 64, 61
+     - 6, 8
+     - 0.063
+     - 0.121
+     -
+   * - and VDD shields beside VBP, with an n-well under its trunk
+     - 64, 61
+     - 6, 8
+     - 0.058
+     - 0.117
+     - 0.093
+   * - and VSS shields beside the main tail node
+     - 64, 61
+     - 6, 8
+     - 0.057
+     - 0.115
+     - 0.089
+   * - and the n-well under VBP's tracks too (kept)
+     - 64, 61
+     - 6, 8
+     - 0.057
+     - 0.113
+     - 0.085
+
+The second step barely moved the figure, although it took 10 fF more off GP. Splitting
+the cases showed why: the responses at +FS and -FS had grown unequal (0.43 mV and 1.41 mV
+from a rising to a falling edge), so part of the error no longer followed the sample. Each
+half of a channel ended with its side 2 net beside the shield and began with its side 1
+net beside the row's ring, and the supply track in the middle of a half was crossed by
+the side 1 stubs only. The third step put the supplies next to their row and closed both
+ends of each half with a shield, and the two sides came within 4 fF of each other.
+
+The later steps came from more edited copies of the netlist, each run at tt and ss_cold.
+On the fifth layout of the table, moving the 103 fF from VBP to VSS onto VDD gave 0.057 %
+and 0.114 %. On the sixth, moving the 92 fF from the main tail node to VDD onto VSS gave
+0.057 % and 0.101 %. VBP sets the PMOS
+sources, so a VBP that lags a supply edge changes their current just as FP's capacitance
+to VDD does. The layout took VBP to VSS from 103 fF to 32 fF and the tail node to VDD from
+92 fF to 79 fF, most of which lies in the tail devices. Two copies of the fourth layout
+showed what does not help at tt: 30 fF more from each GP to VDD gave 0.071 % (from
+0.072 %), and cutting FP1 to FP2 from 31 fF to 9.5 fF gave 0.075 %, but the layout keeps the shield between FP1 and FP2
+so that no side 1 net runs beside a side 2 net. A copy of the sixth layout with every wire
+capacitance made equal on both sides gave 0.057 % at tt and 0.113 % at ss_cold against
+0.058 % and 0.117 %,
+so trunks on both sides of the cell would gain little.
+
+The function row meets its limit at tt and ff_cold on the extracted core and still misses
+it at ss_cold (0.113 %). What remains is mostly the capacitance inside the PMOS sources,
+the cascodes' wells and the tail devices, which the routing cannot reach.
+
 Noise at 125 C
 --------------
 

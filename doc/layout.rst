@@ -5,7 +5,7 @@ ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage
 drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
 kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
 vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
-does too. The cell is 233.6 um wide and 266.0 um tall (62,139 um2).
+does too. The cell is 233.6 um wide and 265.2 um tall (61,952 um2).
 
 .. image:: ota_core_layout.png
 
@@ -114,8 +114,9 @@ reach their channel by a metal4 strap and a via from the top plate, and by metal
 the bottom plate.
 
 Within each half of a channel the supply tracks lie next to the row they leave, so their
-stubs cross no signal track. Shield tracks, which have no stubs, keep the main
-amplifier's nets apart from each other and from the wrong supply:
+stubs cross no signal track. Shield tracks, which have no stubs, keep the main nets (the
+main amplifier's pairs and its tail node TAIL) apart from each other and from the wrong
+supply:
 
 * a shield closes both ends of the signal tracks of a half where a main net ends them,
 * a shield separates a side 1 net from a side 2 net (FN1 from FN2, INP from INN),
@@ -163,8 +164,8 @@ from the extracted layout.
      - 92.6
 
 DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. In
-that run the extraction took 4.2 s, the five gain runs 24 s together on one core, DRC
-17 s and the whole run 33 s.
+that run the extraction took 5 s, the five gain runs 25 s together on one core, DRC
+17 s and the whole run 35 s.
 ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
 
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row
@@ -174,19 +175,11 @@ out by hand with one unit of XM2 written as XM1. LVS catches it (XM1 100 um and 
 In the stage
 ------------
 
-The stage rows in ``signoff/maisa.toml`` are still judged on the schematic, because that
-configuration does not name the layout yet. It needs one more entry:
-
-.. code-block:: toml
-
-   [[cell]]
-   name = "ota_core"
-   layout = "build/layout/ota_core.gds"
-   schematic = "build/cells_lvs/ota_core.spice"
-
-A copy of ``signoff/maisa.toml`` with this entry, which is not committed, was run one bench
-at a time with ``signoff sim COPY BENCH --corner CORNER -j 1``. The schematic figures are
-those of the README.
+``signoff/maisa.toml`` names the layout of ota_core and simulates, in every stage bench,
+the extracted netlist with its fingers joined (``build/extracted/ota_core_merged.spice``,
+written by ``make extracted``). The figures below come from
+``signoff sim signoff/maisa.toml BENCH --corner CORNER -j 1`` on the present layout. The
+schematic figure was run with ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -195,29 +188,31 @@ those of the README.
      - corner
      - extracted core
      - schematic
-   * - gain (dB)
-     - tt
-     - 103.2
-     - 103.1
    * - loop, differential and common-mode phase margin (deg)
      - tt
-     - 90.1, 92.3
-     - 90.7, 92.0
+     - 88.9, 93.4
+     -
    * - settle (%)
      - tt
-     - 0.0052
-     - 0.0044
+     - 0.0012
+     -
    * - function (% of the full-scale sample)
      - tt
-     - 0.032
-     - 0.030
+     - 0.057
+     - 0.051
    * - function (% of the full-scale sample)
-     - ss_hot
-     - 0.275
-     - 0.263
+     - ss_cold
+     - 0.113
+     -
+   * - function (% of the full-scale sample)
+     - ff_cold
+     - 0.085
+     -
 
-The function bench takes 6 to 7 minutes a corner on the extracted core, against 78 s on
-the schematic. The boost bench does not run on it: ``maisa.boostbench`` breaks the booster
+The supply edges 1 ns before P2E set every function figure above, and the design notes
+give the way the wiring was arranged against them.
+
+The function bench takes about 55 s at tt on the joined netlist. The boost bench does not run on it: ``maisa.boostbench`` breaks the booster
 loops inside the subcircuits boost_n and boost_p, and the extracted netlist is flat. Its
 nets keep their names (``xboostn_fa``, ``xboostp_ca``), so the breaks can be found there by
 gate net and by a terminal on a net of the booster.
