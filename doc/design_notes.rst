@@ -632,6 +632,17 @@ capacitance made equal on both sides gave 0.057 % at tt and 0.113 % at ss_cold a
 0.058 % and 0.117 %,
 so trunks on both sides of the cell would gain little.
 
+The hot corners moved the other way. The same command gave 0.164 % at ss_hot and
+0.261 % at ff_hot on the layout as drawn before, and 0.203 % and 0.327 % on the kept
+layout. There a rising edge 1 ns before P2E makes the held sample larger, the effect of
+the PMOS cascode at the edge of saturation (entry on the upper stack), while at tt and
+at the cold corners it makes the sample smaller. The capacitive part that the wiring
+removed had cancelled some of the hot-corner part. In copies of the kept netlist run at
+ff_hot, putting 42 fF and 40 fF of the GP capacitance back from VDD onto VSS gave
+0.297 %, and putting 72 fF of VBP's capacitance back onto VSS gave 0.325 %. The
+hot-corner part needs the cascode room that the upper-stack entry asks for, not a
+supply coupling chosen to cancel it.
+
 The function row meets its limit at tt and ff_cold on the extracted core and still misses
 it at ss_cold (0.113 %). What remains is mostly the capacitance inside the PMOS sources,
 the cascodes' wells and the tail devices, which the routing cannot reach.
