@@ -541,9 +541,9 @@ Making side 1 equal to side 2 gave 0.113 %, and turning every shield among the P
 to VDD gave 0.208 %, because FP and the outputs then ran beside VDD.
 
 Most of the FP capacitance lies in the devices. A 6-finger unit of XM7, drawn and
-extracted alone by a Magic deck that is not kept, has 3.3 fF from drain to source and 1.0 fF from drain to its well, which is 47 fF for the
-11 units of a side, and each cascode unit has 2.0 fF from its source to the VDD well
-(12 fF a side). About 59 fF a side is therefore out of reach of the wiring. The rest came
+extracted alone by a Magic deck that is not kept, has 3.3 fF from drain to source and
+1.0 fF from drain to its well, which is 47 fF for the 11 units of a side, and each
+cascode unit has 2.0 fF from its source to the VDD well (12 fF a side). About 59 fF a side is therefore out of reach of the wiring. The rest came
 from FP tracks beside VDD tracks in both channels of the PMOS rows and from VDD stubs that
 crossed the FP tracks. The GP capacitance came from tracks over the substrate and beside
 the VSS shields, in the channel under the cascodes and in the boost_p channels.
@@ -621,16 +621,17 @@ ends of each half with a shield, and the two sides came within 4 fF of each othe
 The later steps came from more edited copies of the netlist, each run at tt and ss_cold.
 On the fifth layout of the table, moving the 103 fF from VBP to VSS onto VDD gave 0.057 %
 and 0.114 %. On the sixth, moving the 92 fF from the main tail node to VDD onto VSS gave
-0.057 % and 0.101 %. VBP sets the PMOS
-sources, so a VBP that lags a supply edge changes their current just as FP's capacitance
-to VDD does. The layout took VBP to VSS from 103 fF to 32 fF and the tail node to VDD from
-92 fF to 79 fF, most of which lies in the tail devices. Two copies of the fourth layout
-showed what does not help at tt: 30 fF more from each GP to VDD gave 0.071 % (from
-0.072 %), and cutting FP1 to FP2 from 31 fF to 9.5 fF gave 0.075 %, but the layout keeps the shield between FP1 and FP2
-so that no side 1 net runs beside a side 2 net. A copy of the sixth layout with every wire
-capacitance made equal on both sides gave 0.057 % at tt and 0.113 % at ss_cold against
-0.058 % and 0.117 %,
-so trunks on both sides of the cell would gain little.
+0.057 % and 0.101 %. VBP sets the PMOS sources, so a VBP that lags a supply edge changes
+their current just as FP's capacitance to VDD does. The layout took VBP to VSS from
+103 fF to 32 fF and the tail node to VDD from 92 fF to 79 fF, most of which lies in the
+tail devices.
+
+Three more copies were run. On the fourth layout, 30 fF more from each GP to VDD gave
+0.071 % at tt (from 0.072 %), and cutting FP1 to FP2 from 31 fF to 9.5 fF gave 0.075 %.
+The layout still puts a shield between FP1 and FP2, so that no side 1 net runs beside a
+side 2 net, and the fifth layout, which has it, reads 0.063 %. On the sixth layout, every
+wire capacitance made equal on both sides gave 0.057 % at tt and 0.113 % at ss_cold
+against 0.058 % and 0.117 %, so trunks on both sides of the cell would gain little.
 
 The hot corners moved the other way. The same command gave 0.164 % at ss_hot and
 0.261 % at ff_hot on the layout as drawn before, and 0.203 % and 0.327 % on the kept
