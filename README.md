@@ -87,10 +87,11 @@ longest single runs are function and startup (78 s at one corner).
 ota_core is drawn by `layout/ota_core.tcl` and signed off alone by
 `signoff run signoff/ota_core.toml` (DRC, LVS, the gain row on the extracted layout at
 five corners, and a planted layout fault). Its floorplan, wiring and figures are in
-`doc/layout.rst`. On the extracted layout the gain is 103.2 dB at tt and 85.1 dB at its
-lowest corner, ff_hot (limit 80 dB). With the drawn core in the stage, which
-signoff/maisa.toml does not do yet, the function bench reads 0.032 % at tt and 0.275 % at
-ss_hot (0.030 % and 0.263 % on the schematic).
+`doc/layout.rst`. On the extracted layout the gain is 105.8 dB at tt and 92.6 dB at its
+lowest corner, ff_hot (limit 80 dB). signoff/maisa.toml simulates the extracted core in
+every stage bench, and there `signoff sim signoff/maisa.toml function --corner X -j 1`
+reads 0.057 % at tt (0.051 % on the schematic), 0.113 % at ss_cold, 0.085 % at ff_cold,
+0.203 % at ss_hot and 0.327 % at ff_hot.
 
 ## Set-up and use
 
