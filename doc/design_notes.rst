@@ -626,12 +626,15 @@ their current just as FP's capacitance to VDD does. The layout took VBP to VSS f
 103 fF to 32 fF and the tail node to VDD from 92 fF to 79 fF, most of which lies in the
 tail devices.
 
-Three more copies were run. On the fourth layout, 30 fF more from each GP to VDD gave
+Four more copies were run. On the fourth layout, 30 fF more from each GP to VDD gave
 0.071 % at tt (from 0.072 %), and cutting FP1 to FP2 from 31 fF to 9.5 fF gave 0.075 %.
 The layout still puts a shield between FP1 and FP2, so that no side 1 net runs beside a
 side 2 net, and the fifth layout, which has it, reads 0.063 %. On the sixth layout, every
 wire capacitance made equal on both sides gave 0.057 % at tt and 0.113 % at ss_cold
-against 0.058 % and 0.117 %, so trunks on both sides of the cell would gain little.
+against 0.058 % and 0.117 %, so trunks on both sides of the cell would gain little. On
+the kept layout, moving the 67 fF from VCP and from boost_p's nodes CA, CB, FA and FB to
+VSS onto VDD gave 0.056 % at tt and 0.106 % at ss_cold. Most of it is the capacitance of
+the sense pairs' own wells (CA and CB) to the substrate, which the routing cannot move.
 
 The hot corners moved the other way. The same command gave 0.164 % at ss_hot and
 0.261 % at ff_hot on the layout as drawn before, and 0.203 % and 0.327 % on the kept
