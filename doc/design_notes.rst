@@ -921,25 +921,3 @@ design) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair,
 from boost_n, 0.802 mV from the NMOS sinks, 0.543 mV from the PMOS sources and 0.391 mV
 from the sinks on VCMFB, in the same order as the row's own seeds.
 
-Supply edges through the resized core's wiring
-----------------------------------------------
-
-Once the core was resized for the upper stack (PMOS tail and sources three times wider)
-and drawn again, the function row at tt read 0.111 % on the extracted core against
-0.051 % with ``--schematic``. The worst cases were edges 1 ns before P2E at full scale,
-about 0.85 mV in the direction of the edge and proportional to the signal, so the
-extra coupling reaches both sides alike and the two sides answer it differently, as
-in Supply coupling at full scale. Copies of the extracted netlist located it.
-
-1. Every wiring capacitor averaged with its mirror between side 1 and side 2: 0.113 %, so
-   the sides' own mismatch of wiring is not the cause.
-2. The capacitors from the PMOS drain nodes FP1 and FP2 to VDD (about 90 fF each, where
-   the schematic's estimate was 10 fF to VSS) moved to VSS: 0.074 %.
-3. The capacitors from the PMOS cascode gates GP1 and GP2 to VSS (about 48 fF each)
-   moved to VDD: 0.074 %; 40 fF or 100 fF more from GP to VDD without moving them left
-   0.101 % to 0.106 %.
-4. Steps 2 and 3 together: 0.060 %.
-
-The first change to the layout made every shield track among the PMOS rows VDD instead of
-VSS. It read 0.208 % at tt, because the drain nodes and the outputs then ran beside VDD
-too, and was not kept.
