@@ -876,6 +876,11 @@ settle row at ss_hot rose from 0.032 % to 0.094 %. 112/0.7 with the boost_n pair
 gave 2.92 mV with the settle row unchanged; the present sizes came from the noise and
 headroom work instead.
 
+The second seed set (``make offset-seed2``, seed 2, 30 samples at tt on the present
+design) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair, 0.883 mV
+from boost_n, 0.802 mV from the NMOS sinks, 0.543 mV from the PMOS sources and 0.391 mV
+from the sinks on VCMFB, in the same order as the row's own seeds.
+
 Crossings
 ---------
 
@@ -915,9 +920,3 @@ core.
 
 Every block works and every row holds at the three crossings. The function and supply
 rows, which miss at the hot table corners, were not run at the crossings.
-
-The second seed set (``make offset-seed2``, seed 2, 30 samples at tt on the present
-design) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair, 0.883 mV
-from boost_n, 0.802 mV from the NMOS sinks, 0.543 mV from the PMOS sources and 0.391 mV
-from the sinks on VCMFB, in the same order as the row's own seeds.
-
