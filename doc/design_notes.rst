@@ -876,6 +876,17 @@ settle row at ss_hot rose from 0.032 % to 0.094 %. 112/0.7 with the boost_n pair
 gave 2.92 mV with the settle row unchanged; the present sizes came from the noise and
 headroom work instead.
 
+With the drawn core in the offset row the figure moved between layouts of the same
+circuit: 2.27 mV on one wiring and 3.05 mV on the next (``signoff run
+signoff/maisa.toml``, extracted core). The extracted netlist lists its devices in the
+order of the layout, so each layout gives every device another of the row's draws, and a
+sigma from 30 samples is itself uncertain by about 13 %. The pair therefore grew again,
+to 272/0.35 a side (95 um2), which gives 2.44 mV on the schematic (``--schematic``),
+2.59 mV on the extracted core with the row's seeds and 2.19 mV with seed 2. Noise stays
+at 310 uV and 379 uV. A pair of 160/0.6 with the boost_n pair at 20/1 was tried first:
+2.31 mV, but 341 uV and 403 uV of noise, of which the longer boost_n pair caused most
+(327 uV and 402 uV with the 272/0.35 pair and boost_n at 20/1), so boost_n stays at 20/0.5.
+
 The second seed set (``make offset-seed2``, seed 2, 30 samples at tt on the present
 design) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair, 0.883 mV
 from boost_n, 0.802 mV from the NMOS sinks, 0.543 mV from the PMOS sources and 0.391 mV

@@ -2,8 +2,8 @@
 # name       model          W     L     nf  unit  drain   gate    source
 set devices {
   m.XMT      pfet_01v8      864   1     108 12    TAIL    VBP     VDD
-  m.XM1      pfet_01v8_lvt  160   0.35  32  4     FN1     INP     TAIL
-  m.XM2      pfet_01v8_lvt  160   0.35  32  4     FN2     INN     TAIL
+  m.XM1      pfet_01v8_lvt  272   0.35  48  4     FN1     INP     TAIL
+  m.XM2      pfet_01v8_lvt  272   0.35  48  4     FN2     INN     TAIL
   m.XM7      pfet_01v8      528   1     66  6     FP1     VBP     VDD
   m.XM8      pfet_01v8      528   1     66  6     FP2     VBP     VDD
   m.XM5      pfet_01v8_lvt  288   0.5   24  4     OUTN    GP1     FP1

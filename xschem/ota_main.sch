@@ -30,18 +30,18 @@ C {lab_pin.sym} 420 -700 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 420 -670 0 1 {name=l4 lab=TAIL}
 T {tail, 36 PMOS units of 24 um, 0.36 mA} 460 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M1 L=0.35 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 0 {name=M1 L=0.35 W=272 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 180 -500 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 220 -500 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 220 -470 0 1 {name=l8 lab=FN1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M2 L=0.35 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -500 0 0 {name=M2 L=0.35 W=272 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 580 -500 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 620 -500 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 620 -470 0 1 {name=l12 lab=FN2}
 T {low-vt pair, standard vsg leaves no tail room at ss_cold
-56 um2 a side, l 0.35 for gm/id, well on TAIL} 160 -460 0 0 0.2 0.2 {}
+95 um2 a side for the offset, well on TAIL} 160 -460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=M7 L=1 W=528 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -730 0 1 {name=l13 lab=VDD}
