@@ -835,7 +835,7 @@ below 0.5 uV.
 
    * - group
      - first build (mV)
-     - present design (mV)
+     - pair of 160/0.35 (mV)
    * - all devices
      - 3.501
      - 2.836
@@ -887,8 +887,8 @@ at 310 uV and 379 uV. A pair of 160/0.6 with the boost_n pair at 20/1 was tried 
 2.31 mV, but 341 uV and 403 uV of noise, of which the longer boost_n pair caused most
 (327 uV and 402 uV with the 272/0.35 pair and boost_n at 20/1), so boost_n stays at 20/0.5.
 
-The second seed set (``make offset-seed2``, seed 2, 30 samples at tt on the present
-design) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair, 0.883 mV
+The second seed set (``make offset-seed2``, seed 2, 30 samples at tt on the schematic with
+the 160/0.35 pair) gives 2.574 mV sigma for all devices, with 2.089 mV from the input pair, 0.883 mV
 from boost_n, 0.802 mV from the NMOS sinks, 0.543 mV from the PMOS sources and 0.391 mV
 from the sinks on VCMFB, in the same order as the row's own seeds.
 
