@@ -46,19 +46,19 @@ PMOS that is tied to the well's net.
      - dummy, XM11 and XM12 alternating (5 units of 2 fingers each), dummy
    * - main NMOS cascodes
      - VSS
-     - dummy, XM3 XM4 XM4 XM3, dummy
+     - dummy, XM3 XM4 XM4 XM3 twice (units of 2 fingers), dummy
    * - main input pair
      - TAIL
-     - dummy, XM1 XM2 XM2 XM1 XM1 XM2 XM2 XM1 (units of 4 fingers), dummy
+     - dummy, XM1 XM2 XM2 XM1 six times (units of 4 fingers), dummy
    * - main PMOS cascodes
      - VDD
-     - dummy, XM5 XM6 XM6 XM5 four times (units of 2 fingers), dummy
+     - dummy, XM5 XM6 XM6 XM5 three times (units of 4 fingers), dummy
    * - main PMOS sources
      - VDD
-     - dummy, XM7 and XM8 alternating (11 units of 2 fingers each), dummy
+     - dummy, XM7 and XM8 alternating (11 units of 6 fingers each), dummy
    * - main tail
      - VDD
-     - dummy, six units of XMT, dummy
+     - dummy, nine units of XMT (12 fingers each), dummy
    * - boost_p PMOS
      - VDD
      - XM12 XM4 XM6, then their mirror XM7 XM5 XM16
@@ -169,8 +169,8 @@ that run the extraction took 5 s, the five gain runs 25 s together on one core, 
 ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
 
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row
-out by hand with one unit of XM2 written as XM1. LVS catches it (XM1 100 um and XM2
-60 um against 80 um each).
+out by hand with one unit of XM2 written as XM1. LVS catches it (XM1 294.8 um and XM2
+249.5 um against 272 um each).
 
 In the stage
 ------------
@@ -212,7 +212,6 @@ schematic figure was run with ``--schematic``.
 The supply edges 1 ns before P2E set every function figure above, and the design notes
 give the way the wiring was arranged against them.
 
-The function bench takes about 55 s at tt on the joined netlist. The boost bench does not run on it: ``maisa.boostbench`` breaks the booster
-loops inside the subcircuits boost_n and boost_p, and the extracted netlist is flat. Its
-nets keep their names (``xboostn_fa``, ``xboostp_ca``), so the breaks can be found there by
-gate net and by a terminal on a net of the booster.
+The function bench takes about 55 s at tt on the joined netlist. The boost bench flattens
+the core itself and breaks the booster loops at device terminals, so it runs alike on the
+schematic and on this netlist.
