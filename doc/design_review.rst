@@ -52,7 +52,7 @@ CI unless its last column says otherwise.
      - serious
      - Low-threshold PMOS cascodes and boost_n input. A standard input pair needs
        V_SG = 1.27 V at ss_cold and 0.18 mA, which leaves its tail no room at 1.65 V, so
-       the pair is low-threshold too, in its own n-well on the tail, W L = 56 um2 a device.
+       the pair is low-threshold too, in its own n-well on the tail, W L = 95 um2 a device.
      - project check oplist at the five corners of the rows and at each of them with
        1.65 V; gain row at ss_cold; offset
        row with the low-threshold pair.
@@ -92,8 +92,8 @@ CI unless its last column says otherwise.
      - eats margin
      - Shares of 1.4 mV pair, 0.7 mV sinks and sources, 0.3 mV P1E injection, 0.5 mV
        boosters and CMFB.
-     - offset row with 30 seeds; loop bench prints the feedback factor. The second seed
-       set outside CI has not been run yet.
+     - offset row with 30 seeds; loop bench prints the feedback factor; the second seed
+       set (``make offset-seed2``) is recorded in the design notes.
    * - DR11
      - Noise at 125 C was budgeted low.
      - eats margin
@@ -159,7 +159,7 @@ CI unless its last column says otherwise.
      - eats margin
      - ``make offset-split`` runs the offset row with the mismatch of one device group at a
        time (the kit's per-device mult quietens the others). The input pair was the
-       largest share and grew to 160/0.35 a side.
+       largest share and grew to 272/0.35 a side (95 um2).
      - offset row with 30 samples; the split and the second seed set (``make
        offset-seed2``) run outside CI and are recorded in the design notes.
    * - B6

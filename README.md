@@ -39,71 +39,37 @@ reset it.
 
 ## Results
 
-Figures of the whole run `signoff run signoff/maisa.toml` that `.ci/run` made on a clean
-clone on 2026-12-25, at commit ea17eca ("Project checks report their counts without
-runner words"); the circuits have not changed since. Every figure comes from the
-schematic with estimated wire loads: ota_core is drawn now, but signoff/maisa.toml does
-not name its layout yet, so nothing in that run is extracted. Corners: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, high passives), ss_hot (1.7 V,
-125 C, high passives), ff_cold (1.9 V, -40 C, low passives).
+RESULTS_TABLE
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
-|---|---|---|---|---|---|---|
-| gain (dB, lowest of the centre and both swing ends) | >= 80 | 103.1 | 105.5 | 88.9 | 108.0 | met |
-| gain_typical, stretch (dB) | >= 95 | 103.1 | | | | met |
-| settle (%) | <= 0.1 | 0.0044 | 0.0044 | 0.0315 | 0.0029 | met |
-| function_typical (% of the full-scale sample) | <= 0.1 | 0.057 | | | | met |
-| function (% of the full-scale sample) | <= 0.1 | 0.057 | 0.080 | 0.394 | 0.070 | missed at ss_hot and ff_hot |
-| phase_margin, main differential loop (deg) | >= 60 | 90.7 | 98.4 | 93.0 | 89.8 | met |
-| phase_margin_cm, main common-mode loop (deg) | >= 45 | 92.0 | 97.8 | 93.9 | 91.2 | met |
-| phase_margin_boost_n (deg) | >= 45 | 72.8 | 72.6 | 73.1 | 72.7 | met |
-| phase_margin_boost_p (deg) | >= 45 | 67.7 | 66.5 | 69.6 | 66.0 | met |
-| phase_margin_boost_n_cm (deg) | >= 45 | 70.1 | 69.9 | 72.8 | 68.6 | met |
-| phase_margin_boost_p_cm (deg) | >= 45 | 88.9 | 89.8 | 88.3 | 89.4 | met |
-| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 0.570 | 0.620 | 4.00 | 0.573 | missed at ss_cold and ss_hot |
-| offset, sigma of 30 samples (mV) | <= 3 | 3.50 | | | | missed |
-| noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 335, 405 | | | | missed |
-| power (mW) | <= 3.2 | 2.26 | | | | met |
-| startup (us) | <= 3 | 1.00 | 1.10 | 1.10 | 0.90 | met |
-| model agreement (% of full scale) | <= 0.03 | | | | | model not built |
-| sfdr, stretch (dB) | >= 66 | | | | | model not built |
-
-The function rows are not from that run. The first build's measurement gave half the
-share of the full-scale sample and judged each case two cycles after an operating point;
-the figures above come from `signoff sim signoff/maisa.toml function --corner X` with the
-benches that run in the periodic steady state, on the schematic. At ff_hot the row reads
-0.677 %.
-
-Each miss, with its measured figure and its cause, stands in `signoff/pending`, which also
-lists the parts not built yet (the behavioural model and its planted fault). The reasons behind the figures are in `doc/design_notes.rst`, and the review of the
-plan in `doc/design_review.rst`.
-
-That `.ci/run` took 9.5 minutes of wall time on 8 cores, clone to verdict: 6.1 minutes
-for the rows and 3.3 for the planted faults. The slowest bench is supply (8 mismatch
-samples at four corners, 298 s from its first run to its last, up to 65 s a run); the
-longest single runs are function and startup (78 s at one corner).
+Each miss, with its figure, its cause and the design-notes entries that record the attempts
+against it, stands in `signoff/pending`, which also lists the parts not built yet: the
+behavioural model with its agreement and SFDR rows and its planted fault, the leaf
+schematics drawn and wired in xschem, and the datasheet. The reasons behind the figures
+are in `doc/design_notes.rst`, the review of the plan and of the first build in
+`doc/design_review.rst`, and the layout in `doc/layout.rst`.
 
 ## Drawn core
 
-ota_core is drawn by `layout/ota_core.tcl` and signed off alone by
-`signoff run signoff/ota_core.toml` (DRC, LVS, the gain row on the extracted layout at
-five corners, and a planted layout fault). Its floorplan, wiring and figures are in
-`doc/layout.rst`. On the extracted layout the gain is 105.8 dB at tt and 92.6 dB at its
-lowest corner, ff_hot (limit 80 dB). signoff/maisa.toml simulates the extracted core in
-every stage bench, and there `signoff sim signoff/maisa.toml function --corner X -j 1`
-reads 0.057 % at tt (0.051 % on the schematic), 0.113 % at ss_cold, 0.085 % at ff_cold,
-0.203 % at ss_hot and 0.327 % at ff_hot.
+ota_core (ota_main with both boosters) is drawn by `layout/ota_core.tcl`, a Magic script
+with a common-centroid input pair, interdigitated sinks and sources with dummies, boosters
+mirrored about the main axis and guard rings around every row. It is 233.6 um by 265.2 um
+(61,952 um2). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
+row on the extracted layout at five corners, and a planted layout fault. Every stage bench
+of `signoff/maisa.toml` simulates the extracted core (capacitance only) with its fingers
+joined again by `make extracted`. The other blocks (bias, cmfb, the switches and the
+network) stay schematics with estimated wire loads.
+
+![ota_core](doc/ota_core_layout.png)
 
 ## Set-up and use
 
 ```
 make stage   # builds the netlists, then the stage's main job: a transient at tt, held samples against 2 Vin
-make layout  # draws ota_core into build/layout/ota_core.gds (also part of a plain make)
-make layout-plot  # redraws doc/ota_core_layout.png from that GDS
 make test    # the project's tests, its two checks, and signoff run on every configuration in signoff/
 ```
 
 Both install what Python needs (`make deps`, pytest); `.ci/run` also installs make,
-ngspice or xschem from Debian where the machine lacks them. The project needs these tools on the
+ngspice, xschem or Magic from Debian where the machine lacks them. The project needs these tools on the
 machine: ngspice 45, xschem 3.4, Magic 8.3, KLayout with its Python module (`$PYTHON_EXE`,
 for the plot only), the sky130A kit under `$PDK_ROOT`, GNU make, Python 3, and
 `signoff`, the sign-off command of this machine. The last line of `signoff run` is its
@@ -125,10 +91,19 @@ Two checks stand beside the signoff rows and run in `make test` on the schematic
 A miss that is listed under `check:CHECK:ITEM` in signoff/pending is printed and does not
 fail; a listed item that passes fails, so the list stays current.
 
-`make supply-nodes` runs outside CI. It takes the stage at ss_hot and ff_hot through ten
-cycles of a +FS sample, puts a 100 mV rising supply edge 1 ns before P2E of the eleventh
-and prints how far the held sample and the inner nodes (FP1, FP2, GP1, GP2, FN1, FN2, OTP,
-OTN) move against the same run on a quiet supply.
+## Design runs
+
+These targets run outside CI, and their figures are recorded in `doc/design_notes.rst`:
+
+| target | what it runs |
+|---|---|
+| `make layout`, `make extracted` | draws ota_core into build/layout, extracts it with `signoff extract` and joins its fingers into build/extracted/ota_core_merged.spice (both are also steps of `make test`) |
+| `make layout-plot` | redraws doc/ota_core_layout.png from the built GDS |
+| `make drives` | rewrites the generated benches/*_drive.inc sources |
+| `make offset-split` | the offset row once for every device group, with the mismatch of the other devices quietened |
+| `make offset-seed2` | the same for the largest groups with a second seed set |
+| `make crossing` | gain, loop, boost, settle and startup at ss with -40 C and 1.9 V, and at each process corner with the other passives |
+| `make supply-nodes` | ten cycles of a +FS sample at ss_hot and ff_hot, then a 100 mV rising supply edge 1 ns before P2E, with the moves of the held sample and of FP1, FP2, GP1, GP2, FN1, FN2, OTP and OTN against a quiet run |
 
 ## Source tree
 
@@ -137,7 +112,7 @@ OTN) move against the same run on a quiet supply.
 | xschem/ | leaf schematics, the xschemrc that points at the kit, and typeout.py, which types out bias, boost_n and boost_p from their device tables |
 | spice/ | ota_core, sc_network (the flip-around capacitors and their switches) and maisa, written by hand |
 | benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), the sources and converter load they share (sources.inc, converter.inc), and the input, supply and clock sources of the function, supply and settle decks (*_drive.inc, written by `make drives`) |
-| maisa/ | Python measurement code of the benches, the generator of the *_drive.inc sources (drive.py) and the two project checks |
+| maisa/ | Python measurement code of the benches, the boost bench that breaks the booster loops in the flattened core, the generator of the *_drive.inc sources (drive.py), the finger join of the extracted core (merge_fingers.py), the design runs (offset_split.py, crossing.py, supply_nodes.py) and the two project checks |
 | layout/ | ota_core.tcl, the Magic script that draws ota_core, and plot.py, which renders its GDS |
 | signoff/ | maisa.toml and ota_core.toml, the copies of their limits files, pending |
 | doc/ | design review, design notes, the layout of ota_core and its plot (generated by `make layout-plot`) |
