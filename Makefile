@@ -71,7 +71,7 @@ doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
 deps:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
 
-stage: deps netlists
+stage: deps netlists layout extracted
 	signoff sim signoff/maisa.toml function --corner tt
 	grep '^\*' build/signoff/maisa.sim.function/spec/function/tt/post.log
 
