@@ -5,7 +5,7 @@ ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage
 drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
 kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
 vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
-does too. The cell is 233.6 um wide and 265.2 um tall (61,952 um2).
+does too. The cell is 233.6 um wide and 265.9 um tall (62,109 um2).
 
 .. image:: ota_core_layout.png
 
@@ -143,9 +143,9 @@ estimates), and simulates the gain bench on the extracted netlist at the five co
 ``[spice] include`` of ``build/cells/bias.spice`` and is not listed as a cell, because a
 listed cell without a layout makes the row count as measured on the schematic.
 
-The figures below come from ``signoff run signoff/ota_core.toml -j 1`` (DRC, LVS,
-extraction with capacitance only, the gain bench and the planted fault). Every gain is
-from the extracted layout.
+The figures below come from ``signoff run signoff/ota_core.toml`` in the clean-clone run
+of ``.ci/run`` that the README names (DRC, LVS, extraction with capacitance only, the gain
+bench and the planted fault). Every gain is from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -157,15 +157,15 @@ from the extracted layout.
      - ff_cold
      - ff_hot
    * - gain, lowest of the centre and both swing ends (dB, limit 80)
-     - 105.8
-     - 107.7
-     - 98.2
-     - 109.3
-     - 92.6
+     - 106.2
+     - 108.2
+     - 98.6
+     - 109.7
+     - 92.8
 
 DRC (the kit's KLayout deck and Magic's full rules) finds no error and LVS matches. In
-that run the extraction took 5 s, the five gain runs 25 s together on one core, DRC
-17 s and the whole run 35 s.
+that run signoff printed 5 s for LVS and for the extraction, 7 s for the gain row, 8 s for
+DRC and 10 s for the planted fault, its checks running side by side.
 ``signoff extract signoff/ota_core.toml ota_core`` alone takes 4 s.
 
 The planted fault ``tests/faults/layout_pair_crossed.patch`` types the input pair's row
@@ -177,40 +177,11 @@ In the stage
 
 ``signoff/maisa.toml`` names the layout of ota_core and simulates, in every stage bench,
 the extracted netlist with its fingers joined (``build/extracted/ota_core_merged.spice``,
-written by ``make extracted``). The figures below come from
-``signoff sim signoff/maisa.toml BENCH --corner CORNER -j 1`` on the present layout. The
-schematic figure was run with ``--schematic``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - corner
-     - extracted core
-     - schematic
-   * - loop, differential and common-mode phase margin (deg)
-     - tt
-     - 88.9, 93.4
-     -
-   * - settle (%)
-     - tt
-     - 0.0012
-     -
-   * - function (% of the full-scale sample)
-     - tt
-     - 0.057
-     - 0.051
-   * - function (% of the full-scale sample)
-     - ss_cold
-     - 0.113
-     -
-   * - function (% of the full-scale sample)
-     - ff_cold
-     - 0.085
-     -
-
-The supply edges 1 ns before P2E set every function figure above, and the design notes
-give the way the wiring was arranged against them.
+written by ``make extracted``). The README's table gives every row of that run on the
+extracted core. Against the schematic, the function row at tt reads 0.057 % extracted and
+0.051 % with ``--schematic`` (``signoff sim signoff/maisa.toml function --corner tt``, on
+the 160/0.35 pair), the remainder being the capacitance from the PMOS drain nodes to VDD
+inside the PMOS units, which the design notes trace.
 
 The function bench takes about 55 s at tt on the joined netlist. The boost bench flattens
 the core itself and breaks the booster loops at device terminals, so it runs alike on the

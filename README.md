@@ -39,7 +39,46 @@ reset it.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole run that `.ci/run` made on a clean clone of commit 6087064 on
+2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
+signoff/ota_core.toml`, which ended SIGNOFF PASS); the commits after it change documents
+and the `make stage` target only. In every row ota_core is simulated as
+extracted from its layout (capacitance only), and bias, cmfb, the switches and the
+network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff,
+1.9 V, -40 C, low passives), ff_hot (ff, 1.7 V, 125 C, low passives).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| gain (dB, lowest of the centre and both swing ends) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met |
+| gain_typical, stretch (dB) | >= 95 | 106.2 | | | | | met |
+| settle (%) | <= 0.1 | 0.0008 | 0.0012 | 0.0030 | 0.0010 | 0.0005 | met |
+| function_typical (% of the full-scale sample) | <= 0.1 | 0.057 | | | | | met |
+| function (% of the full-scale sample) | <= 0.1 | 0.057 | 0.110 | 0.199 | 0.081 | 0.327 | missed at ss_cold, ss_hot and ff_hot |
+| phase_margin, main differential loop (deg) | >= 60 | 88.2 | 97.1 | 90.9 | 87.0 | 86.3 | met |
+| phase_margin_cm, main common-mode loop (deg) | >= 45 | 93.3 | 98.7 | 94.8 | 92.7 | 92.6 | met |
+| phase_margin_boost_n (deg) | >= 45 | 70.8 | 70.5 | 70.6 | 70.7 | 72.4 | met |
+| phase_margin_boost_p (deg) | >= 45 | 66.6 | 65.5 | 67.7 | 65.7 | 67.9 | met |
+| phase_margin_boost_n_cm (deg) | >= 45 | 78.9 | 78.3 | 80.3 | 78.1 | 79.7 | met |
+| phase_margin_boost_p_cm (deg) | >= 45 | 93.1 | 95.4 | 92.2 | 93.7 | 91.8 | met |
+| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 0.420 | 0.664 | 0.803 | 0.494 | 0.917 | missed at ss_cold, ss_hot and ff_hot |
+| offset, sigma of 30 samples (mV) | <= 3 | 2.59 | | | | | met |
+| noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 310, 379 | | | | | missed |
+| power (mW) | <= 3.2 | 2.28 | | | | | met |
+| startup (us) | <= 3 | 1.50 | 1.80 | 1.60 | 1.40 | 1.30 | met |
+| model agreement (% of full scale) | <= 0.03 | | | | | | model not built |
+| sfdr, stretch (dB) | >= 66 | | | | | | model not built |
+| ota_core alone: gain on the extracted layout (dB) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met, with DRC clean and LVS matched |
+
+The planted faults are caught: bias_replica_width_slip and bias_cascode_outputs_swapped by
+the gain row, layout_pair_crossed by LVS. The operating-point listing gave 1754 devices
+within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
+corners), and the switch sweep 8 of 8 within budget.
+
+That `.ci/run` took 7.0 minutes of wall time on 8 cores, clone to verdict. The stage's
+rows took 347 s and its planted faults 9 s. The slowest bench is supply (8 mismatch
+samples at five corners, 243 s from its first run to its last); the longest single runs
+are startup and function (72 s and 66 s at one corner).
 
 Each miss, with its figure, its cause and the design-notes entries that record the attempts
 against it, stands in `signoff/pending`, which also lists the parts not built yet: the
@@ -52,8 +91,8 @@ are in `doc/design_notes.rst`, the review of the plan and of the first build in
 
 ota_core (ota_main with both boosters) is drawn by `layout/ota_core.tcl`, a Magic script
 with a common-centroid input pair, interdigitated sinks and sources with dummies, boosters
-mirrored about the main axis and guard rings around every row. It is 233.6 um by 265.2 um
-(61,952 um2). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
+mirrored about the main axis and guard rings around every row. It is 233.6 um by 265.9 um
+(62,109 um2). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
 row on the extracted layout at five corners, and a planted layout fault. Every stage bench
 of `signoff/maisa.toml` simulates the extracted core (capacitance only) with its fingers
 joined again by `make extracted`. The other blocks (bias, cmfb, the switches and the
