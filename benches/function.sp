@@ -3,10 +3,7 @@ function: nine inputs across full scale on a quiet supply, then full-scale sampl
 .include benches/stage_load.inc
 vsup vdd square {vdd}
 
-vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)
-vp1e p1e_drv 0 pulse({vdd} 0 49.3n 0.2n 0.2n 50.3n 100n)
-vp2 p2_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 45.3n 100n)
-vp2e p2e_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 44.8n 100n)
+.include benches/clocks.inc
 
 * eight warm-up samples, the nine quiet cases, then 100 mV, 1 ns edges of a square wave centred on the
 * corner supply at or 1, 3 and 10 ns before the sampling edge (P1E) and the converter's sampling edge (P2E)

@@ -2,10 +2,7 @@ offset: held output at zero input, divided by the gain
 
 .include benches/stage_load.inc
 vsup vdd 0 {vdd}
-vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)
-vp1e p1e_drv 0 pulse({vdd} 0 49.3n 0.2n 0.2n 50.3n 100n)
-vp2 p2_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 45.3n 100n)
-vp2e p2e_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 44.8n 100n)
+.include benches/clocks.inc
 vinp vinp 0 0.85
 vinn vinn 0 0.85
 

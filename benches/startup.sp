@@ -2,10 +2,7 @@ startup: supply ramped from 0 V in 1 us with IREF present, full-scale samples of
 
 .include benches/stage_load.inc
 vsup vdd 0 pwl(0 0 1u {vdd})
-vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)
-vp1e p1e_drv 0 pulse({vdd} 0 49.3n 0.2n 0.2n 50.3n 100n)
-vp2 p2_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 45.3n 100n)
-vp2e p2e_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 44.8n 100n)
+.include benches/clocks.inc
 vinp vinp 0 pulse(0.65 1.05 70n 1n 1n 99n 200n)
 vinn vinn 0 pulse(1.05 0.65 70n 1n 1n 99n 200n)
 

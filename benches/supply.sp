@@ -3,10 +3,7 @@ supply: held samples moved by 100 mV supply edges, against the same input sequen
 .include benches/stage_load.inc
 vsup vdd square {vdd}
 
-vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)
-vp1e p1e_drv 0 pulse({vdd} 0 49.3n 0.2n 0.2n 50.3n 100n)
-vp2 p2_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 45.3n 100n)
-vp2e p2e_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 44.8n 100n)
+.include benches/clocks.inc
 
 * eight warm-up samples, then inputs at +FS, -FS and 0 (each full scale after the opposite one, zero after
 * -FS) under edges of a square wave centred on the corner supply, at and 5 ns before P1E and P2E

@@ -33,10 +33,7 @@ def deck(corner, way=1):
     lines += [
         ".include benches/stage_load.inc",
         f"vsup vdd 0 pwl(0 {supply} 1 {supply})",
-        "vp1 p1_drv 0 pulse({vdd} 0 49.8n 0.2n 0.2n 49.8n 100n)",
-        "vp1e p1e_drv 0 pulse({vdd} 0 49.3n 0.2n 0.2n 50.3n 100n)",
-        "vp2 p2_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 45.3n 100n)",
-        "vp2e p2e_drv 0 pulse(0 {vdd} 51.8n 0.2n 0.2n 44.8n 100n)",
+        ".include benches/clocks.inc",
         "vinp vinp 0 1.05",
         "vinn vinn 0 0.65",
         ".control",

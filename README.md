@@ -150,7 +150,7 @@ These targets run outside CI, and their figures are recorded in `doc/design_note
 |---|---|
 | xschem/ | leaf schematics, the xschemrc that points at the kit, and typeout.py, which types out bias, boost_n and boost_p from their device tables |
 | spice/ | ota_core, sc_network (the flip-around capacitors and their switches) and maisa, written by hand |
-| benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), the sources and converter load they share (sources.inc, converter.inc), and the input, supply and clock sources of the function, supply and settle decks (*_drive.inc, written by `make drives`) |
+| benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), the sources, clocks and converter load they share (sources.inc, clocks.inc, converter.inc), and the input, supply and clock sources of the function, supply and settle decks (*_drive.inc, written by `make drives`) |
 | maisa/ | Python measurement code of the benches, the boost bench that breaks the booster loops in the flattened core, the generator of the *_drive.inc sources (drive.py), the finger join of the extracted core (merge_fingers.py), the design runs (offset_split.py, crossing.py, supply_nodes.py) and the two project checks |
 | layout/ | ota_core.tcl, the Magic script that draws ota_core, and plot.py, which renders its GDS |
 | signoff/ | maisa.toml and ota_core.toml, the copies of their limits files, pending |
