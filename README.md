@@ -71,8 +71,8 @@ network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_c
 | ota_core alone: gain on the extracted layout (dB) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met, with DRC clean and LVS matched |
 
 The planted faults are caught: bias_replica_width_slip and bias_cascode_outputs_swapped by
-the gain row, layout_pair_crossed by LVS. The operating-point listing gave 1754 devices
-within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
+the gain row, layout_pair_crossed by LVS. The operating-point listing judged 1754 device operating
+points within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
 corners), and the switch sweep 8 of 8 within budget.
 
 That `.ci/run` took 7.0 minutes of wall time on 8 cores, clone to verdict. The stage's
