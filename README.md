@@ -39,10 +39,10 @@ reset it.
 
 ## Results
 
-Figures of the whole run that `.ci/run` made on a clean clone of commit 6087064 on
+Figures of the whole run that `.ci/run` made on a clean clone of commit 36d0a5e on
 2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
-signoff/ota_core.toml`, which ended SIGNOFF PASS); the commits after it change documents
-and the `make stage` target only. In every row ota_core is simulated as
+signoff/ota_core.toml`, which ended SIGNOFF PASS); the commits after it change this README
+only. In every row ota_core is simulated as
 extracted from its layout (capacitance only), and bias, cmfb, the switches and the
 network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff,
