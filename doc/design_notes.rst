@@ -931,3 +931,43 @@ core.
 
 Every block works and every row holds at the three crossings. The function and supply
 rows, which miss at the hot table corners, were not run at the crossings.
+
+Goals of the behavioural model
+------------------------------
+
+The model row allows 0.48 mV between the model's and the transistors' settled error, while
+the transistors' settled error is a fraction of a millivolt, so the row alone would pass a
+model that printed zero. The model bench therefore also compares the model with the
+transistor stage where its terms are millivolts. The bounds below were fixed before the
+model was first compared with the transistors, and they are not moved afterwards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - goal
+     - compared
+     - bound
+   * - step at 10, 20 and 30 ns
+     - error of the full-scale step against the final value of the same input, read 10, 20
+       and 30 ns after P2 rises, for both signs
+     - the model within 50 % of the transistors' error, worst of the two signs
+   * - tail
+     - the same error from 32 to 44 ns, where the model's error is its doublet term
+     - rms difference within 50 % of the transistors' rms error
+   * - supply edge
+     - shift of the held full-scale sample against the position of a 100 mV supply edge in
+       the amplify phase
+     - largest difference within 50 % of the transistors' largest shift
+
+A 20 % error in the closed-loop time constant moves the error at 20 ns by a factor of about
+four, so each step goal catches it.
+
+A first look at the frozen amplify network (benches/amplify_step.sp at tt, extracted core)
+showed two things that shaped the model before any comparison. The 1 Gohm paths that set
+the summing nodes' operating point let the full-scale output drift by 0.8 uV/ns, which
+looks like a settling tail, so that bench uses 1 Tohm. The held output settles 0.12 mV
+short of full scale, a gain error of 1.5e-4, although the gain bench reads 106 dB at
+full scale. The gain bench reads at 1 Hz, and the main loop gain falls from 103 dB at 1 Hz
+to a shelf of 76 dB between 300 Hz and 3 kHz, so the amplify phase sees about 84 dB.
+The model therefore takes its DC gain from the settled output of the frozen network at
+four levels, not from the gain bench.

@@ -1,0 +1,62 @@
+* the stage's network frozen in its amplify phase, with each sampling capacitor's bottom plate
+* on its own drive, so that a differential step reaches the summing nodes as in P2
+
+xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
+xcore vdd 0 sump sumn otp otn vbn vbp vcn vcp vrn vrp vcmfb ota_core
+xcmfb vdd 0 otp otn vcmo vbn vcmfb p1 p2 cmfb
+
+* INP side, as in sc_network
+xcsa sumn bsa sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcfa sumn bfa sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xs1a vdd 0 inp bsa p1 switch_sample
+xs2a vdd 0 inp bfa p1 switch_sample
+xs3a vdd 0 drivea bsa p2 switch_loop
+xs4a vdd 0 bfa otp p2 switch_loop
+xs5a vdd 0 sumn vcmi p1e switch_sample
+
+* INN side
+xcsb sump bsb sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcfb sump bfb sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xs1b vdd 0 inn bsb p1 switch_sample
+xs2b vdd 0 inn bfb p1 switch_sample
+xs3b vdd 0 driveb bsb p2 switch_loop
+xs4b vdd 0 bfb otn p2 switch_loop
+xs5b vdd 0 sump vcmi p1e switch_sample
+
+* output short and the converter's switches
+xs6 vdd 0 otp otn p1 switch_loop
+xs7p vdd 0 otp outp p2 switch_loop
+xs7n vdd 0 otn outn p2 switch_loop
+
+* wire estimates of sc_network
+cwbsa bsa 0 20f
+cwbfa bfa 0 20f
+cwbsb bsb 0 20f
+cwbfb bfb 0 20f
+cwsumn sumn 0 10f
+cwsump sump 0 10f
+cwotp otp 0 30f
+cwotn otn 0 30f
+
+.include benches/converter.inc
+.include benches/sources.inc
+vinp vinp 0 0.85
+vinn vinn 0 0.85
+vp1 p1 0 0
+vp1e p1e 0 0
+vp2 p2 0 {vdd}
+vp2e p2e 0 {vdd}
+
+* bottom-plate drives through the 20 ohm of the VCMO reference
+rdrivea drivea_src drivea 20
+rdriveb driveb_src driveb 20
+
+* operating point only, as in amplify_network.inc but through 1 Tohm: the 1 Gohm paths there
+* let the output drift by 0.8 uV/ns at full scale, which would pass for a settling tail
+rdcfa sumn otp 1t noisy=0
+rdcsa sumn dcref 1t noisy=0
+rdcfb sump otn 1t noisy=0
+rdcsb sump dcref 1t noisy=0
+vdcref dcref 0 -0.05
+ecmset cmset 0 vol = 'v(vbn) + 10 * ((v(otp) + v(otn)) / 2 - 0.85)'
+rcmset cmset vcmfb 1t noisy=0
