@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives layout extracted layout-plot stage test unit checks supply-nodes signoff offset-split offset-seed2 crossing clean
+.PHONY: all deps netlists drives layout extracted layout-plot stage test unit checks supply-nodes signoff model offset-split offset-seed2 crossing clean
 
 all: netlists layout extracted
 
@@ -85,6 +85,11 @@ checks: netlists
 # a supply edge 1 ns before P2E at full scale, with the PMOS drain nodes probed; outside CI
 supply-nodes: netlists
 	$(PYTHON) -m maisa.supply_nodes ss_hot ff_hot
+
+# the model's terms at every corner, from the parameters of the last signoff run
+RUN ?= build/signoff/maisa
+model:
+	$(PYTHON) model/maisa_model.py --run $(RUN)
 
 signoff: netlists layout extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -18,6 +18,8 @@ WARM_CYCLES = 8
 SETTLE_HOLD_NS = 999.0
 QUIET_LEVELS = (-0.4, 0.4, -0.3, 0.3, -0.2, 0.2, -0.1, 0.1, 0.0)
 INSTANTS = {"p1e": SAMPLING_NS, "p2e": CONVERTING_NS}
+AMPLIFY_NS = 45.0
+EDGE_POSITIONS_NS = (0.0, 5.0, 10.0, 20.0, 30.0, 40.0, 44.0)
 
 
 class Cycle:
@@ -70,6 +72,30 @@ def settle_cycles():
     return cycles
 
 
+def model_step_cycles():
+    """Full-scale steps of both signs, a zero input for the offset, and each full scale once
+    more with a long amplify phase for its final value; (cycles, amplify phase lengths)."""
+    cycles = warm_up(-1)
+    cycles += [Cycle(FULL_SCALE, case=True), Cycle(-FULL_SCALE, case=True), Cycle(0.0, case=True),
+               Cycle(-FULL_SCALE), Cycle(FULL_SCALE), Cycle(-FULL_SCALE)]
+    lengths = [45.0] * (len(cycles) - 2) + [SETTLE_HOLD_NS] * 2
+    return cycles, lengths
+
+
+def model_supply_cycles():
+    """+FS samples with a rising supply edge at each position in the amplify phase, each after
+    a -FS sample whose sampling phase takes the supply back down."""
+    cycles = warm_up(-1)
+    for position in EDGE_POSITIONS_NS:
+        if cycles[-1].vin > 0:
+            cycles.append(Cycle(-FULL_SCALE))
+        if len(cycles) > WARM_CYCLES:
+            cycles[-1].edge = ("p1e", SAMPLING_NS - 20.0, -1)
+        cycles.append(Cycle(FULL_SCALE, case=True, edge=("p2e", AMPLIFY_NS - position, 1)))
+    cycles.append(Cycle(-FULL_SCALE))
+    return cycles, -0.5 * STEP_V, -0.5 * STEP_V
+
+
 def clock_waves(lengths):
     """P1, P1E, P2 and P2E for cycles whose amplify phases (P2 rising to P2E falling) last
     lengths ns; a cycle lasts 100 ns or as long as its amplify phase needs."""
@@ -107,6 +133,29 @@ def settle_drive():
     return "\n".join(parts) + "\n"
 
 
+def cycle_begins(lengths):
+    begins, begin = [], 0.0
+    for length in lengths:
+        begins.append(begin)
+        begin += max(PERIOD_NS, 55.0 + length)
+    return begins
+
+
+def model_step_drive():
+    cycles, lengths = model_step_cycles()
+    waves, stop = clock_waves(lengths)
+    begins = cycle_begins(lengths)
+    parts = [
+        "* model bench drive of the transistor stage's steps, written by python3 -m maisa.drive",
+        f"* {len(cycles)} cycles, the last two with {SETTLE_HOLD_NS:g} ns amplify phases; cases are marked by v(cases)",
+        f".csparam stop_time={stop:g}e-9",
+    ]
+    parts += [pwl(f"v{name}", f"{name}_drv 0", points) for name, points in waves.items()]
+    parts += [pwl("vinp", "vinp 0", input_wave(cycles, 1, begins)), pwl("vinn", "vinn 0", input_wave(cycles, -1, begins)),
+              pwl("vcases", "cases 0", marker_wave(cycles, begins))]
+    return "\n".join(parts) + "\n"
+
+
 def square_wave(cycles, low, start):
     points = [(0.0, start)]
     level = start
@@ -126,19 +175,20 @@ def square_wave(cycles, low, start):
     return points
 
 
-def input_wave(cycles, sign):
+def input_wave(cycles, sign, begins=None):
+    begins = begins or [number * PERIOD_NS for number in range(len(cycles))]
     points = [(0.0, 0.85 + sign * cycles[0].vin / 2)]
     for number in range(1, len(cycles)):
-        moves = (number - 1) * PERIOD_NS + INPUT_MOVES_NS
+        moves = begins[number - 1] + INPUT_MOVES_NS
         points += [(moves, 0.85 + sign * cycles[number - 1].vin / 2), (moves + 1, 0.85 + sign * cycles[number].vin / 2)]
     return points
 
 
-def marker_wave(cycles):
+def marker_wave(cycles, begins=None):
+    begins = begins or [number * PERIOD_NS for number in range(len(cycles))]
     points = [(0.0, 0.0)]
-    for number, cycle in enumerate(cycles):
+    for begin, cycle in zip(begins, cycles):
         if cycle.case:
-            begin = number * PERIOD_NS
             points += [(begin + 5, 0.0), (begin + 6, 1.0), (begin + 60, 1.0), (begin + 61, 0.0)]
     return points
 
@@ -171,6 +221,8 @@ def texts():
         "benches/function_drive.inc": drive("function bench drive", *function_cycles()),
         "benches/supply_drive.inc": drive("supply bench drive", *supply_cycles()),
         "benches/settle_drive.inc": settle_drive(),
+        "benches/model_step_drive.inc": model_step_drive(),
+        "benches/model_supply_drive.inc": drive("model bench drive of the supply-edge positions", *model_supply_cycles()),
     }
 
 
