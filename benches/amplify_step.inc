@@ -51,12 +51,17 @@ vp2e p2e 0 {vdd}
 rdrivea drivea_src drivea 20
 rdriveb driveb_src driveb 20
 
-* operating point only, as in amplify_network.inc but through 1 Tohm: the 1 Gohm paths there
-* let the output drift by 0.8 uV/ns at full scale, which would pass for a settling tail
-rdcfa sumn otp 1t noisy=0
-rdcsa sumn dcref 1t noisy=0
-rdcfb sump otn 1t noisy=0
-rdcsb sump dcref 1t noisy=0
-vdcref dcref 0 -0.05
+* operating point only: 1 Gohm paths set the summing nodes, as in amplify_network.inc, but
+* their far ends follow the bottom-plate drives, so that no current flows through them once
+* the output has settled at any level; with fixed ends the full-scale output drifts by
+* 0.8 uV/ns, which looks like a settling tail. The operating point sits at +FS, so that the
+* CMFB capacitors hold the charge of a full-scale output at the 0.85 V common mode; from a
+* zero output the common mode sags by 60 mV at full scale, because no refresh phase comes
+rdcfa sumn otp 1g noisy=0
+rdcsa sumn dcrefa 1g noisy=0
+rdcfb sump otn 1g noisy=0
+rdcsb sump dcrefb 1g noisy=0
+edcrefa dcrefa 0 vol = 'v(drivea_src) - 0.9'
+edcrefb dcrefb 0 vol = 'v(driveb_src) - 0.9'
 ecmset cmset 0 vol = 'v(vbn) + 10 * ((v(otp) + v(otn)) / 2 - 0.85)'
-rcmset cmset vcmfb 1t noisy=0
+rcmset cmset vcmfb 1g noisy=0

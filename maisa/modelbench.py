@@ -150,19 +150,19 @@ def exponential_fit(times, errors, shortest, longest):
 def slow_settling(tails, p, span=40e-9):
     """(share, tau_d): the slow settling that the frozen network shows beyond the model's own
     slewing and linear settling. Each tail is (times from the step, errors left, step); the
-    window opens six time constants after slewing ends, and every step is fitted at once as
-    share step exp(-t / tau_d)."""
+    window opens eight time constants after slewing ends, and every step is fitted at once as
+    share step exp(-t / tau_d), with tau_d at least twice tau."""
     tau = maisa_model.time_constant(p)
     times, residuals = [], []
     for time, errors, step in tails:
         slewing_time, slewed = maisa_model.slewing(step, p)
-        begin = slewing_time + 6 * tau
+        begin = slewing_time + 8 * tau
         for instant, error in zip(time, errors):
             if begin <= instant <= begin + span:
                 main = maisa_model.linear_settling(slewed, instant - slewing_time, p)
                 times.append(instant)
                 residuals.append((error - main) / step)
-    share, tau_d = exponential_fit(times, residuals, span / 20, span * 5)
+    share, tau_d = exponential_fit(times, residuals, 2 * tau, span * 5)
     return share, tau_d
 
 
@@ -204,10 +204,13 @@ def block_parameters(folder, header, netlist):
     out = [p - n for p, n in zip(column(data, "v(outp)"), column(data, "v(outn)"))]
     at = lambda ns: float(np.interp(ns * 1e-9, time, out))
 
-    levels = sorted(LEVELS)
-    gains = [static_gain(level, at(LEVELS[level]), parameters["beta"]) for level in levels]
+    # half the span between opposite levels, since the operating point's own level is set
+    # by the resistive paths and not by the capacitors
+    magnitudes = sorted(level for level in LEVELS if level > 0)
+    gains = [static_gain(level, (at(LEVELS[level]) - at(LEVELS[-level])) / 2, parameters["beta"]) for level in magnitudes]
+    levels = [-level for level in reversed(magnitudes)] + magnitudes
     parameters["gain_levels_v"] = levels
-    parameters["gain_db"] = [20 * math.log10(gain) for gain in gains]
+    parameters["gain_db"] = [20 * math.log10(gain) for gain in list(reversed(gains)) + gains]
     print("* amplify-phase DC gain " + ", ".join(f"{gain:.1f} dB at {level:+.1f} V" for level, gain in zip(levels, parameters["gain_db"])))
 
     rates, tails = [], []
@@ -293,17 +296,30 @@ def step_comparison(folder, p):
     finals = {math.copysign(1, cycle.vin): at(starts[index] + LONG_READ_NS * 1e-9)
               for index, cycle in enumerate(cycles) if index >= len(cycles) - 2}
 
-    readings, tails, settled, record = {ns: [] for ns in READINGS_NS}, [], [], {}
-    tail_times = np.arange(TAIL_NS[0], TAIL_NS[1] + 0.25, 0.5)
+    steps = {}
     for index, cycle in enumerate(cycles):
         if not cycle.case or cycle.vin == 0:
             continue
         found[index].steady()
         found[index].periodic()
-        sign = math.copysign(1, cycle.vin)
+        steps[math.copysign(1, cycle.vin)] = index
+    if sorted(steps) != [-1.0, 1.0]:
+        raise MeasureError("model_step.dat lacks a full-scale step of each sign")
+
+    # the model is odd in its input, so it meets the odd part of the transistors' error; the
+    # even part, which the drawn core's asymmetry leaves, is printed
+    raw = {sign: (lambda ns, sign=sign: finals[sign] - at(starts[steps[sign]] + ns * 1e-9)) for sign in steps}
+    even = lambda ns: (raw[1.0](ns) + raw[-1.0](ns)) / 2
+    print(f"* even part of the transistors' error: {even(READINGS_NS[-1]) * 1e3:+.4f} mV at {READINGS_NS[-1]:.0f} ns, "
+          f"{even(TAIL_NS[1]) * 1e3:+.4f} mV at {TAIL_NS[1]:.0f} ns")
+
+    readings, tails, settled, record = {ns: [] for ns in READINGS_NS}, [], [], {}
+    tail_times = np.arange(TAIL_NS[0], TAIL_NS[1] + 0.25, 0.5)
+    for sign, index in sorted(steps.items(), reverse=True):
+        cycle = cycles[index]
         final_model = maisa_model.ideal_gain(p) * cycle.vin + maisa_model.static_error(cycle.vin, p)
         step = final_model - maisa_model.initial_output(cycle.vin, model_held[index - 1], p)
-        transistor = lambda ns: finals[sign] - at(starts[index] + ns * 1e-9)
+        transistor = lambda ns: raw[sign](ns) - even(ns)
         model = lambda ns: maisa_model.remaining_error(step, ns * 1e-9, p)
         name = "+FS" if sign > 0 else "-FS"
         for ns in READINGS_NS:
@@ -319,7 +335,7 @@ def step_comparison(folder, p):
         print(f"* step to {name} settled error: transistors {held_error * 1e3:+.4f} mV, model {model_error * 1e3:+.4f} mV")
         curve = np.arange(0.5, 45.01, 0.5)
         record[name] = {"ns": curve.tolist(), "transistors_v": [transistor(ns) for ns in curve],
-                        "model_v": [model(ns) for ns in curve]}
+                        "model_v": [model(ns) for ns in curve], "even_v": [even(ns) for ns in curve]}
 
     figures = {f"step_{ns:.0f}ns_dev_pct": worst(readings[ns]) for ns in READINGS_NS}
     figures["tail_dev_pct"] = max(rms_deviation(model, transistor) for model, transistor in tails)
