@@ -989,8 +989,8 @@ The figures below come from the model bench at tt (``signoff sim signoff/maisa.t
      - supply edge
    * - output node of Cf, the array and 30 fF of wire
      - 36 %
-     - 82 %
-     - 81 %
+     - 85 %
+     - 128 %
      - (not printed)
      - (bench failed)
    * - output node with the core and the CMFB capacitors
