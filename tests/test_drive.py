@@ -49,3 +49,28 @@ def test_cases_start_after_the_warm_up():
     for cycles, _, _ in (drive.function_cycles(), drive.supply_cycles()):
         assert not any(cycle.case for cycle in cycles[:drive.WARM_CYCLES])
         assert cycles[drive.WARM_CYCLES].case
+
+
+def test_model_steps_follow_the_opposite_full_scale():
+    cycles, lengths = drive.model_step_cycles()
+    cases = [number for number, cycle in enumerate(cycles) if cycle.case]
+    assert [cycles[number].vin for number in cases] == [drive.FULL_SCALE, -drive.FULL_SCALE, 0.0]
+    assert cycles[cases[0] - 1].vin == -drive.FULL_SCALE and cycles[cases[1] - 1].vin == drive.FULL_SCALE
+    assert lengths[-2:] == [drive.SETTLE_HOLD_NS] * 2 and set(lengths[:-2]) == {45.0}
+    assert cycles[-2].vin == drive.FULL_SCALE and cycles[-1].vin == -drive.FULL_SCALE
+
+
+def test_model_supply_edges_rise_once_at_each_position():
+    cycles, low, start = drive.model_supply_cycles()
+    cases = [cycle for cycle in cycles if cycle.case]
+    assert all(cycle.vin == drive.FULL_SCALE and cycle.edge[2] == 1 for cycle in cases)
+    positions = [drive.AMPLIFY_NS - cycle.edge[1] for cycle in cases]
+    assert positions == list(drive.EDGE_POSITIONS_NS)
+    for number, cycle in enumerate(cycles):
+        if cycle.case:
+            assert cycles[number - 1].vin == -drive.FULL_SCALE
+    points = drive.square_wave(cycles, low, start)
+    centres = [(begin + end) / 2 for (begin, _), (end, level) in zip(points, points[1:]) if end - begin == drive.EDGE_NS]
+    rising = [centre for centre, cycle in zip(centres, [c for c in cycles if c.edge]) if cycle.edge[2] == 1]
+    begins = [number * drive.PERIOD_NS for number, cycle in enumerate(cycles) if cycle.case]
+    assert [round(centre - begin - 51.9, 6) for centre, begin in zip(rising, begins)] == list(drive.EDGE_POSITIONS_NS)
