@@ -181,8 +181,10 @@ CI unless its last column says otherwise.
    * - B8
      - The model row cannot tell a right model from a wrong one.
      - eats margin
-     - Not built yet: the model and its goals come with the behavioural model.
-     - none yet (signoff/pending, behavioural_model).
+     - The model bench also compares the model with the transistor stage at 10, 20 and
+       30 ns into the amplify phase, over the tail from 32 to 44 ns, and for a supply edge
+       at seven positions, each as a goal with a bound fixed before the first comparison.
+     - goals of signoff/maisa.toml at every corner; the model-moving planted fault.
    * - B9
      - Leaf schematics have no wires.
      - style
