@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives layout extracted layout-plot stage test unit checks supply-nodes signoff offset-split offset-seed2 crossing clean
+.PHONY: all deps netlists drives layout extracted layout-plot datasheet stage test unit checks supply-nodes signoff offset-split offset-seed2 crossing clean
 
 all: netlists layout extracted
 
@@ -67,6 +67,15 @@ layout-plot: doc/ota_core_layout.png
 
 doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# the datasheet's curves from a run folder of signoff/maisa.toml; outside CI
+RUN ?= build/signoff/maisa
+NOISE_RUN ?= $(RUN)
+
+datasheet: deps
+	@mkdir -p doc/datasheet
+	$(PYTHON) doc/plots.py $(RUN) doc/datasheet --noise-run $(NOISE_RUN)
+	$(PYTHON) doc/block_diagram.py doc/datasheet/block_diagram.png
 
 deps:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt

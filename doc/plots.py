@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Curves of the datasheet, drawn from a run folder of signoff/maisa.toml.
+
+Runs made before benches/noise.sp wrote noise_density.dat have no noise curve, so
+--noise-run can take it from another run folder, such as build/signoff/maisa.sim.noise.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+# run as a script from any folder, so the project's own package is found from here
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from maisa.loopgain import tian, phase_margin
+from maisa.measure import FULL_SCALE_SAMPLE, GAIN
+from maisa.noise import read_totals
+from maisa.waveform import MeasureError, column, exit_status, load
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+TEMPERATURES = (27, 125)
+SIZE = (6.4, 4.0)
+DPI = 100
+PRINTED_ERROR_TOLERANCE = 0.0002
+DENSITY_TOLERANCE = 0.02
+
+QUIET_LINE = re.compile(r"\* quiet vin ([+-]?\d+\.\d+) V: held ([+-]?\d+\.\d+) V, error (\d+\.\d+) %")
+FIGURE_LINE = re.compile(r"out_uvrms = (\S+)")
+
+
+def existing(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing {path}")
+    return path
+
+
+def bench_folder(run, bench, corner):
+    return os.path.join(run, "spec", bench, corner)
+
+
+# held-sample error
+
+def held_errors(path):
+    """(inputs, signed errors) in V of the quiet cases of a function bench's post.log, in
+    input order. The error is held - 2 vin - offset, with the zero-input sample as offset."""
+    cases = []
+    with open(existing(path)) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.startswith("* quiet vin"):
+                continue
+            match = QUIET_LINE.match(line)
+            if not match:
+                raise MeasureError(f"{path}:{number}: cannot read '{line.strip()}'")
+            cases.append(tuple(float(field) for field in match.groups()))
+    if not cases:
+        raise MeasureError(f"{path} has no quiet case")
+    zeros = [held for vin, held, _ in cases if abs(vin) < 1e-3]
+    if not zeros:
+        raise MeasureError(f"{path} has no zero-input quiet case")
+    offset = zeros[-1]
+
+    inputs, errors = [], []
+    for vin, held, printed in sorted(cases):
+        error = held - GAIN * vin - offset
+        # the post step prints the error unsigned and in % of the full-scale sample
+        if abs(100 * abs(error) / FULL_SCALE_SAMPLE - printed) > PRINTED_ERROR_TOLERANCE:
+            raise MeasureError(f"{path}: vin {vin:+.3f} V gives {100 * abs(error) / FULL_SCALE_SAMPLE:.4f} %, "
+                               f"the log prints {printed:.4f} %")
+        inputs.append(vin)
+        errors.append(error)
+    return inputs, errors
+
+
+def plot_held_error(curves, path):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, (inputs, errors) in curves.items():
+        axes.plot(inputs, [error * 1e3 for error in errors], marker="o", markersize=3, label=corner)
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("held sample - 2 vin - offset (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+# main differential loop gain
+
+def loop_gain(folder):
+    """(frequencies, gains, phase margin in degrees, unity-gain frequency) of the main differential loop."""
+    frequency, gains = tian(load(existing(os.path.join(folder, "loop_dm_v.dat"))),
+                            load(existing(os.path.join(folder, "loop_dm_i.dat"))))
+    margin, crossing = phase_margin(frequency, gains)
+    return frequency, gains, margin, crossing
+
+
+def plot_loop_gain(curves, path):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
+    for corner, (frequency, gains, margin, _) in curves.items():
+        gains = numpy.array(gains)
+        magnitude.semilogx(frequency, 20 * numpy.log10(numpy.abs(gains)), label=f"{corner}, PM {margin:.1f} deg")
+        phase.semilogx(frequency, numpy.degrees(numpy.unwrap(numpy.angle(gains))))
+    magnitude.axhline(0, color="0.6", linewidth=0.8)
+    phase.axhline(-180, color="0.6", linewidth=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="major", alpha=0.3)
+    magnitude.legend(fontsize=7, ncol=2)
+    save(figure, path)
+
+
+# output noise density
+
+def noise_density(folder):
+    """(frequencies, density in V/sqrt(Hz), amplify-phase total in V, total with kT/C in V)."""
+    data = load(existing(os.path.join(folder, "noise_density.dat")))
+    frequency, density = column(data, "frequency"), column(data, "onoise_spectrum")
+    amplify = read_totals(os.path.join(folder, "noise_totals.txt"))["onoise_total"]
+
+    # a density from another run than its totals would not integrate to them
+    integrated = math.sqrt(numpy.trapezoid(numpy.square(density), frequency))
+    if abs(integrated / amplify - 1) > DENSITY_TOLERANCE:
+        raise MeasureError(f"{folder}: the density integrates to {integrated * 1e6:.1f} uV, "
+                           f"noise_totals.txt gives {amplify * 1e6:.1f} uV")
+
+    totals = []
+    with open(existing(os.path.join(folder, "post.log"))) as handle:
+        for line in handle:
+            match = FIGURE_LINE.match(line)
+            if match:
+                totals.append(float(match[1]) * 1e-6)
+    if len(totals) != 1:
+        raise MeasureError(f"{folder}/post.log: {len(totals)} lines 'out_uvrms = ...', one needed")
+    return frequency, density, amplify, totals[0]
+
+
+def plot_noise_density(curves, path):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for temperature, (frequency, density, amplify, total) in curves.items():
+        axes.loglog(frequency, density, label=f"tt, {temperature} C: {amplify * 1e6:.1f} uV amplify phase, "
+                                              f"{total * 1e6:.1f} uV with kT/C")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise density (V/sqrt(Hz))")
+    axes.grid(True, which="major", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, path)
+
+
+def save(figure, path):
+    figure.patch.set_facecolor("white")
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, facecolor="white")
+    plt.close(figure)
+
+
+def write_all(run, out, noise_run=None):
+    if not os.path.isdir(run):
+        raise MeasureError(f"missing run folder {run}")
+    noise_run = noise_run or run
+
+    # every input is read before the first file is written
+    held = {corner: held_errors(os.path.join(bench_folder(run, "function", corner), "post.log")) for corner in CORNERS}
+    loops = {corner: loop_gain(bench_folder(run, "loop", corner)) for corner in CORNERS}
+    noise = {temperature: noise_density(bench_folder(noise_run, "noise", f"tt_temp_{temperature}"))
+             for temperature in TEMPERATURES}
+
+    os.makedirs(out, exist_ok=True)
+    plot_held_error(held, os.path.join(out, "held_error.png"))
+    plot_loop_gain(loops, os.path.join(out, "loop_gain.png"))
+    plot_noise_density(noise, os.path.join(out, "noise_density.png"))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="doc/plots.py")
+    parser.add_argument("run", help="run folder of signoff/maisa.toml")
+    parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--noise-run", help="run folder of the noise curve, the run folder by default")
+    arguments = parser.parse_args(argv)
+    return exit_status(write_all, arguments.run, arguments.out, arguments.noise_run)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
