@@ -33,6 +33,13 @@ def write_loop(folder, low_gain=1000.0, poles=(1e3, 1e8)):
         handle.write("\n".join([header] + current) + "\n")
 
 
+def noise_case(folder):
+    """The noise case as a run leaves it; its density is kept as .txt, because no .dat is committed."""
+    shutil.copytree(os.path.join(CASES, "plots_noise"), folder)
+    os.rename(os.path.join(folder, "noise_density.txt"), os.path.join(folder, "noise_density.dat"))
+    return str(folder)
+
+
 def make_run(root):
     for corner in plots.CORNERS:
         folder = os.path.join(root, "spec", "function", corner)
@@ -40,7 +47,7 @@ def make_run(root):
         shutil.copy(os.path.join(CASES, "function_quiet_post.log"), os.path.join(folder, "post.log"))
         write_loop(os.path.join(root, "spec", "loop", corner))
     for temperature in plots.TEMPERATURES:
-        shutil.copytree(os.path.join(CASES, "plots_noise"), os.path.join(root, "spec", "noise", f"tt_temp_{temperature}"))
+        noise_case(os.path.join(root, "spec", "noise", f"tt_temp_{temperature}"))
     return str(root)
 
 
@@ -79,8 +86,8 @@ def test_loop_gain_of_a_known_loop(tmp_path):
     assert margin == pytest.approx(84.3, abs=0.3)
 
 
-def test_noise_density_reads_its_totals():
-    frequency, density, amplify, total = plots.noise_density(os.path.join(CASES, "plots_noise"))
+def test_noise_density_reads_its_totals(tmp_path):
+    frequency, density, amplify, total = plots.noise_density(noise_case(tmp_path / "noise"))
     assert frequency[0] == 1e3 and density[0] == 4e-7
     assert amplify == pytest.approx(110.227e-6)
     assert total == pytest.approx(179.413e-6)
@@ -88,7 +95,7 @@ def test_noise_density_reads_its_totals():
 
 def test_noise_density_from_another_run_is_refused(tmp_path):
     folder = tmp_path / "noise"
-    shutil.copytree(os.path.join(CASES, "plots_noise"), folder)
+    noise_case(folder)
     (folder / "noise_totals.txt").write_text("onoise_total = 2.2045400000e-04\n")
     with pytest.raises(MeasureError, match="integrates to 110.2 uV"):
         plots.noise_density(str(folder))
@@ -96,7 +103,7 @@ def test_noise_density_from_another_run_is_refused(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     folder = tmp_path / "noise"
-    shutil.copytree(os.path.join(CASES, "plots_noise"), folder)
+    noise_case(folder)
     density = folder / "noise_density.dat"
     density.write_text(density.read_text().replace("onoise_spectrum", "inoise_spectrum"))
     with pytest.raises(MeasureError, match="no column onoise_spectrum"):
