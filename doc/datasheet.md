@@ -1,0 +1,249 @@
+# MAISA sample-and-amplify stage
+
+MAISA is a fully differential switched-capacitor sample-and-amplify stage with a gain of
+two on the SKY130 PDK. It samples a differential input in one clock phase and drives twice
+that sample onto the 1 pF capacitor array of a 10-bit, 10 MS/s SAR converter in the next,
+from the 1.7 V to 1.9 V supply that it shares with a digital core. The amplifier is a
+PMOS-input folded cascode whose NMOS and PMOS cascodes are each regulated by a fully
+differential booster (gain boosting). It keeps the output swing of a folded cascode at a
+low supply, and its DC gain is above 80 dB at every corner of the sign-off run named below.
+
+Figures in this document come from one of two runs, named where they are used:
+
+- the clean-clone run of commit 36d0a5e (`signoff run signoff/maisa.toml`, as `.ci/run`
+  makes it, verdict SIGNOFF OPEN), called the sign-off run below;
+- `signoff sim signoff/maisa.toml noise --corner tt -j 1` on the same circuit with the noise
+  testbench writing its output spectrum, called the noise run below.
+
+In both, ota_core is simulated as extracted from its layout (capacitance only, fingers
+joined by `make extracted`), and the bias generator, the CMFB, the switches and the
+switched-capacitor network as schematics with estimated wire loads. No figure comes from a
+behavioural model, which is not built yet.
+
+## Features
+
+- Gain of two in flip-around form, on 1 pF MIM capacitors (Cs and Cf) per side
+- Bottom-plate sampling: the summing nodes are released by P1E, 0.5 ns before P1 opens
+- Gain-boosted folded-cascode OTA with a low-threshold PMOS input pair and two fully
+  differential boosters, each with its own continuous-time common-mode loop
+- Switched-capacitor common-mode feedback that sets the outputs to VCMO
+- Cascode bias generator with start-up, fed by a 10 uA reference current
+- Drives the converter's array directly, which keeps its previous sample (no reset needed)
+- 10 MS/s with a 45 ns amplify phase, settling to 0.1 % of a full-scale sample
+- Core amplifier (ota_core) drawn and extracted, 233.6 um by 265.9 um
+
+## Block diagram
+
+![Block diagram](datasheet/block_diagram.png)
+
+The block diagram is drawn by `doc/block_diagram.py` and shows no figure of a run. The
+switched-capacitor network (`spice/sc_network.spice`) contains the capacitors Cs and Cf of
+both sides and their transmission-gate switches (switch_sample on the input and summing
+nodes, switch_loop in the feedback and output paths). The OTA is placed between the summing
+nodes SUMP, SUMN and its outputs OTP, OTN. The boosters sense the folding nodes (FN1, FN2
+for boost_n, FP1, FP2 for boost_p) and drive the cascode gates (GN1, GN2 and GP1, GP2). The
+bias generator sets the current sources (VBN, VBP), the cascode levels (VCN, VCP) and the
+boosters' common-mode references (VRN, VRP). Only ota_core, the main OTA with both
+boosters, is drawn.
+
+## Pins
+
+The stage is the subcircuit `maisa` in `spice/maisa.spice`.
+
+| pin | direction | level | description |
+|---|---|---|---|
+| VDD | supply | 1.7 V to 1.9 V | analog supply, shared with the digital core |
+| VSS | supply | 0 V | ground |
+| INP, INN | analog input | 0.85 V common mode, 0.8 V differential full scale | signal input, sampled in P1 |
+| OUTP, OUTN | analog output | 0.85 V common mode, 1.6 V differential full scale | to the bottom plates of the converter's array, connected in P2 |
+| VCMI | analog reference input | 0.4 V | level of the summing nodes during P1E |
+| VCMO | analog reference input | 0.85 V | output common mode for the CMFB, and the reference of Cs during P2 |
+| IREF | current input | 10 uA into the pin | reference current of the bias generator |
+| P1 | clock input | 0 V to VDD | sampling phase, input switches closed and OTA outputs shorted while high |
+| P1E | clock input | 0 V to VDD | early sampling phase, summing-node switches closed while high |
+| P2 | clock input | 0 V to VDD | amplify phase, Cf across the OTA and the outputs connected while high |
+
+The converter's phase P2E is not a pin of the stage. It drives the converter's own
+top-plate switch (see Interface to the converter).
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VDD | 1.7 | 1.8 | 1.9 | V | |
+| temperature | -40 | 27 | 125 | C | |
+| reference current IREF | | 10 | | uA | into the pin |
+| input common mode (INP, INN) | | 0.85 | | V | |
+| input full scale | | 0.8 | | V | differential peak to peak, +/-0.4 V |
+| output common mode (VCMO) | | 0.85 | | V | |
+| output full scale | | 1.6 | | V | differential peak to peak, each output 0.45 V to 1.25 V |
+| summing-node level (VCMI) | | 0.4 | | V | |
+| sample rate | | 10 | | MS/s | 100 ns clock period |
+| load | | 1 | | pF | converter's array, per side |
+
+The testbenches drive the inputs from 200 ohm per side, VCMI from 50 ohm, VCMO from 20 ohm
+and each clock pin from 100 ohm, and feed IREF from an ideal 10 uA source on VDD. The
+figures below hold for these sources only.
+
+The process corners of the sign-off run are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C,
+high passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff, 1.9 V, -40 C, low
+passives) and ff_hot (ff, 1.7 V, 125 C, low passives).
+
+## Electrical characteristics
+
+Every figure in the table comes from `spec/values.csv` of the sign-off run, on the extracted
+core with schematic blocks. The column tt gives the figure at the typical corner. The column
+worst gives the worst figure over the five corners and, where the row has a mismatch run,
+over all of its samples. signoff's own table marks every row as measured on the schematic,
+because the blocks other than ota_core have no layout.
+
+| row | condition | limit | tt | worst | unit | status |
+|---|---|---|---|---|---|---|
+| gain | OTA open-loop DC differential gain, lowest of the centre and both swing ends | >= 80 | 106.2 | 92.8 (ff_hot) | dB | met |
+| gain_typical | the same, stretch row at tt | >= 95 | 106.2 | | dB | met |
+| settle | full-scale step, held sample at the end of the amplify phase against its final value | <= 0.1 | 0.0008 | 0.0030 (ss_hot) | % | met |
+| function_typical | held sample against twice the input while the CPU switches, offset removed, at tt | <= 0.1 | 0.057 | | % of the full-scale sample | met |
+| function | the same at every corner | <= 0.1 | 0.057 | 0.327 (ff_hot) | % of the full-scale sample | missed at ss_cold, ss_hot and ff_hot |
+| phase_margin | main differential loop at the amplify-phase feedback factor | >= 60 | 88.2 | 86.3 (ff_hot) | deg | met |
+| phase_margin_cm | main common-mode loop through the CMFB | >= 45 | 93.3 | 92.6 (ff_hot) | deg | met |
+| phase_margin_boost_n | NMOS-cascode booster loop | >= 45 | 70.8 | 70.5 (ss_cold) | deg | met |
+| phase_margin_boost_p | PMOS-cascode booster loop | >= 45 | 66.6 | 65.5 (ss_cold) | deg | met |
+| phase_margin_boost_n_cm | common-mode loop of boost_n | >= 45 | 78.9 | 78.1 (ff_cold) | deg | met |
+| phase_margin_boost_p_cm | common-mode loop of boost_p | >= 45 | 93.1 | 91.8 (ff_hot) | deg | met |
+| supply | held sample moved by a 100 mV, 1 MHz square wave on VDD with 1 ns edges, worst of 8 mismatch samples | <= 0.6 | 0.420 | 0.917 (ff_hot, sample 5) | mV | missed at ss_cold, ss_hot and ff_hot |
+| offset | input-referred offset before trim, sigma of 30 mismatch samples, tt only | <= 3 | 2.59 | | mV | met |
+| noise | differential output noise with kT/C, an estimate from .noise, tt at 27 C and 125 C | <= 300 | 310.5 (27 C) | 379.0 (125 C) | uVrms | missed |
+| power | supply power of the running stage, tt only | <= 3.2 | 2.28 | | mW | met |
+| startup | from the end of a 1 us supply ramp to the first of the full-scale samples that stay within 0.1 % | <= 3 | 1.50 | 1.80 (ss_cold) | us | met |
+| model | settled error of a full-scale step, model against transistors | <= 0.03 | | | % of full scale | model not built |
+| sfdr | near-full-scale sine on the model, stretch row | >= 66 | | | dB | model not built |
+
+The misses and their causes are listed in `signoff/pending` and traced in
+`doc/design_notes.rst`. At the hot corners the PMOS cascode on the output at 1.25 V sits at
+the edge of saturation while the supply square wave is at its low level, and at every
+corner a supply edge reaches the outputs through the capacitance from the PMOS drain nodes
+to VDD inside the PMOS devices. On a quiet supply the held-sample error stays within
+0.15 mV at every corner (Curves).
+
+The offset is removed by the converter's offset calibration. Because ngspice has no
+periodic noise analysis, the noise row is an estimate. It adds the output noise of the
+amplify phase from .noise and the kT/C noise of the charge sampled in P1.
+
+## Clock timing
+
+All four phases repeat every 100 ns and have 200 ps edges. Times are taken at the start of
+each edge, from the rising edge of P1 (`benches/clocks.inc`, and `maisa/drive.py` for the
+function, supply and settle testbenches, which use the same edges).
+
+| phase | rises | falls | high | function |
+|---|---|---|---|---|
+| P1E | 99.8 ns (0 ns) | 49.3 ns | 49.5 ns | summing nodes to VCMI; its falling edge takes the sample |
+| P1 | 99.8 ns (0 ns) | 49.8 ns | 50.0 ns | input on Cs and Cf, OTA outputs shorted, CMFB refresh |
+| P2 | 51.8 ns | 97.3 ns | 45.5 ns | amplify: Cs to VCMO, Cf across the OTA, outputs to the array |
+| P2E | 51.8 ns | 96.8 ns | 45.0 ns | converter's top plates to VCMO; its falling edge takes the held sample |
+
+| interval | value |
+|---|---|
+| P1E falling before P1 falling | 0.5 ns |
+| P1 low to P2 rising (non-overlap) | 1.8 ns |
+| amplify phase, P2 rising to P2E falling | 45.0 ns |
+| P2E falling before P2 falling | 0.5 ns |
+| P2 low to P1 rising (non-overlap) | 2.3 ns |
+
+The input is sampled when P1E falls (49.4 ns at mid-edge), and the converter samples the
+output when P2E falls (96.9 ns at mid-edge). Because P2E falls before P2, the output
+switches open only after the converter's top plates float, and their charge injection
+does not reach the held sample.
+
+## Interface to the converter
+
+The stage drives the bottom plates of the converter's capacitor array. OUTP and OUTN are
+connected to the OTA outputs by the P2 switches of the network and float while P2 is low.
+During P2E the converter holds its top plates at VCMO through its own switch, and the
+charge on the array when P2E falls is the held sample. The testbenches model the array as
+one 1 pF kit MIM capacitor per side (`benches/converter.inc`), with 15 fF of wiring on each
+top plate and a low-threshold NMOS switch of 10 um by 0.15 um, driven by P2E, from each
+top plate to VCMO. An operating-point run of that switch alone gives 800 ohm at ss_cold
+(design notes, Converter switch in the bench).
+
+The array is never reset. It keeps the previous sample on its bottom plates through P1, so
+when P2 rises the outputs may start from any sample within full scale, and the worst start
+is the opposite full scale, 1.6 V differential away from the new sample. The settle row
+steps from -FS to +FS in this way, and the function testbench alternates the sign of its
+full-scale samples. A converter that resets its array to VCMO before P2 makes the step
+smaller, and no testbench runs that case.
+
+The held sample is read as the charge on the array over its capacitance,
+(OUTP - TOPP - k TOPP) - (OUTN - TOPN - k TOPN), where TOPP and TOPN are the top plates and
+k is the top-plate parasitic over the array. The testbench reads it 0.4 ns after P2E falls,
+once the converter's switch is open.
+
+## Layout
+
+![ota_core layout](ota_core_layout.png)
+
+ota_core is drawn by `layout/ota_core.tcl` (`make layout`) and the plot is redrawn from
+the built GDS by `make layout-plot`. The cell is 233.6 um wide and 265.9 um tall
+(62,109 um2), as drawn at commit 36d0a5e. DRC is clean and LVS matches in the sign-off run
+of `signoff/ota_core.toml` on the same clean clone. The bias generator, the CMFB and the
+switched-capacitor network are not drawn yet, so the area of the whole stage is not known.
+
+Every port of ota_core is labelled on metal3 at the lower end of a vertical metal3 trunk on
+the right side of the cell, and can be reached along the whole trunk. The trunks are placed
+in mirror order (side 1 nets, shared nets, side 2 nets reversed), so that the two nets of a
+pair have like neighbours. The positions below were read from the port labels of
+`build/layout/ota_core.gds` as `make layout` draws it at commit 36d0a5e, from the lower
+left corner of the cell.
+
+| port | x (um) | label y (um) | trunk, y from (um) | trunk, y to (um) |
+|---|---|---|---|---|
+| INP | 207.8 | 116.4 | 116.0 | 116.8 |
+| OUTN | 208.6 | 111.6 | 111.4 | 155.9 |
+| VBN | 217.4 | 13.1 | 12.9 | 237.7 |
+| VBP | 218.2 | 50.8 | 50.6 | 197.5 |
+| VCMFB | 219.0 | 84.3 | 83.9 | 84.7 |
+| VCN | 219.8 | 13.9 | 13.7 | 238.5 |
+| VCP | 220.6 | 51.6 | 51.4 | 198.3 |
+| VDD | 221.4 | 25.4 | 25.2 | 259.6 |
+| VRN | 222.2 | 14.7 | 14.3 | 15.1 |
+| VRP | 223.0 | 218.5 | 218.1 | 218.9 |
+| VSS | 223.8 | 0.2 | 0.0 | 249.2 |
+| OUTP | 232.6 | 114.8 | 114.6 | 159.1 |
+| INN | 233.4 | 118.0 | 117.6 | 118.4 |
+
+## Curves
+
+![Held-sample error](datasheet/held_error.png)
+
+Held-sample error against the differential input on a quiet supply at the five corners,
+the held sample less twice the input and less the zero-input sample. Sign-off run, function
+testbench (`spec/function/CORNER/post.log`), extracted core with schematic blocks.
+
+![Loop gain](datasheet/loop_gain.png)
+
+Magnitude and phase of the main differential loop gain in the amplify phase at the five
+corners, with the phase margin of each. Sign-off run, loop testbench
+(`spec/loop/CORNER/loop_dm_v.dat` and `loop_dm_i.dat`, Tian's method), extracted core with
+schematic blocks.
+
+![Output noise density](datasheet/noise_density.png)
+
+Differential output noise density of the amplify phase at tt, 27 C and 125 C, with the
+integrated amplify-phase noise and the total with kT/C. Noise run, extracted core with
+schematic blocks. The noise testbench of the sign-off run wrote only its totals, and the
+noise run repeats them (310.5 uV and 379.0 uV).
+
+`make datasheet RUN=FOLDER` redraws the curves with `doc/plots.py` from a run folder of
+`signoff/maisa.toml` (build/signoff/maisa by default), and `NOISE_RUN=FOLDER` takes the
+noise curve from another run folder. The curves above were drawn with
+`RUN` set to the sign-off run's folder and `NOISE_RUN=build/signoff/maisa.sim.noise`.
+
+## Behavioural model
+
+This section will describe the Python model of gain error, doublet settling, slewing and
+supply coupling, with its parameters at each corner and its agreement with the transistors.
+
+## Schematics
+
+This section will show the leaf schematics as exported from xschem, once they are drawn and
+wired.
