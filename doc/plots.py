@@ -41,6 +41,15 @@ def existing(path):
     return path
 
 
+def columns(path, names):
+    """The named columns of a wrdata file, refusing a file that lacks one."""
+    data = load(existing(path))
+    try:
+        return data, [column(data, name) for name in names]
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}")
+
+
 def bench_folder(run, bench, corner):
     return os.path.join(run, "spec", bench, corner)
 
@@ -94,8 +103,9 @@ def plot_held_error(curves, path):
 
 def loop_gain(folder):
     """(frequencies, gains, phase margin in degrees, unity-gain frequency) of the main differential loop."""
-    frequency, gains = tian(load(existing(os.path.join(folder, "loop_dm_v.dat"))),
-                            load(existing(os.path.join(folder, "loop_dm_i.dat"))))
+    runs = [columns(os.path.join(folder, name), ("frequency", "vx", "vx#imag", "ix", "ix#imag"))[0]
+            for name in ("loop_dm_v.dat", "loop_dm_i.dat")]
+    frequency, gains = tian(*runs)
     margin, crossing = phase_margin(frequency, gains)
     return frequency, gains, margin, crossing
 
@@ -121,8 +131,7 @@ def plot_loop_gain(curves, path):
 
 def noise_density(folder):
     """(frequencies, density in V/sqrt(Hz), amplify-phase total in V, total with kT/C in V)."""
-    data = load(existing(os.path.join(folder, "noise_density.dat")))
-    frequency, density = column(data, "frequency"), column(data, "onoise_spectrum")
+    _, (frequency, density) = columns(os.path.join(folder, "noise_density.dat"), ("frequency", "onoise_spectrum"))
     amplify = read_totals(os.path.join(folder, "noise_totals.txt"))["onoise_total"]
 
     # a density from another run than its totals would not integrate to them

@@ -106,8 +106,14 @@ def test_missing_column_fails(tmp_path):
     noise_case(folder)
     density = folder / "noise_density.dat"
     density.write_text(density.read_text().replace("onoise_spectrum", "inoise_spectrum"))
-    with pytest.raises(MeasureError, match="no column onoise_spectrum"):
+    with pytest.raises(MeasureError, match="noise_density.dat: no column onoise_spectrum"):
         plots.noise_density(str(folder))
+
+    write_loop(str(tmp_path / "loop"))
+    current = tmp_path / "loop" / "loop_dm_i.dat"
+    current.write_text(current.read_text().replace(" frequency vx vx ix ix", " frequency vx vx iy iy"))
+    with pytest.raises(MeasureError, match="loop_dm_i.dat: no column ix"):
+        plots.loop_gain(str(tmp_path / "loop"))
 
 
 def test_run_writes_three_small_curves(tmp_path):

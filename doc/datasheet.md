@@ -11,7 +11,7 @@ low supply, and its DC gain is above 80 dB at every corner of the sign-off run n
 Figures in this document come from one of two runs, named where they are used:
 
 - the clean-clone run of commit 36d0a5e (`signoff run signoff/maisa.toml`, as `.ci/run`
-  makes it, verdict SIGNOFF OPEN), called the sign-off run below;
+  makes it, verdict SIGNOFF OPEN), called the sign-off run below,
 - `signoff sim signoff/maisa.toml noise --corner tt -j 1` on the same circuit with the noise
   testbench writing its output spectrum, called the noise run below.
 
@@ -23,12 +23,12 @@ behavioural model, which is not built yet.
 ## Features
 
 - Gain of two in flip-around form, on 1 pF MIM capacitors (Cs and Cf) per side
-- Bottom-plate sampling: the summing nodes are released by P1E, 0.5 ns before P1 opens
+- Bottom-plate sampling, with the summing nodes released by P1E 0.5 ns before P1 opens
 - Gain-boosted folded-cascode OTA with a low-threshold PMOS input pair and two fully
   differential boosters, each with its own continuous-time common-mode loop
 - Switched-capacitor common-mode feedback that sets the outputs to VCMO
 - Cascode bias generator with start-up, fed by a 10 uA reference current
-- Drives the converter's array directly, which keeps its previous sample (no reset needed)
+- Drives the converter's array directly, with no reset of the array between samples
 - 10 MS/s with a 45 ns amplify phase, settling to 0.1 % of a full-scale sample
 - Core amplifier (ota_core) drawn and extracted, 233.6 um by 265.9 um
 
@@ -131,16 +131,17 @@ amplify phase from .noise and the kT/C noise of the charge sampled in P1.
 
 ## Clock timing
 
-All four phases repeat every 100 ns and have 200 ps edges. Times are taken at the start of
-each edge, from the rising edge of P1 (`benches/clocks.inc`, and `maisa/drive.py` for the
-function, supply and settle testbenches, which use the same edges).
+All four phases repeat every 100 ns and have 200 ps edges. The times below place each edge
+within one period as the testbenches do, with P1 high at its start, and are taken at the
+start of the edge (`benches/clocks.inc`, and `maisa/drive.py` for the function, supply and
+settle testbenches, which use the same edges).
 
 | phase | rises | falls | high | function |
 |---|---|---|---|---|
-| P1E | 99.8 ns (0 ns) | 49.3 ns | 49.5 ns | summing nodes to VCMI; its falling edge takes the sample |
-| P1 | 99.8 ns (0 ns) | 49.8 ns | 50.0 ns | input on Cs and Cf, OTA outputs shorted, CMFB refresh |
+| P1E | 99.8 ns | 49.3 ns | 49.5 ns | summing nodes to VCMI, and the falling edge takes the sample |
+| P1 | 99.8 ns | 49.8 ns | 50.0 ns | input on Cs and Cf, OTA outputs shorted, CMFB refresh |
 | P2 | 51.8 ns | 97.3 ns | 45.5 ns | amplify: Cs to VCMO, Cf across the OTA, outputs to the array |
-| P2E | 51.8 ns | 96.8 ns | 45.0 ns | converter's top plates to VCMO; its falling edge takes the held sample |
+| P2E | 51.8 ns | 96.8 ns | 45.0 ns | converter's top plates to VCMO, and the falling edge takes the held sample |
 
 | interval | value |
 |---|---|
