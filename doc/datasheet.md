@@ -140,7 +140,7 @@ settle testbenches, which use the same edges).
 |---|---|---|---|---|
 | P1E | 99.8 ns | 49.3 ns | 49.5 ns | summing nodes to VCMI, and the falling edge takes the sample |
 | P1 | 99.8 ns | 49.8 ns | 50.0 ns | input on Cs and Cf, OTA outputs shorted, CMFB refresh |
-| P2 | 51.8 ns | 97.3 ns | 45.5 ns | amplify: Cs to VCMO, Cf across the OTA, outputs to the array |
+| P2 | 51.8 ns | 97.3 ns | 45.5 ns | amplify phase, with Cs to VCMO, Cf across the OTA and the outputs to the array |
 | P2E | 51.8 ns | 96.8 ns | 45.0 ns | converter's top plates to VCMO, and the falling edge takes the held sample |
 
 | interval | value |
