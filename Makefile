@@ -95,8 +95,7 @@ checks: netlists
 supply-nodes: netlists
 	$(PYTHON) -m maisa.supply_nodes ss_hot ff_hot
 
-# the model's terms at every corner, from the parameters of the last signoff run
-RUN ?= build/signoff/maisa
+# the model's terms at every corner, from the parameters of a run (RUN, as for datasheet)
 model:
 	$(PYTHON) model/maisa_model.py --run $(RUN)
 
