@@ -6,6 +6,7 @@ Runs made before benches/noise.sp wrote noise_density.dat have no noise curve, s
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -23,6 +24,7 @@ from maisa.loopgain import tian, phase_margin
 from maisa.measure import FULL_SCALE_SAMPLE, GAIN
 from maisa.noise import read_totals
 from maisa.waveform import MeasureError, column, exit_status, load
+from model import maisa_model
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TEMPERATURES = (27, 125)
@@ -30,6 +32,7 @@ SIZE = (6.4, 4.0)
 DPI = 100
 PRINTED_ERROR_TOLERANCE = 0.0002
 DENSITY_TOLERANCE = 0.02
+SAMPLE_RATE = 10e6
 
 QUIET_LINE = re.compile(r"\* quiet vin ([+-]?\d+\.\d+) V: held ([+-]?\d+\.\d+) V, error (\d+\.\d+) %")
 FIGURE_LINE = re.compile(r"out_uvrms = (\S+)")
@@ -163,6 +166,74 @@ def plot_noise_density(curves, path):
     save(figure, path)
 
 
+# model against the transistors
+
+def model_record(folder):
+    """(comparison, parameters) that the model bench left in its corner folder."""
+    try:
+        with open(existing(os.path.join(folder, "comparison.json"))) as handle:
+            comparison = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{folder}/comparison.json is not JSON: {error}")
+    try:
+        parameters = maisa_model.load(existing(os.path.join(folder, "parameters.json")))
+        step = comparison["steps"]["+FS"]
+        supply = comparison["supply"]
+        curves = [numpy.array(step[key], dtype=float) for key in ("ns", "transistors_v", "model_v")]
+        edges = [numpy.array(supply[key], dtype=float) for key in ("position_ns", "transistors_v", "model_v")]
+    except (KeyError, TypeError, ValueError, maisa_model.ModelError) as error:
+        raise MeasureError(f"{folder}: the model bench's record is incomplete ({error})")
+    if len({curve.size for curve in curves}) != 1 or len({edge.size for edge in edges}) != 1:
+        raise MeasureError(f"{folder}: the model bench's curves differ in length")
+    return curves, edges, parameters
+
+
+def plot_settling(records, path):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for corner, ((times, transistors, model), _, _) in records.items():
+        line, = axes.semilogy(times, numpy.abs(transistors) * 1e3, label=f"{corner}, transistors")
+        axes.semilogy(times, numpy.abs(model) * 1e3, "--", color=line.get_color(), label=f"{corner}, model")
+    axes.axhline(1e-3 * FULL_SCALE_SAMPLE * 1e3, color="0.5", linewidth=0.8)
+    axes.set_xlabel("time after P2 rises (ns)")
+    axes.set_ylabel("error left, -FS to +FS step (mV)")
+    axes.set_ylim(1e-3, 3e3)
+    axes.grid(True, which="major", alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, path)
+
+
+def plot_supply_position(records, path):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    positions = numpy.linspace(0.0, maisa_model.AMPLIFY_S, 181)
+    for corner, (_, (measured, transistors, _), parameters) in records.items():
+        model = [maisa_model.supply_shift(position, parameters) for position in positions]
+        line, = axes.plot(positions * 1e9, numpy.array(model) * 1e3, label=f"{corner}, model")
+        axes.plot(measured, transistors * 1e3, "o", color=line.get_color(), markersize=4, label=f"{corner}, transistors")
+    axes.axhline(0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("100 mV rising supply edge, time after P2 rises (ns)")
+    axes.set_ylabel("shift of the held +FS sample (mV)")
+    axes.grid(True, which="major", alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, path)
+
+
+def plot_model_spectrum(parameters, corner, path):
+    inputs = maisa_model.sine_inputs()
+    held = numpy.array(maisa_model.sequence(inputs + inputs, parameters)[len(inputs):])
+    power = numpy.abs(numpy.fft.rfft(held - held.mean())) ** 2
+    power[0] = 0.0
+    relative = 10 * numpy.log10(numpy.maximum(power / power.max(), 1e-20))
+    frequency = numpy.arange(power.size) / len(inputs) * SAMPLE_RATE
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    axes.plot(frequency / 1e6, relative, linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power relative to the fundamental (dB)")
+    axes.set_ylim(-200, 5)
+    axes.set_title(f"model at {corner}, SFDR {maisa_model.sfdr(held):.1f} dB", fontsize=9)
+    axes.grid(True, which="major", alpha=0.3)
+    save(figure, path)
+
+
 def save(figure, path):
     figure.patch.set_facecolor("white")
     figure.tight_layout()
@@ -180,11 +251,15 @@ def write_all(run, out, noise_run=None):
     loops = {corner: loop_gain(bench_folder(run, "loop", corner)) for corner in CORNERS}
     noise = {temperature: noise_density(bench_folder(noise_run, "noise", f"tt_temp_{temperature}"))
              for temperature in TEMPERATURES}
+    models = {corner: model_record(bench_folder(run, "model", corner)) for corner in CORNERS}
 
     os.makedirs(out, exist_ok=True)
     plot_held_error(held, os.path.join(out, "held_error.png"))
     plot_loop_gain(loops, os.path.join(out, "loop_gain.png"))
     plot_noise_density(noise, os.path.join(out, "noise_density.png"))
+    plot_settling(models, os.path.join(out, "settling.png"))
+    plot_supply_position(models, os.path.join(out, "supply_position.png"))
+    plot_model_spectrum(models["tt"][2], "tt", os.path.join(out, "model_spectrum.png"))
 
 
 def main(argv):

@@ -333,7 +333,7 @@ def step_comparison(folder, p):
         model_error = model_held[index] - GAIN * cycle.vin
         settled.append((model_error, held_error))
         print(f"* step to {name} settled error: transistors {held_error * 1e3:+.4f} mV, model {model_error * 1e3:+.4f} mV")
-        curve = np.arange(0.5, 45.01, 0.5)
+        curve = np.arange(0.5, 44.51, 0.5)
         record[name] = {"ns": curve.tolist(), "transistors_v": [transistor(ns) for ns in curve],
                         "model_v": [model(ns) for ns in curve], "even_v": [even(ns) for ns in curve]}
 

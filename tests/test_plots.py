@@ -40,12 +40,31 @@ def noise_case(folder):
     return str(folder)
 
 
+MODEL_PARAMETERS = dict(gain_levels_v=[-0.8, 0.8], gain_db=[84.0, 84.0], beta=0.4, ratio=1.0, crossover_hz=6e7,
+                        slew_v_per_s=1.25e8, doublet_share=1e-4, doublet_s=1.6e-8, array_share=1.0, output_share=0.7,
+                        supply_times_s=[0.0, 6e-8], supply_shift_v=[0.0, 0.0])
+MODEL_STEPS = {"+FS": {"ns": [1.0, 2.0], "transistors_v": [0.5, 0.2], "model_v": [0.4, 0.1]}}
+MODEL_SUPPLY = {"position_ns": [0.0, 44.0], "transistors_v": [1e-5, -3e-4], "model_v": [2e-5, -2e-4]}
+
+
+def model_case(folder, steps=MODEL_STEPS, supply=MODEL_SUPPLY):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        handle.write(plots.json.dumps(MODEL_PARAMETERS))
+    record = {"steps": steps}
+    if supply is not None:
+        record["supply"] = supply
+    with open(os.path.join(folder, "comparison.json"), "w") as handle:
+        handle.write(plots.json.dumps(record))
+
+
 def make_run(root):
     for corner in plots.CORNERS:
         folder = os.path.join(root, "spec", "function", corner)
         os.makedirs(folder)
         shutil.copy(os.path.join(CASES, "function_quiet_post.log"), os.path.join(folder, "post.log"))
         write_loop(os.path.join(root, "spec", "loop", corner))
+        model_case(os.path.join(root, "spec", "model", corner))
     for temperature in plots.TEMPERATURES:
         noise_case(os.path.join(root, "spec", "noise", f"tt_temp_{temperature}"))
     return str(root)
@@ -116,11 +135,12 @@ def test_missing_column_fails(tmp_path):
         plots.loop_gain(str(tmp_path / "loop"))
 
 
-def test_run_writes_three_small_curves(tmp_path):
+def test_run_writes_six_small_curves(tmp_path):
     run = make_run(tmp_path / "run")
     out = tmp_path / "out"
     assert plots.main([run, str(out)]) == 0
-    for name in ("held_error.png", "loop_gain.png", "noise_density.png"):
+    for name in ("held_error.png", "loop_gain.png", "noise_density.png", "settling.png", "supply_position.png",
+                 "model_spectrum.png"):
         assert png_size(out / name) == (640, 400)
         assert os.path.getsize(out / name) < 100e3
 
@@ -145,3 +165,19 @@ def test_noise_run_can_be_another_folder(tmp_path):
     shutil.move(os.path.join(run, "spec", "noise"), other / "spec" / "noise")
     assert plots.main([run, str(tmp_path / "out")]) == 1
     assert plots.main([run, str(tmp_path / "out"), "--noise-run", str(other)]) == 0
+
+
+def test_model_record_needs_both_files_whole(tmp_path):
+    folder = str(tmp_path / "tt")
+    os.makedirs(folder)
+    with pytest.raises(MeasureError, match="missing"):
+        plots.model_record(folder)
+    model_case(folder)
+    curves, edges, loaded = plots.model_record(folder)
+    assert list(curves[1]) == [0.5, 0.2] and list(edges[0]) == [0.0, 44.0] and loaded["beta"] == 0.4
+    model_case(folder, supply=None)
+    with pytest.raises(MeasureError, match="incomplete"):
+        plots.model_record(folder)
+    model_case(folder, steps={"+FS": dict(MODEL_STEPS["+FS"], model_v=[0.4])})
+    with pytest.raises(MeasureError, match="length"):
+        plots.model_record(folder)
