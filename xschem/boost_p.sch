@@ -4,137 +4,176 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=INP}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=INN}
-C {opin.sym} -400 160 0 0 {name=p5 lab=OUTP}
-C {opin.sym} -400 200 0 0 {name=p6 lab=OUTN}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=VCM}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=VBN}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=VBP}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=VCN}
-C {ipin.sym} -400 400 0 0 {name=p11 lab=VCP}
-T {typed out by typeout.py from its device table} -400 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l4 lab=VBN}
-T {4 units, 20 ua into each input} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=FA}
-C {lab_pin.sym} 620 30 0 1 {name=l6 lab=TAIL}
-C {lab_pin.sym} 620 0 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 580 0 0 0 {name=l8 lab=INP}
-T {senses vdd - 0.25 v, l 0.5 for gain} 660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M3 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=FB}
-C {lab_pin.sym} 1220 30 0 1 {name=l10 lab=TAIL}
-C {lab_pin.sym} 1220 0 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=INN}
-T {senses vdd - 0.25 v, l 0.5 for gain} 1260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M4 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=VDD}
-C {lab_pin.sym} 1820 30 0 1 {name=l14 lab=FA}
-C {lab_pin.sym} 1820 0 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 1780 0 0 0 {name=l16 lab=VBP}
-T {4 units, input plus 2-unit branch} 1860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M5 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 210 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 20 270 0 1 {name=l18 lab=FB}
-C {lab_pin.sym} 20 240 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} -20 240 0 0 {name=l20 lab=VBP}
-T {4 units, input plus 2-unit branch} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 240 0 0 {name=M6 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 210 0 1 {name=l21 lab=FA}
-C {lab_pin.sym} 620 270 0 1 {name=l22 lab=OUTN}
-C {lab_pin.sym} 620 240 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 580 240 0 0 {name=l24 lab=VCP}
-T {2 units at vcp density, fold pole near 0.6 ghz} 660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 240 0 0 {name=M7 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 210 0 1 {name=l25 lab=FB}
-C {lab_pin.sym} 1220 270 0 1 {name=l26 lab=OUTP}
-C {lab_pin.sym} 1220 240 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 1180 240 0 0 {name=l28 lab=VCP}
-T {2 units at vcp density, fold pole near 0.6 ghz} 1260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 240 0 0 {name=M8 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 210 0 1 {name=l29 lab=OUTN}
-C {lab_pin.sym} 1820 270 0 1 {name=l30 lab=NA}
-C {lab_pin.sym} 1820 240 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1780 240 0 0 {name=l32 lab=VCN}
-T {2 units at vcn density} 1860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M9 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l33 lab=OUTP}
-C {lab_pin.sym} 20 510 0 1 {name=l34 lab=NB}
-C {lab_pin.sym} 20 480 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} -20 480 0 0 {name=l36 lab=VCN}
-T {2 units at vcn density} 60 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M10 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 450 0 1 {name=l37 lab=NA}
-C {lab_pin.sym} 620 510 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 620 480 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 580 480 0 0 {name=l40 lab=VBN}
-T {4 units, branch plus half the cm tail} 660 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=M11 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 450 0 1 {name=l41 lab=NB}
-C {lab_pin.sym} 1220 510 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 1220 480 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1180 480 0 0 {name=l44 lab=VBN}
-T {4 units, branch plus half the cm tail} 1260 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=M12 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 450 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 1820 510 0 1 {name=l46 lab=CA}
-C {lab_pin.sym} 1820 480 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1780 480 0 0 {name=l48 lab=VBP}
-T {4 units, wide sense pair keeps the tail saturated at 1.65 v} 1860 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=M13 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l49 lab=CA}
-C {lab_pin.sym} 20 750 0 1 {name=l50 lab=NA}
-C {lab_pin.sym} 20 720 0 1 {name=l51 lab=CA}
-C {lab_pin.sym} -20 720 0 0 {name=l52 lab=OUTP}
-T {lvt, 3 fingers of 5 um, 10 ua} 60 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 720 0 0 {name=M14 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 690 0 1 {name=l53 lab=CA}
-C {lab_pin.sym} 620 750 0 1 {name=l54 lab=NA}
-C {lab_pin.sym} 620 720 0 1 {name=l55 lab=CA}
-C {lab_pin.sym} 580 720 0 0 {name=l56 lab=OUTN}
-T {lvt, 3 fingers of 5 um, 10 ua} 660 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 720 0 0 {name=M15 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 1 {name=l57 lab=CA}
-C {lab_pin.sym} 1220 750 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 1220 720 0 1 {name=l59 lab=CA}
-C {lab_pin.sym} 1180 720 0 0 {name=l60 lab=VCM}
-T {lvt, twice the sense width} 1260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=M16 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 690 0 1 {name=l61 lab=VDD}
-C {lab_pin.sym} 1820 750 0 1 {name=l62 lab=CB}
-C {lab_pin.sym} 1820 720 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 1780 720 0 0 {name=l64 lab=VBP}
-T {4 units, wide sense pair keeps the tail saturated at 1.65 v} 1860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=M17 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l65 lab=CB}
-C {lab_pin.sym} 20 990 0 1 {name=l66 lab=NB}
-C {lab_pin.sym} 20 960 0 1 {name=l67 lab=CB}
-C {lab_pin.sym} -20 960 0 0 {name=l68 lab=OUTP}
-T {lvt, 3 fingers of 5 um, 10 ua} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 960 0 0 {name=M18 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 930 0 1 {name=l69 lab=CB}
-C {lab_pin.sym} 620 990 0 1 {name=l70 lab=NB}
-C {lab_pin.sym} 620 960 0 1 {name=l71 lab=CB}
-C {lab_pin.sym} 580 960 0 0 {name=l72 lab=OUTN}
-T {lvt, 3 fingers of 5 um, 10 ua} 660 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 960 0 0 {name=M19 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l73 lab=CB}
-C {lab_pin.sym} 1220 990 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 1220 960 0 1 {name=l75 lab=CB}
-C {lab_pin.sym} 1180 960 0 0 {name=l76 lab=VCM}
-T {lvt, twice the sense width} 1260 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 960 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 930 0 1 {name=l77 lab=OUTP}
-C {lab_pin.sym} 1800 990 0 1 {name=l78 lab=VDD}
-T {34 ff to vdd, boost loop pm above 53 deg} 1860 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l79 lab=OUTN}
-C {lab_pin.sym} 0 1230 0 1 {name=l80 lab=VDD}
-T {34 ff to vdd, boost loop pm above 53 deg} 60 1240 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -500 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -700 120 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -700 -820 0 0 {name=p3 lab=INP}
+C {ipin.sym} 700 -820 0 1 {name=p4 lab=INN}
+C {opin.sym} 700 -200 0 0 {name=p5 lab=OUTP}
+C {opin.sym} -700 -200 0 1 {name=p6 lab=OUTN}
+C {ipin.sym} -700 -780 0 0 {name=p7 lab=VCM}
+C {ipin.sym} -700 -740 0 0 {name=p8 lab=VBN}
+C {ipin.sym} -700 -700 0 0 {name=p9 lab=VBP}
+C {ipin.sym} -700 -660 0 0 {name=p10 lab=VCN}
+C {ipin.sym} -700 -620 0 0 {name=p11 lab=VCP}
+T {INP side folds into OUTN} -200 -820 0 0 0.3 0.3 {}
+
+N -700 -500 620 -500 {}
+N -700 120 400 120 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -420 -420 0 0 {name=M4 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -440 -420 0 0 {name=l1 lab=VBP}
+C {lab_pin.sym} -400 -420 0 1 {name=l2 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -420 0 1 {name=M5 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -420 0 1 {name=l3 lab=VBP}
+C {lab_pin.sym} 400 -420 0 0 {name=l4 lab=VDD}
+T {4 units, input plus
+2-unit branch} -320 -450 0 0 0.2 0.2 {}
+N -400 -500 -400 -450 {}
+N 400 -500 400 -450 {}
+N -400 -390 -400 -350 {}
+N -400 -350 -400 -310 {}
+N -400 -350 -100 -350 {}
+C {lab_wire.sym} -300 -350 0 1 {name=l5 lab=FA}
+N 400 -390 400 -350 {}
+N 400 -350 400 -310 {}
+N 100 -350 400 -350 {}
+C {lab_wire.sym} 300 -350 0 0 {name=l6 lab=FB}
+
+C {sky130_fd_pr/pfet_01v8.sym} -420 -280 0 0 {name=M6 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -440 -280 0 0 {name=l7 lab=VCP}
+C {lab_pin.sym} -400 -280 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -280 0 1 {name=M7 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -280 0 1 {name=l9 lab=VCP}
+C {lab_pin.sym} 400 -280 0 0 {name=l10 lab=VDD}
+T {2 units at vcp density,
+fold pole near 0.6 ghz} -320 -300 0 0 0.2 0.2 {}
+N -400 -250 -400 -200 {}
+N -400 -200 -400 -150 {}
+N -700 -200 -400 -200 {}
+N 400 -250 400 -200 {}
+N 400 -200 400 -150 {}
+N 400 -200 700 -200 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -260 2 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -260 2 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {34 ff to vdd,
+boost loop pm above 53 deg} 520 -170 0 0 0.2 0.2 {}
+N -620 -500 -620 -290 {}
+N -620 -230 -620 -200 {}
+N 620 -500 620 -290 {}
+N 620 -230 620 -200 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} -420 -120 0 0 {name=M8 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -440 -120 0 0 {name=l11 lab=VCN}
+C {lab_pin.sym} -400 -120 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -120 0 1 {name=M9 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 -120 0 1 {name=l13 lab=VCN}
+C {lab_pin.sym} 400 -120 0 0 {name=l14 lab=VSS}
+T {2 units at vcn density} -320 -100 0 0 0.2 0.2 {}
+N -400 -90 -400 -60 {}
+N -400 -60 -400 -10 {}
+N -400 -60 -340 -60 {}
+C {lab_pin.sym} -340 -60 0 1 {name=l15 lab=NA}
+N 400 -90 400 -60 {}
+N 400 -60 400 -10 {}
+N 340 -60 400 -60 {}
+C {lab_pin.sym} 340 -60 0 0 {name=l16 lab=NB}
+
+C {sky130_fd_pr/nfet_01v8.sym} -420 20 0 0 {name=M10 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -440 20 0 0 {name=l17 lab=VBN}
+C {lab_pin.sym} -400 20 0 1 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 20 0 1 {name=M11 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 20 0 1 {name=l19 lab=VBN}
+C {lab_pin.sym} 400 20 0 0 {name=l20 lab=VSS}
+T {4 units, branch plus
+half the cm tail} -320 40 0 0 0.2 0.2 {}
+N -400 50 -400 120 {}
+N 400 50 400 120 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} -120 -160 0 0 {name=M2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -160 0 0 {name=l21 lab=INP}
+C {lab_pin.sym} -100 -160 0 1 {name=l22 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -160 0 1 {name=M3 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 -160 0 1 {name=l23 lab=INN}
+C {lab_pin.sym} 100 -160 0 0 {name=l24 lab=VSS}
+T {senses vdd - 0.25 v,
+l 0.5 for gain} -60 -300 0 0 0.2 0.2 {}
+N -100 -350 -100 -190 {}
+N 100 -350 100 -190 {}
+N -100 -130 -100 -100 {}
+N 100 -130 100 -100 {}
+N -100 -100 0 -100 {}
+N 0 -100 100 -100 {}
+C {lab_wire.sym} 60 -100 0 1 {name=l25 lab=TAIL}
+
+C {sky130_fd_pr/nfet_01v8.sym} -20 -20 0 0 {name=M1 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 -20 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 0 -20 0 1 {name=l27 lab=VSS}
+T {4 units,
+20 ua into each input} 90 0 0 0 0.2 0.2 {}
+N 0 -100 0 -50 {}
+N 0 10 0 120 {}
+
+N -620 220 320 220 {}
+C {lab_pin.sym} -620 220 0 0 {name=l28 lab=VDD}
+N -620 540 540 540 {}
+C {lab_pin.sym} -620 540 0 0 {name=l29 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} -340 290 0 0 {name=M12 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -360 290 0 0 {name=l30 lab=VBP}
+C {lab_pin.sym} -320 290 0 1 {name=l31 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 340 290 0 1 {name=M16 L=1 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 290 0 1 {name=l32 lab=VBP}
+C {lab_pin.sym} 320 290 0 0 {name=l33 lab=VDD}
+T {4 units, wide sense pair keeps
+the tail saturated at 1.65 v} -230 250 0 0 0.2 0.2 {}
+N -320 220 -320 260 {}
+N -320 320 -320 360 {}
+N 320 220 320 260 {}
+N 320 320 320 360 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 420 0 0 {name=M15 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 420 0 0 {name=l34 lab=VCM}
+C {lab_pin.sym} -540 420 0 1 {name=l35 lab=CA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 420 0 1 {name=M19 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 420 0 1 {name=l36 lab=VCM}
+C {lab_pin.sym} 540 420 0 0 {name=l37 lab=CB}
+T {lvt, twice the sense width} -720 320 0 0 0.2 0.2 {}
+N -540 360 -540 390 {}
+N -540 450 -540 540 {}
+N 540 360 540 390 {}
+N 540 450 540 540 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 420 0 0 {name=M13 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -360 420 0 0 {name=l38 lab=OUTP}
+C {lab_pin.sym} -320 420 0 1 {name=l39 lab=CA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 420 0 0 {name=M14 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -200 420 0 0 {name=l40 lab=OUTN}
+C {lab_pin.sym} -160 420 0 1 {name=l41 lab=CA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 420 0 1 {name=M17 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 360 420 0 1 {name=l42 lab=OUTP}
+C {lab_pin.sym} 320 420 0 0 {name=l43 lab=CB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 420 0 1 {name=M18 L=0.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 200 420 0 1 {name=l44 lab=OUTN}
+C {lab_pin.sym} 160 420 0 0 {name=l45 lab=CB}
+T {lvt, 3 fingers of 5 um, 10 ua} -300 495 0 0 0.2 0.2 {}
+N -540 360 -320 360 {}
+N -320 360 -160 360 {}
+C {lab_wire.sym} -440 360 0 1 {name=l46 lab=CA}
+N -320 360 -320 390 {}
+N -160 360 -160 390 {}
+N -320 450 -320 480 {}
+N -160 450 -160 480 {}
+N -320 480 -160 480 {}
+N -160 480 -100 480 {}
+C {lab_pin.sym} -100 480 0 1 {name=l47 lab=NA}
+N 320 360 540 360 {}
+N 160 360 320 360 {}
+C {lab_wire.sym} 440 360 0 0 {name=l48 lab=CB}
+N 320 360 320 390 {}
+N 160 360 160 390 {}
+N 320 450 320 480 {}
+N 160 450 160 480 {}
+N 160 480 320 480 {}
+N 100 480 160 480 {}
+C {lab_pin.sym} 100 480 0 0 {name=l49 lab=NB}
