@@ -4,172 +4,236 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 -350 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -300 0 0 {name=p3 lab=OUTP}
-C {ipin.sym} -200 -250 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -200 -200 0 0 {name=p5 lab=VCMO}
-C {ipin.sym} -200 -150 0 0 {name=p6 lab=VBN}
-C {opin.sym} -200 -100 0 0 {name=p7 lab=VCMFB}
-C {ipin.sym} -200 -50 0 0 {name=p8 lab=P1}
-C {ipin.sym} -200 0 0 0 {name=p9 lab=P2}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 20 -70 0 1 {name=l2 lab=p1_gate_p}
-C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=P1}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {twice the nmos, drives four small gates} 60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l5 lab=p1_gate_p}
-C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} -20 100 0 0 {name=l7 lab=P1}
-C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {minimum} 60 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 420 -70 0 1 {name=l10 lab=p1_gate_n}
-C {lab_pin.sym} 380 -100 0 0 {name=l11 lab=p1_gate_p}
-C {lab_pin.sym} 420 -100 0 1 {name=l12 lab=VDD}
-T {twice the nmos, drives four small gates} 460 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 1 {name=l13 lab=p1_gate_n}
-C {lab_pin.sym} 420 130 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 380 100 0 0 {name=l15 lab=p1_gate_p}
-C {lab_pin.sym} 420 100 0 1 {name=l16 lab=VSS}
-T {minimum} 460 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 820 -70 0 1 {name=l18 lab=p2_gate_p}
-C {lab_pin.sym} 780 -100 0 0 {name=l19 lab=P2}
-C {lab_pin.sym} 820 -100 0 1 {name=l20 lab=VDD}
-T {twice the nmos, drives four small gates} 860 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 70 0 1 {name=l21 lab=p2_gate_p}
-C {lab_pin.sym} 820 130 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 780 100 0 0 {name=l23 lab=P2}
-C {lab_pin.sym} 820 100 0 1 {name=l24 lab=VSS}
-T {minimum} 860 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -130 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1220 -70 0 1 {name=l26 lab=p2_gate_n}
-C {lab_pin.sym} 1180 -100 0 0 {name=l27 lab=p2_gate_p}
-C {lab_pin.sym} 1220 -100 0 1 {name=l28 lab=VDD}
-T {twice the nmos, drives four small gates} 1260 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 70 0 1 {name=l29 lab=p2_gate_n}
-C {lab_pin.sym} 1220 130 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 1180 100 0 0 {name=l31 lab=p2_gate_p}
-C {lab_pin.sym} 1220 100 0 1 {name=l32 lab=VSS}
-T {minimum} 1260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M9 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l33 lab=OUTP}
-C {lab_pin.sym} 20 430 0 1 {name=l34 lab=refresh_p_out}
-C {lab_pin.sym} -20 400 0 0 {name=l35 lab=p1_gate_p}
-C {lab_pin.sym} 20 400 0 1 {name=l36 lab=VDD}
-T {passes the shorted outputs near 0.85 V} 60 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M10 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l37 lab=OUTP}
-C {lab_pin.sym} 20 630 0 1 {name=l38 lab=refresh_p_out}
-C {lab_pin.sym} -20 600 0 0 {name=l39 lab=p1_gate_n}
-C {lab_pin.sym} 20 600 0 1 {name=l40 lab=VSS}
-T {matches the pmos, injections partly cancel} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=M11 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l41 lab=refresh_p_sense}
-C {lab_pin.sym} 420 430 0 1 {name=l42 lab=VCMFB}
-C {lab_pin.sym} 380 400 0 0 {name=l43 lab=p1_gate_p}
-C {lab_pin.sym} 420 400 0 1 {name=l44 lab=VDD}
-T {vcmfb side, about 0.7 V} 460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l45 lab=refresh_p_sense}
-C {lab_pin.sym} 420 630 0 1 {name=l46 lab=VCMFB}
-C {lab_pin.sym} 380 600 0 0 {name=l47 lab=p1_gate_n}
-C {lab_pin.sym} 420 600 0 1 {name=l48 lab=VSS}
-T {does most of the work near 0.7 V, 20 kohm worst} 460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=M13 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l49 lab=VCMO}
-C {lab_pin.sym} 820 430 0 1 {name=l50 lab=refresh_p_out}
-C {lab_pin.sym} 780 400 0 0 {name=l51 lab=p2_gate_p}
-C {lab_pin.sym} 820 400 0 1 {name=l52 lab=VDD}
-T {0.85 V, pmos carries it at ss_cold} 860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M14 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l53 lab=VCMO}
-C {lab_pin.sym} 820 630 0 1 {name=l54 lab=refresh_p_out}
-C {lab_pin.sym} 780 600 0 0 {name=l55 lab=p2_gate_n}
-C {lab_pin.sym} 820 600 0 1 {name=l56 lab=VSS}
-T {matches the pmos, injections partly cancel} 860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=M15 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l57 lab=refresh_p_sense}
-C {lab_pin.sym} 1220 430 0 1 {name=l58 lab=VBN}
-C {lab_pin.sym} 1180 400 0 0 {name=l59 lab=p2_gate_p}
-C {lab_pin.sym} 1220 400 0 1 {name=l60 lab=VDD}
-T {vbn side, about 0.7 V} 1260 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M16 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l61 lab=refresh_p_sense}
-C {lab_pin.sym} 1220 630 0 1 {name=l62 lab=VBN}
-C {lab_pin.sym} 1180 600 0 0 {name=l63 lab=p2_gate_n}
-C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=VSS}
-T {does most of the work near 0.7 V, 20 kohm worst} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M17 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l65 lab=OUTN}
-C {lab_pin.sym} 1620 430 0 1 {name=l66 lab=refresh_n_out}
-C {lab_pin.sym} 1580 400 0 0 {name=l67 lab=p1_gate_p}
-C {lab_pin.sym} 1620 400 0 1 {name=l68 lab=VDD}
-T {passes the shorted outputs near 0.85 V} 1660 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M18 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l69 lab=OUTN}
-C {lab_pin.sym} 1620 630 0 1 {name=l70 lab=refresh_n_out}
-C {lab_pin.sym} 1580 600 0 0 {name=l71 lab=p1_gate_n}
-C {lab_pin.sym} 1620 600 0 1 {name=l72 lab=VSS}
-T {matches the pmos, injections partly cancel} 1660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=M19 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 1 {name=l73 lab=refresh_n_sense}
-C {lab_pin.sym} 2020 430 0 1 {name=l74 lab=VCMFB}
-C {lab_pin.sym} 1980 400 0 0 {name=l75 lab=p1_gate_p}
-C {lab_pin.sym} 2020 400 0 1 {name=l76 lab=VDD}
-T {vcmfb side, about 0.7 V} 2060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=M20 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 570 0 1 {name=l77 lab=refresh_n_sense}
-C {lab_pin.sym} 2020 630 0 1 {name=l78 lab=VCMFB}
-C {lab_pin.sym} 1980 600 0 0 {name=l79 lab=p1_gate_n}
-C {lab_pin.sym} 2020 600 0 1 {name=l80 lab=VSS}
-T {does most of the work near 0.7 V, 20 kohm worst} 2060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 400 0 0 {name=M21 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=l81 lab=VCMO}
-C {lab_pin.sym} 2420 430 0 1 {name=l82 lab=refresh_n_out}
-C {lab_pin.sym} 2380 400 0 0 {name=l83 lab=p2_gate_p}
-C {lab_pin.sym} 2420 400 0 1 {name=l84 lab=VDD}
-T {0.85 V, pmos carries it at ss_cold} 2460 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=M22 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l85 lab=VCMO}
-C {lab_pin.sym} 2420 630 0 1 {name=l86 lab=refresh_n_out}
-C {lab_pin.sym} 2380 600 0 0 {name=l87 lab=p2_gate_n}
-C {lab_pin.sym} 2420 600 0 1 {name=l88 lab=VSS}
-T {matches the pmos, injections partly cancel} 2460 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 400 0 0 {name=M23 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 370 0 1 {name=l89 lab=refresh_n_sense}
-C {lab_pin.sym} 2820 430 0 1 {name=l90 lab=VBN}
-C {lab_pin.sym} 2780 400 0 0 {name=l91 lab=p2_gate_p}
-C {lab_pin.sym} 2820 400 0 1 {name=l92 lab=VDD}
-T {vbn side, about 0.7 V} 2860 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=M24 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 1 {name=l93 lab=refresh_n_sense}
-C {lab_pin.sym} 2820 630 0 1 {name=l94 lab=VBN}
-C {lab_pin.sym} 2780 600 0 0 {name=l95 lab=p2_gate_n}
-C {lab_pin.sym} 2820 600 0 1 {name=l96 lab=VSS}
-T {does most of the work near 0.7 V, 20 kohm worst} 2860 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l97 lab=VCMFB}
-C {lab_pin.sym} 0 930 0 0 {name=l98 lab=OUTP}
-T {150 fF sense, divides onto the 0.4 pF sink gates at 0.43} 40 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l99 lab=VCMFB}
-C {lab_pin.sym} 400 930 0 0 {name=l100 lab=OUTN}
-T {150 fF sense, divides onto the 0.4 pF sink gates at 0.43} 440 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l101 lab=refresh_p_sense}
-C {lab_pin.sym} 800 930 0 0 {name=l102 lab=refresh_p_out}
-T {300 fF refresh, twice c1, a third of the error left a cycle} 840 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l103 lab=refresh_n_sense}
-C {lab_pin.sym} 1200 930 0 0 {name=l104 lab=refresh_n_out}
-T {300 fF refresh, twice c1, a third of the error left a cycle} 1240 890 0 0 0.2 0.2 {}
+C {iopin.sym} -1000 520 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1000 780 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -1000 50 0 0 {name=p3 lab=OUTP}
+C {ipin.sym} 1000 50 0 1 {name=p4 lab=OUTN}
+C {ipin.sym} -1000 290 0 0 {name=p5 lab=VCMO}
+C {ipin.sym} -1000 420 0 0 {name=p6 lab=VBN}
+C {opin.sym} 60 -260 0 0 {name=p7 lab=VCMFB}
+C {ipin.sym} -1000 650 0 0 {name=p8 lab=P1}
+C {ipin.sym} 1000 650 0 1 {name=p9 lab=P2}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 1 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 3 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {150 fF sense, divides onto the
+0.4 pF sink gates at 0.43} -520 -290 0 0 0.2 0.2 {}
+N -1000 50 -900 50 {}
+N -900 50 -790 50 {}
+N -900 50 -900 -200 {}
+N -900 -200 -430 -200 {}
+N -370 -200 0 -200 {}
+N 0 -200 370 -200 {}
+N 0 -260 0 -200 {}
+N 0 -260 60 -260 {}
+N 0 -200 0 50 {}
+N 430 -200 900 -200 {}
+N 900 -200 900 50 {}
+N 790 50 900 50 {}
+N 900 50 1000 50 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 0 3 1 {name=M9 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -760 20 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -760 -40 0 0 {name=l2 lab=p1_gate_p}
+N -760 -20 -760 -40 {}
+T {passes the shorted outputs near 0.85 V} -900 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -760 100 3 0 {name=M10 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -760 80 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -760 140 0 0 {name=l4 lab=p1_gate_n}
+N -760 120 -760 140 {}
+T {matches the pmos,
+injections partly cancel} -900 160 0 0 0.2 0.2 {}
+N -790 20 -790 50 {}
+N -790 50 -790 80 {}
+N -730 20 -730 50 {}
+N -730 50 -730 80 {}
+N -730 50 -610 50 {}
+N -610 50 -590 50 {}
+C {lab_wire.sym} -670 50 0 1 {name=l5 lab=refresh_p_out}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} -560 50 1 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {300 fF refresh, twice c1,
+a third of the error left a cycle} -620 -70 0 0 0.2 0.2 {}
+N -530 50 -430 50 {}
+N -430 50 -330 50 {}
+C {lab_wire.sym} -480 50 0 1 {name=l6 lab=refresh_p_sense}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 0 3 1 {name=M11 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -300 20 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} -300 -40 0 0 {name=l8 lab=p1_gate_p}
+N -300 -20 -300 -40 {}
+T {vcmfb side, about 0.7 V} -320 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 3 0 {name=M12 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -300 80 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} -300 140 0 0 {name=l10 lab=p1_gate_n}
+N -300 120 -300 140 {}
+T {does most of the work
+near 0.7 V, 20 kohm worst} -280 150 0 0 0.2 0.2 {}
+N -330 20 -330 50 {}
+N -330 50 -330 80 {}
+N -270 20 -270 50 {}
+N -270 50 -270 80 {}
+N -270 50 0 50 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -640 240 3 1 {name=M13 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -640 260 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} -640 200 0 0 {name=l12 lab=p2_gate_p}
+N -640 220 -640 200 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 340 3 0 {name=M14 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -640 320 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} -640 380 0 0 {name=l14 lab=p2_gate_n}
+N -640 360 -640 380 {}
+N -670 260 -670 290 {}
+N -670 290 -670 320 {}
+N -1000 290 -670 290 {}
+N -610 50 -610 260 {}
+N -610 260 -610 320 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 240 3 1 {name=M15 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -400 260 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} -400 200 0 0 {name=l16 lab=p2_gate_p}
+N -400 220 -400 200 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 340 3 0 {name=M16 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -400 320 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} -400 380 0 0 {name=l18 lab=p2_gate_n}
+N -400 360 -400 380 {}
+N -430 50 -430 260 {}
+N -430 260 -430 320 {}
+N -370 260 -370 290 {}
+N -370 290 -370 320 {}
+N -370 290 0 290 {}
+N 0 290 370 290 {}
+N -1000 420 0 420 {}
+N 0 290 0 420 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 1 0 {name=M17 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 760 20 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 760 -40 0 1 {name=l20 lab=p1_gate_p}
+N 760 -20 760 -40 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 100 1 1 {name=M18 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 760 80 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 760 140 0 1 {name=l22 lab=p1_gate_n}
+N 760 120 760 140 {}
+N 790 20 790 50 {}
+N 790 50 790 80 {}
+N 730 20 730 50 {}
+N 730 50 730 80 {}
+N 610 50 730 50 {}
+N 590 50 610 50 {}
+C {lab_wire.sym} 670 50 0 0 {name=l23 lab=refresh_n_out}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 50 3 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+N 430 50 530 50 {}
+N 330 50 430 50 {}
+C {lab_wire.sym} 480 50 0 0 {name=l24 lab=refresh_n_sense}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 1 0 {name=M19 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 20 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 300 -40 0 1 {name=l26 lab=p1_gate_p}
+N 300 -20 300 -40 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 1 1 {name=M20 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 300 80 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 300 140 0 1 {name=l28 lab=p1_gate_n}
+N 300 120 300 140 {}
+N 330 20 330 50 {}
+N 330 50 330 80 {}
+N 270 20 270 50 {}
+N 270 50 270 80 {}
+N 0 50 270 50 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 1 0 {name=M21 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 260 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 640 200 0 1 {name=l30 lab=p2_gate_p}
+N 640 220 640 200 {}
+T {0.85 V, pmos carries it at ss_cold} 560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 340 1 1 {name=M22 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 640 320 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 640 380 0 1 {name=l32 lab=p2_gate_n}
+N 640 360 640 380 {}
+T {matches the pmos,
+injections partly cancel} 700 390 0 0 0.2 0.2 {}
+N 670 260 670 290 {}
+N 670 290 670 320 {}
+N 670 290 780 290 {}
+C {lab_pin.sym} 780 290 0 1 {name=l33 lab=VCMO}
+N 610 50 610 260 {}
+N 610 260 610 320 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 240 1 0 {name=M23 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 260 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 400 200 0 1 {name=l35 lab=p2_gate_p}
+N 400 220 400 200 {}
+T {vbn side, about 0.7 V} 320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 340 1 1 {name=M24 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 320 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 400 380 0 1 {name=l37 lab=p2_gate_n}
+N 400 360 400 380 {}
+T {does most of the work
+near 0.7 V, 20 kohm worst} 420 390 0 0 0.2 0.2 {}
+N 430 50 430 260 {}
+N 430 260 430 320 {}
+N 370 260 370 290 {}
+N 370 290 370 320 {}
+
+N -1000 520 700 520 {}
+N -1000 780 700 780 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -720 600 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -700 600 0 1 {name=l38 lab=VDD}
+T {twice the nmos,
+drives four small gates} -680 626 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -720 700 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -700 700 0 1 {name=l39 lab=VSS}
+T {minimum} -680 726 0 0 0.2 0.2 {}
+N -700 520 -700 570 {}
+N -700 630 -700 650 {}
+N -700 650 -700 670 {}
+N -700 730 -700 780 {}
+N -740 600 -740 650 {}
+N -740 650 -740 700 {}
+N -1000 650 -740 650 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -420 600 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -400 600 0 1 {name=l40 lab=VDD}
+T {twice the nmos,
+drives four small gates} -380 626 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -420 700 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -400 700 0 1 {name=l41 lab=VSS}
+T {minimum} -380 726 0 0 0.2 0.2 {}
+N -400 520 -400 570 {}
+N -400 630 -400 650 {}
+N -400 650 -400 670 {}
+N -400 730 -400 780 {}
+N -440 600 -440 650 {}
+N -440 650 -440 700 {}
+N -700 650 -440 650 {}
+C {lab_wire.sym} -560 650 0 1 {name=l42 lab=p1_gate_p}
+N -400 650 -300 650 {}
+C {lab_pin.sym} -300 650 0 1 {name=l43 lab=p1_gate_n}
+
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 1 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 600 0 0 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 700 0 1 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 700 0 0 {name=l45 lab=VSS}
+N 700 520 700 570 {}
+N 700 630 700 650 {}
+N 700 650 700 670 {}
+N 700 730 700 780 {}
+N 740 600 740 650 {}
+N 740 650 740 700 {}
+N 740 650 1000 650 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 420 600 0 1 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 600 0 0 {name=l46 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 420 700 0 1 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 700 0 0 {name=l47 lab=VSS}
+N 400 520 400 570 {}
+N 400 630 400 650 {}
+N 400 650 400 670 {}
+N 400 730 400 780 {}
+N 440 600 440 650 {}
+N 440 650 440 700 {}
+N 440 650 700 650 {}
+C {lab_wire.sym} 560 650 0 0 {name=l48 lab=p2_gate_p}
+N 300 650 400 650 {}
+C {lab_pin.sym} 300 650 0 0 {name=l49 lab=p2_gate_n}
