@@ -4,13 +4,14 @@ CELLS := ota_core bias cmfb switch_sample switch_loop
 SIM_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells_lvs/%.spice)
+SCHEMATIC_PLOTS := $(LEAVES:%=doc/schematics/%.png)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives layout extracted layout-plot stage test unit checks supply-nodes signoff offset-split offset-seed2 crossing clean
+.PHONY: all deps netlists drives layout extracted layout-plot schematic-plots stage test unit checks supply-nodes signoff offset-split offset-seed2 crossing clean
 
 all: netlists layout extracted
 
@@ -67,6 +68,12 @@ layout-plot: doc/ota_core_layout.png
 
 doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+schematic-plots: $(SCHEMATIC_PLOTS)
+
+doc/schematics/%.png: xschem/%.sch xschem/plot.py $(XSCHEM_RC)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(PYTHON) xschem/plot.py $< $@
 
 deps:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
