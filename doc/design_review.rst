@@ -186,5 +186,10 @@ CI unless its last column says otherwise.
    * - B9
      - Leaf schematics have no wires.
      - style
-     - Not built yet: bias, boost_n and boost_p are still typed out by typeout.py.
-     - none yet.
+     - All seven leaf schematics are drawn and wired by hand in xschem. The netlists that
+       ``make netlists`` writes (build/xschem and build/lvs) were saved before the redraw and
+       compared with those after it: the device lines of every cell, sorted and with their
+       continuation lines joined, are identical, and ``netgen -batch lvs`` of old against
+       new matches every cell uniquely with no property errors.
+     - the figures in doc/schematics (``make schematic-plots``); both bias faults, remade on
+       the drawn bias.sch, give the same faulty netlists as before.
