@@ -817,6 +817,15 @@ passing item into a failing one. The same two lines crossed at the bias generato
 pins reach the gain bench: 73.9 dB at tt, 65.5 dB at ss_cold, 71.6 dB at ss_hot, 80.9 dB
 at ff_cold and 70.5 dB at ff_hot. This is the planted fault bias_cascode_outputs_swapped.
 
+Both bias faults were remade when bias.sch was redrawn with wires. The output pins of the
+drawn bias generator stand at its right edge and join their nets by name, so exchanging
+the labels of VCN and VCP still crosses the two lines at the ports, and each patched
+bias.sch gives exactly the faulty netlists of the earlier patches. In a scratch clone with
+the patch applied (``make netlists layout extracted``, then the gain bench on the
+extracted core), bias_cascode_outputs_swapped gave 72.1 dB at ss_hot. bias_replica_width_slip
+gave 91.2 dB at ss_hot, which the row does not catch, and 78.0 dB at ff_hot, which it
+does, as before. The other corners were not run.
+
 
 Offset shares
 -------------
