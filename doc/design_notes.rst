@@ -817,6 +817,71 @@ passing item into a failing one. The same two lines crossed at the bias generato
 pins reach the gain bench: 73.9 dB at tt, 65.5 dB at ss_cold, 71.6 dB at ss_hot, 80.9 dB
 at ff_cold and 70.5 dB at ff_hot. This is the planted fault bias_cascode_outputs_swapped.
 
+Planted fault in the loop switch
+--------------------------------
+
+This circuit fault is aimed at the closed-loop time constant, a term of the behavioural
+model, through switch_loop, the transmission gate of the amplify-phase loop and of the
+output short. Each figure comes from ``signoff sim signoff/maisa.toml settle --corner
+CORNER``, with the extracted core and the other blocks as schematics, on the clean
+project and on a copy with the slip applied. The time constant is a fit of one
+exponential with a free final value to the differential output (OUTP - OUTN) in the
+step's cycle, from 10 ns to 25 ns after P2 rises at 851.8 ns, made on the bench's
+settle.dat by a short script that is not kept. Resistances are the worst of ``python3 -m
+maisa.switch_sweep`` from 0.4 V to 1.3 V.
+
+1. M5 and M6 at a tenth of their width (W = 8 um with nf = 2, and W = 2.4 um with
+   nf = 1): the worst resistance at ss_cold rose from 226 ohm to 2372 ohm, but the settle
+   row only went from 0.00124 % to 0.00352 % at ss_cold and from 0.00302 % to 0.00589 %
+   at ss_hot. The time constant moved from 2.73 ns to 3.86 ns at ss_cold and from
+   3.31 ns to 4.13 ns at ss_hot. Not caught.
+2. M5 with L = 3.5 um where 0.35 um belongs, a slipped decimal point: the worst resistance
+   at ss_cold rose to 1959 ohm, and the settle row misses at every corner. This is the
+   planted fault loop_switch_length_slip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle, clean (%)
+     - settle, with the slip (%)
+     - time constant, clean (ns)
+     - time constant, with the slip (ns)
+   * - tt
+     - 0.00084
+     - 0.899
+     - 2.42
+     - 4.16
+   * - ss_cold
+     - 0.00124
+     - 0.501
+     - 2.73
+     - 3.96
+   * - ss_hot
+     - 0.00302
+     - 1.613
+     - 3.31
+     - 5.63
+   * - ff_cold
+     - 0.00101
+     - 0.515
+     - 1.88
+     - 3.60
+   * - ff_hot
+     - 0.00053
+     - 1.960
+     - 2.87
+     - 6.29
+
+The width slip gives the higher resistance and moved the row little, so the difference
+lies with the tenfold gate area of the long PMOS half. With it the step no longer follows
+one exponential. The fit leaves 0.8 mV to 1.6 mV rms against 27 uV to 77 uV on the clean
+stage, and a second fit from 28 ns to 44 ns gives a slow tail of 11.1 ns to 13.4 ns at
+the five corners (3.3 ns to 5.5 ns clean), which still holds 4 mV to 16 mV of the sample
+when P2E falls. The switch sweep misses for both slips, but it is a project check, not a
+row. How far the slip moves the model's parameters and its goals is recorded once the
+model bench exists.
+
 
 Offset shares
 -------------
