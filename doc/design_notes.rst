@@ -879,8 +879,9 @@ one exponential. The fit leaves 0.8 mV to 1.6 mV rms against 27 uV to 77 uV on t
 stage, and a second fit from 28 ns to 44 ns gives a slow tail of 11.1 ns to 13.4 ns at
 the five corners (3.3 ns to 5.5 ns clean), which still holds 4 mV to 16 mV of the sample
 when P2E falls. The switch sweep misses for both slips, but it is a project check, not a
-row. How far the slip moves the model's parameters and its goals is recorded once the
-model bench exists.
+row. ``signoff run signoff/maisa.toml --only faults`` caught all three planted circuit
+faults, this one with the settle figures of the table at the five corners. How far the
+slip moves the model's parameters and its goals is recorded once the model bench exists.
 
 
 Offset shares
