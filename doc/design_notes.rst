@@ -889,8 +889,17 @@ stage, and a second fit from 28 ns to 44 ns gives a slow tail of 11.1 ns to 13.4
 the five corners (3.3 ns to 5.5 ns clean), which still holds 4 mV to 16 mV of the sample
 when P2E falls. The switch sweep misses for both slips, but it is a project check, not a
 row. ``signoff run signoff/maisa.toml --only faults`` caught all three planted circuit
-faults, this one with the settle figures of the table at the five corners. How far the
-slip moves the model's parameters and its goals is recorded once the model bench exists.
+faults, this one with the settle figures of the table at the five corners. The patch was remade on the drawn switch_loop.sch, where M5 is the same device.
+
+The model bench at tt (``signoff sim signoff/maisa.toml model --corner tt``, extracted
+core) on a copy with the slip shows how far it moves the model. The loop crossover falls
+from 60.6 MHz to 30.9 MHz, so the time constant goes from 2.62 ns to 5.15 ns, and the slew
+rate from 0.126 V/ns to 0.061 V/ns. The slow settling grows from 9.4e-5 of the step with
+16.0 ns to 0.125 with 13.8 ns, and the SFDR of the model falls from 133 dB to 76.7 dB. The
+model row itself misses, at 0.069 % of full scale against 0.0032 % on the clean stage.
+Of the goals, the steps at 10 and 20 ns move from 5.7 % and 16.2 % to 101 % and 126 %, and
+the supply edge from 24 % to 211 %, while the step at 30 ns (27.0 % to 29.9 %) and the tail
+(37.5 % to 10.3 %) stay within their bounds.
 
 
 Offset shares
