@@ -2,8 +2,14 @@
 * on its own drive, so that a differential step reaches the summing nodes as in P2
 
 xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
-xcore vdd 0 sump sumn otp otn vbn vbp vcn vcp vrn vrp vcmfb ota_core
+xcore vdd 0 sump sumn ocp ocn vbn vbp vcn vcp vrn vrp vcmfb ota_core
 xcmfb vdd 0 otp otn vcmo vbn vcmfb p1 p2 cmfb
+
+* Tian probe at the core outputs, silent in the transient
+vprobep otp ocp dc 0 ac 0
+vproben otn ocn dc 0 ac 0
+iprobep 0 otp dc 0 ac 0
+iproben 0 otn dc 0 ac 0
 
 * INP side, as in sc_network
 xcsa sumn bsa sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1

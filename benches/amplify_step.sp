@@ -1,4 +1,4 @@
-amplify_step: full-scale steps, settled levels and a 100 mV supply edge on the stage frozen in its amplify phase
+amplify_step: main loop gain at +FS, then full-scale steps, settled levels and a 100 mV supply edge, on the stage frozen in its amplify phase
 
 .include benches/amplify_step.inc
 
@@ -18,6 +18,31 @@ vsup vdd 0 pwl(0 {vdd - 0.05} 1949.5n {vdd - 0.05} 1950.5n {vdd + 0.05})
 .control
 set wr_singlescale
 set wr_vecnames
+
+* main differential loop at the +FS operating point
+op
+alter @vprobep[acmag] = 0.5
+alter @vproben[acmag] = 0.5
+alter @vproben[acphase] = 180
+ac lin 1 1meg 1meg
+let beta = abs((v(sump) - v(sumn)) / (v(otp) - v(otn)))
+echo "* feedback factor $&beta at 1 MHz"
+ac dec 40 1 10g
+let vx = v(otp) - v(otn)
+let ix = (i(vprobep) - i(vproben)) / 2
+wrdata loop_fs_v.dat vx ix
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+alter @iproben[acphase] = 180
+ac dec 40 1 10g
+let vx = v(otp) - v(otn)
+let ix = (i(vprobep) - i(vproben)) / 2
+wrdata loop_fs_i.dat vx ix
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+
 tran 0.1n 2050n
 wrdata amplify_step.dat v(outp) v(outn) v(topp) v(topn) v(drivea) v(driveb) v(vdd)
 .endc

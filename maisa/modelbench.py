@@ -62,29 +62,27 @@ def wire_capacitance(path, name):
 
 
 def cmfb_capacitance(netlist):
-    """Sensing plus refresh capacitor of the CMFB, both on an output in P2, from the netlist."""
+    """The CMFB's sensing capacitor, which stays on its output in P2, from the netlist. The
+    refresh capacitors join the outputs in P1 only."""
     with open(netlist) as handle:
         cells = boostbench.subcircuits(logical_lines(handle.read()))
     if "cmfb" not in cells:
         raise MeasureError(f"{netlist}: no subcircuit cmfb")
-    areas = {}
     for line in cells["cmfb"][1]:
         fields = line.split()
-        if fields and fields[0].lower() in ("xc1", "xc3"):
+        if fields and fields[0].lower() == "xc1":
             sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
             try:
-                areas[fields[0].lower()] = float(sizes["w"]) * float(sizes["l"])
+                return MIM_FARAD_PER_UM2 * float(sizes["w"]) * float(sizes["l"])
             except (KeyError, ValueError):
-                raise MeasureError(f"{netlist}: cmfb {fields[0]} has no numeric W and L")
-    if len(areas) != 2:
-        raise MeasureError(f"{netlist}: cmfb lacks its sensing capacitor XC1 or refresh capacitor XC3")
-    return MIM_FARAD_PER_UM2 * sum(areas.values())
+                raise MeasureError(f"{netlist}: cmfb XC1 has no numeric W and L")
+    raise MeasureError(f"{netlist}: cmfb lacks its sensing capacitor XC1")
 
 
 def network_shares(netlist, core_output):
     """Cs / Cf, array / Cf and the rest of the output node over Cf: the core's own output
-    capacitance, the CMFB capacitors and the wire estimate. Cf is taken at the kit's
-    nominal MIM density."""
+    capacitance, the CMFB's sensing capacitor and the wire estimate. Cf is taken at the
+    kit's nominal MIM density."""
     sampling = capacitor_area("spice/sc_network.spice", "xcsa")
     feedback = capacitor_area("spice/sc_network.spice", "xcfa")
     array = capacitor_area("benches/converter.inc", "xarrp")
@@ -147,6 +145,30 @@ def exponential_fit(times, errors, shortest, longest):
     return best[1], best[2]
 
 
+def linear_time_constant(tails, high=20e-3, low=0.5e-3):
+    """tau of the linear settling: ln e fitted over every step while the error left lies
+    between low and high of a 1.6 V step, after it last exceeded high. A loop whose phase
+    margin is not near 90 degrees settles at another rate than its crossover gives, so the
+    rate is read here and not from 1 / (2 pi f_c)."""
+    times, logs = [], []
+    for time, errors, step in tails:
+        scale = abs(step) / 1.6
+        above = [index for index, error in enumerate(errors) if abs(error) > high * scale]
+        if not above:
+            raise MeasureError("the step never leaves more than its linear range")
+        for instant, error in list(zip(time, errors))[above[-1] + 1:]:
+            if error * step <= 0 or abs(error) < low * scale:
+                break
+            times.append(instant)
+            logs.append(math.log(abs(error)))
+    if len(times) < 10:
+        raise MeasureError(f"{len(times)} points of linear settling, ten needed")
+    slope = np.polyfit(times, logs, 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error left does not fall in the linear range")
+    return -1.0 / slope
+
+
 def slow_settling(tails, p, span=40e-9):
     """(share, tau_d): the slow settling that the frozen network shows beyond the model's own
     slewing and linear settling. Each tail is (times from the step, errors left, step); the
@@ -192,13 +214,11 @@ def block_parameters(folder, header, netlist):
     parameters.update(ratio=ratio, array_share=array, output_share=other)
     print(f"* output node: core {core_output * 1e15:.0f} fF, all but Cf and the array {other:.3f} Cf")
 
-    log = simulate(folder, "loop", deck("loop", header, netlist, "benches/loop.sp"))
+    log = simulate(folder, "amplify_step", deck("amplify_step", header, netlist, "benches/amplify_step.sp"))
     parameters["beta"] = feedback_factor(log)
-    margin, crossing = loopgain.margin_from_files(os.path.join(folder, "loop_dm_v.dat"), os.path.join(folder, "loop_dm_i.dat"))
-    parameters["crossover_hz"] = crossing
-    print(f"* loop: feedback factor {parameters['beta']:.4f}, crossover {crossing / 1e6:.2f} MHz, margin {margin:.1f} deg")
-
-    simulate(folder, "amplify_step", deck("amplify_step", header, netlist, "benches/amplify_step.sp"))
+    margin, crossing = loopgain.margin_from_files(os.path.join(folder, "loop_fs_v.dat"), os.path.join(folder, "loop_fs_i.dat"))
+    print(f"* loop at +FS: feedback factor {parameters['beta']:.4f}, crossover {crossing / 1e6:.2f} MHz "
+          f"(1 / 2 pi f_c = {1e9 / (2 * math.pi * crossing):.3f} ns), margin {margin:.1f} deg")
     data = load(os.path.join(folder, "amplify_step.dat"))
     time = column(data, "time")
     out = [p - n for p, n in zip(column(data, "v(outp)"), column(data, "v(outn)"))]
@@ -222,6 +242,9 @@ def block_parameters(folder, header, netlist):
         tails.append(([instant for instant, _ in after], [error for _, error in after], step))
         print(f"* step to {name}: slew rate {rate * 1e-9:.4f} V/ns")
     parameters["slew_v_per_s"] = sum(rates) / len(rates)
+    parameters["tau_s"] = linear_time_constant(tails)
+    print(f"* closed-loop time constant {parameters['tau_s'] * 1e9:.3f} ns, "
+          f"unity-gain frequency {1e-6 / (2 * math.pi * parameters['beta'] * parameters['tau_s']):.1f} MHz")
     parameters["doublet_share"], parameters["doublet_s"] = slow_settling(tails, parameters)
     print(f"* slow settling: share {parameters['doublet_share']:.3g} of the step with {parameters['doublet_s'] * 1e9:.1f} ns")
 

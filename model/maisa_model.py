@@ -22,7 +22,7 @@ PARAMETERS = {
     "gain_db": "amplify-phase DC gain at those levels, from the settled closed loop (amplify_step)",
     "beta": "feedback factor Cf / (Cs + Cf + Cp) (loop)",
     "ratio": "Cs / Cf (sc_network)",
-    "crossover_hz": "main loop gain crossover, beta times the OTA's unity-gain frequency (loop)",
+    "tau_s": "closed-loop time constant of the linear settling, 1 / (2 pi beta f_u) (amplify_step)",
     "slew_v_per_s": "slew rate of the differential output (amplify_step)",
     "doublet_share": "slow settling share of the step (amplify_step)",
     "doublet_s": "slow settling time constant (amplify_step)",
@@ -52,7 +52,7 @@ def check(parameters):
         values = checked[name] if isinstance(checked[name], list) else [checked[name]]
         if not values or not all(math.isfinite(item) for item in values):
             raise ModelError(f"parameter {name} is empty or not finite")
-    for name in ("ratio", "crossover_hz", "slew_v_per_s", "doublet_s", "array_share"):
+    for name in ("ratio", "tau_s", "slew_v_per_s", "doublet_s", "array_share"):
         if checked[name] <= 0:
             raise ModelError(f"parameter {name} must be positive, not {checked[name]}")
     if not 0 < checked["beta"] < 1:
@@ -86,8 +86,9 @@ def ideal_gain(p):
 
 
 def time_constant(p):
-    """tau = 1 / (2 pi f_c), with f_c = beta f_u the loop gain crossover."""
-    return 1.0 / (2 * math.pi * p["crossover_hz"])
+    """tau = 1 / (2 pi beta f_u), the closed-loop time constant of a loop with one pole, read
+    from the linear part of a full-scale step."""
+    return p["tau_s"]
 
 
 def dc_gain(output, p):

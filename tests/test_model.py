@@ -12,7 +12,7 @@ def parameters(**changes):
         "gain_db": [80.0, 80.0],
         "beta": 0.4,
         "ratio": 1.0,
-        "crossover_hz": 1 / (2 * math.pi * 2e-9),
+        "tau_s": 2e-9,
         "slew_v_per_s": 0.1e9,
         "doublet_share": 0.0,
         "doublet_s": 10e-9,
@@ -112,7 +112,7 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
         del broken[name]
         with pytest.raises(maisa_model.ModelError, match=name):
             maisa_model.check(broken)
-    for name, value in (("beta", "half"), ("beta", 1.5), ("crossover_hz", -1.0), ("gain_db", [80.0]),
+    for name, value in (("beta", "half"), ("beta", 1.5), ("tau_s", -1.0), ("gain_db", [80.0]),
                         ("supply_times_s", [0.0, 0.0, 1e-9]), ("slew_v_per_s", float("nan"))):
         with pytest.raises(maisa_model.ModelError):
             maisa_model.check(dict(good, **{name: value}))

@@ -13,7 +13,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 def model_parameters(**changes):
     values = dict(gain_levels_v=[-0.8, 0.8], gain_db=[84.0, 84.0], beta=0.4, ratio=1.0,
-                  crossover_hz=1 / (2 * math.pi * 2.5e-9), slew_v_per_s=0.125e9, doublet_share=0.0,
+                  tau_s=2.5e-9, slew_v_per_s=0.125e9, doublet_share=0.0,
                   doublet_s=10e-9, array_share=1.0, output_share=0.7, supply_times_s=[0.0, 60e-9],
                   supply_shift_v=[0.0, 0.0])
     values.update(changes)
@@ -118,10 +118,13 @@ def test_printed_figures_are_read_and_missing_ones_fail():
 def test_cmfb_capacitors_from_a_netlist(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt cmfb VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P2\n"
-                    "XC1 VCMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n"
-                    "XC3 a b sky130_fd_pr__cap_mim_m3_1 W=5\n+ L=20 MF=1 m=1\n.ends\n")
-    assert modelbench.cmfb_capacitance(str(path)) == pytest.approx(2e-15 * 200)
-    path.write_text(".subckt cmfb A B\nXC1 A B sky130_fd_pr__cap_mim_m3_1 W=10 L=10\n.ends\n")
+                    "XC3 a b sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1\n"
+                    "XC1 VCMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=5\n+ L=20 MF=1 m=1\n.ends\n")
+    assert modelbench.cmfb_capacitance(str(path)) == pytest.approx(2e-15 * 100)
+    path.write_text(".subckt cmfb A B\nXC3 A B sky130_fd_pr__cap_mim_m3_1 W=10 L=10\n.ends\n")
+    with pytest.raises(MeasureError):
+        modelbench.cmfb_capacitance(str(path))
+    path.write_text(".subckt cmfb A B\nXC1 A B sky130_fd_pr__cap_mim_m3_1 W=ten L=10\n.ends\n")
     with pytest.raises(MeasureError):
         modelbench.cmfb_capacitance(str(path))
 
@@ -131,4 +134,19 @@ def test_network_shares_from_the_committed_netlists(tmp_path):
     path.write_text(".subckt cmfb A B\nXC1 A B c W=8.5 L=8.5\nXC3 A B c W=12 L=12\n.ends\n")
     ratio, array, other = modelbench.network_shares(str(path), 0.0)
     assert ratio == pytest.approx(1.0) and array == pytest.approx(1.0)
-    assert other == pytest.approx((30e-15 + 2e-15 * (8.5 ** 2 + 144)) / (2e-15 * 22.2 ** 2))
+    assert other == pytest.approx((30e-15 + 2e-15 * 8.5 ** 2) / (2e-15 * 22.2 ** 2))
+
+
+def test_linear_time_constant_of_a_known_step():
+    truth = model_parameters(tau_s=3.1e-9)
+    tails = []
+    for step in (1.6, -1.6):
+        time, values, final = settling_record(truth, step, before=-step / 2)
+        after = time > 100e-9
+        tails.append((list(time[after] - 100e-9), list(final - values[after]), step))
+    assert modelbench.linear_time_constant(tails) == pytest.approx(3.1e-9, rel=0.01)
+    short = [(time[:5], errors[:5], step) for time, errors, step in tails]
+    with pytest.raises(MeasureError):
+        modelbench.linear_time_constant(short)
+    with pytest.raises(MeasureError):
+        modelbench.linear_time_constant([([0.0, 1e-9], [1e-4, 1e-5], 1.6)])

@@ -40,7 +40,7 @@ def noise_case(folder):
     return str(folder)
 
 
-MODEL_PARAMETERS = dict(gain_levels_v=[-0.8, 0.8], gain_db=[84.0, 84.0], beta=0.4, ratio=1.0, crossover_hz=6e7,
+MODEL_PARAMETERS = dict(gain_levels_v=[-0.8, 0.8], gain_db=[84.0, 84.0], beta=0.4, ratio=1.0, tau_s=2.6e-9,
                         slew_v_per_s=1.25e8, doublet_share=1e-4, doublet_s=1.6e-8, array_share=1.0, output_share=0.7,
                         supply_times_s=[0.0, 6e-8], supply_shift_v=[0.0, 0.0])
 MODEL_STEPS = {"+FS": {"ns": [1.0, 2.0], "transistors_v": [0.5, 0.2], "model_v": [0.4, 0.1]}}

@@ -246,5 +246,41 @@ supply coupling, with its parameters at each corner and its agreement with the t
 
 ## Schematics
 
-This section will show the leaf schematics as exported from xschem, once they are drawn and
-wired.
+The leaf cells are xschem schematics, and the levels above them are SPICE
+(`spice/ota_core.spice`, `spice/sc_network.spice`, `spice/maisa.spice`). The figures are
+exported from the .sch files by `make schematic-plots`. ota_core joins ota_main with the
+two boosters and is the drawn cell.
+
+![ota_main](schematics/ota_main.png)
+
+ota_main, the folded cascode: the PMOS input pair on TAIL, the PMOS sources and cascodes
+above the outputs, the NMOS cascodes and sinks below them, and the sinks on VCMFB.
+
+![boost_n](schematics/boost_n.png)
+
+boost_n, the PMOS-input booster of the NMOS cascodes (inputs FN1 and FN2, outputs GN1 and
+GN2), with its own common-mode loop to VRN.
+
+![boost_p](schematics/boost_p.png)
+
+boost_p, the NMOS-input booster of the PMOS cascodes (inputs FP1 and FP2, outputs GP1 and
+GP2), with its own common-mode loop to VRP.
+
+![cmfb](schematics/cmfb.png)
+
+cmfb, the switched-capacitor common-mode feedback: sensing capacitors from each output to
+VCMFB and refresh capacitors that are charged between VCMO and VBN in P1.
+
+![bias](schematics/bias.png)
+
+bias, the cascode bias generator with its start-up, fed by IREF.
+
+![switch_sample](schematics/switch_sample.png)
+
+switch_sample, the transmission gate of the input and summing-node switches, with its gate
+drivers.
+
+![switch_loop](schematics/switch_loop.png)
+
+switch_loop, the transmission gate of the feedback, output-short and output switches, with
+its gate drivers.
