@@ -11,7 +11,8 @@ schematics, unless an entry says ``--schematic``. A figure of one block (a boost
 margins and levels, the bias levels, a switch's resistance and charge) comes from the
 boost bench or from operating-point, AC and transient decks of that block alone at the
 corner named, which were run while it was sized and are not kept. Operating-point margins
-come from ``make checks``. No behavioural model exists yet.
+come from ``make checks``. Figures of the behavioural model come from its own bench,
+``signoff sim signoff/maisa.toml model``, and say so.
 
 The entries on the layout of ota_core come from ``signoff extract signoff/ota_core.toml
 ota_core``, ``signoff run signoff/ota_core.toml``, and ``signoff sim`` on a copy of
@@ -892,14 +893,14 @@ row. ``signoff run signoff/maisa.toml --only faults`` caught all three planted c
 faults, this one with the settle figures of the table at the five corners. The patch was remade on the drawn switch_loop.sch, where M5 is the same device.
 
 The model bench at tt (``signoff sim signoff/maisa.toml model --corner tt``, extracted
-core) on a copy with the slip shows how far it moves the model. The loop crossover falls
-from 60.6 MHz to 30.9 MHz, so the time constant goes from 2.62 ns to 5.15 ns, and the slew
-rate from 0.126 V/ns to 0.061 V/ns. The slow settling grows from 9.4e-5 of the step with
-16.0 ns to 0.125 with 13.8 ns, and the SFDR of the model falls from 133 dB to 76.7 dB. The
-model row itself misses, at 0.069 % of full scale against 0.0032 % on the clean stage.
-Of the goals, the steps at 10 and 20 ns move from 5.7 % and 16.2 % to 101 % and 126 %, and
-the supply edge from 24 % to 211 %, while the step at 30 ns (27.0 % to 29.9 %) and the tail
-(37.5 % to 10.3 %) stay within their bounds.
+core) on a copy with the slip shows how far it moves the model. The time constant read
+from the frozen network's step goes from 2.52 ns to 13.1 ns, the loop crossover at +FS from
+65.3 MHz to 46.8 MHz, and the slew rate from 0.126 V/ns to 0.061 V/ns. The slow settling
+turns from 6.9e-4 of the step with 9.5 ns to -8.2e-3 with 26 ns. The model row itself
+misses, at 1.93 % of full scale against 0.0032 % on the clean stage, and the SFDR of the
+model falls from 133 dB to 61.6 dB, below the stretch row. Every goal misses: the steps at
+10, 20 and 30 ns move from 3.3 %, 12.9 % and 13.7 % to 100 %, 422 % and 475 %, the tail from
+16.3 % to 463 %, and the supply edge from 24.1 % to 211 %.
 
 
 Offset shares
@@ -1060,7 +1061,8 @@ Model against the transistors
 -----------------------------
 
 The figures below come from the model bench at tt (``signoff sim signoff/maisa.toml model
---corner tt``, extracted core), in the order in which the model was mended.
+--corner tt``, extracted core), in the order in which the model was mended. Each column is
+the goal's figure, worst of the two signs.
 
 .. list-table::
    :header-rows: 1
@@ -1101,11 +1103,18 @@ The figures below come from the model bench at tt (``signoff sim signoff/maisa.t
      - 27.0 %
      - 37.5 %
      - 24.1 %
+   * - time constant from the step, sensing capacitor only
+     - 3.3 %
+     - 12.9 %
+     - 13.7 %
+     - 16.3 %
+     - 24.1 %
 
 The step started 0.3 V short of where the first model put it. When P2 closes, the array's
-charge is shared with the whole output node, and the core's own output (242 fF, from
-benches/output_capacitance.sp) and the CMFB's sensing and refresh capacitors (433 fF) are
-larger than Cf's share of it. The output share is now 0.715 of Cf.
+charge is shared with the whole output node, and the core's own output (242 fF at tt, from
+benches/output_capacitance.sp) and the CMFB's sensing capacitor (145 fF) are a large part
+of it. For a while the refresh capacitors were counted as well, but they join the outputs
+in P1 only. The output share is 0.42 of Cf at tt.
 
 The frozen network's response to a supply edge was half the stage's in its first 2 ns. The
 CMFB never refreshes in that network, so its capacitors kept the charge of the operating
@@ -1120,6 +1129,109 @@ amplify phase; the drawn core is not exactly symmetric. The model is odd in its 
 the comparison takes the odd part of the transistors' error and prints the even part. This
 was changed after the first comparison, with the bounds left as they were.
 
+The time constant was first taken as 1 / (2 pi f_c) from the crossover of the main loop
+gain. At ss_cold that gave 1.89 ns while the step settled at about 2.8 ns, because the loop
+has a phase margin of 96 to 97 degrees there, and the slow-settling fit then took half of
+the step for a 3.8 ns doublet (step at 30 ns 62 %). The bench now reads the time constant
+from the linear part of the frozen network's full-scale steps, while the error left is
+between 20 mV and 0.5 mV, and prints the crossover beside it. At +FS the crossover and the
+time constant read from the step are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - crossover (MHz)
+     - 1 / (2 pi f_c) (ns)
+     - phase margin (deg)
+     - time constant from the step (ns)
+   * - tt
+     - 65.3
+     - 2.44
+     - 88.2
+     - 2.52
+   * - ss_cold
+     - 82.1
+     - 1.94
+     - 96.0
+     - 2.76
+   * - ss_hot
+     - 51.1
+     - 3.12
+     - 90.4
+     - 3.36
+   * - ff_cold
+     - 82.9
+     - 1.92
+     - 87.0
+     - 1.99
+   * - ff_hot
+     - 48.8
+     - 3.26
+     - 85.9
+     - 2.81
+
 The slow settling is fitted to what the frozen network leaves beyond the model's own
-slewing and linear settling, from eight time constants after slewing ends. From six, the
-fit took the last few percent of the linear settling for a fast negative doublet.
+slewing and linear settling, from eight time constants after slewing ends, with its time
+constant at least twice the main one. From six, the fit took the last few percent of the
+linear settling for a fast negative doublet. At ff_hot the fit still ends on that lower
+limit (5.6 ns), so there the slow term stands for a second linear time constant rather
+than a booster doublet.
+
+With these, the model bench at each corner (``signoff sim signoff/maisa.toml model
+--corner CORNER``, extracted core) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 ns
+     - 20 ns
+     - 30 ns
+     - tail
+     - supply edge
+     - model row (% of full scale)
+     - SFDR (dB)
+   * - tt
+     - 3.3 %
+     - 12.9 %
+     - 13.7 %
+     - 16.3 %
+     - 24.1 %
+     - 0.0032
+     - 133.4
+   * - ss_cold
+     - 24.0 %
+     - 22.5 %
+     - 21.2 %
+     - 33.0 %
+     - 7.2 %
+     - 0.0017
+     - 125.1
+   * - ss_hot
+     - 4.5 %
+     - 10.8 %
+     - 13.8 %
+     - 11.1 %
+     - 4.5 %
+     - 0.00055
+     - 114.6
+   * - ff_cold
+     - 5.6 %
+     - 5.9 %
+     - 40.6 %
+     - 46.4 %
+     - 26.2 %
+     - 0.0074
+     - 141.4
+   * - ff_hot
+     - 10.3 %
+     - 7.6 %
+     - 11.3 %
+     - 17.2 %
+     - 5.6 %
+     - 0.0016
+     - 106.8
+
+The tail at ff_cold comes closest to its bound. There the stage's tail decays with about
+16 ns against the model's 9.1 ns, and at 44 ns it is 13 uV against 4.8 uV.

@@ -269,7 +269,8 @@ GP2), with its own common-mode loop to VRP.
 ![cmfb](schematics/cmfb.png)
 
 cmfb, the switched-capacitor common-mode feedback: sensing capacitors from each output to
-VCMFB and refresh capacitors that are charged between VCMO and VBN in P1.
+VCMFB, and refresh capacitors that are charged between VCMO and VBN in P2 and joined
+across the sensing capacitors in P1.
 
 ![bias](schematics/bias.png)
 
