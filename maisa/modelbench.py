@@ -103,7 +103,7 @@ def output_capacitance(log):
 def feedback_factor(log):
     match = re.search(r"^\* feedback factor (\S+) at 1 MHz", log, re.M)
     if not match:
-        raise MeasureError("the loop bench printed no feedback factor")
+        raise MeasureError("the bench printed no feedback factor")
     beta = float(match[1])
     if not 0 < beta < 1:
         raise MeasureError(f"feedback factor {beta} lies outside (0, 1)")
