@@ -14,8 +14,8 @@ import re
 import sys
 
 from maisa import loopgain
-from maisa.kit import logical_lines, simulate
-from maisa.waveform import MeasureError, exit_status
+from maisa.kit import command_bench, logical_lines, simulate
+from maisa.waveform import MeasureError
 
 CORE = "ota_core"
 OUTPUTS = ("OUTP", "OUTN")
@@ -184,13 +184,7 @@ def run(folder, header, netlist):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
-        return 2
-    return exit_status(run, folder, header, netlist)
+    return command_bench(run)
 
 
 if __name__ == "__main__":

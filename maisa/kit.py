@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 
 from maisa.waveform import MeasureError, exit_status
 
@@ -67,6 +68,16 @@ def run_ngspice(folder, name, body):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
     return done.returncode, log
+
+
+def command_bench(run):
+    """Exit status of a signoff command bench: run(folder, header, netlist) from the
+    environment that signoff sets, 2 when it is missing."""
+    folder, header, netlist = (os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not (folder and header and netlist):
+        print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+    return exit_status(run, folder, header, netlist)
 
 
 def simulate(folder, name, body):

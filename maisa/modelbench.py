@@ -10,8 +10,8 @@ import sys
 import numpy as np
 
 from maisa import boostbench, drive, loopgain
-from maisa.kit import logical_lines, simulate
-from maisa.waveform import MeasureError, column, exit_status, load, rising_edges, samples
+from maisa.kit import command_bench, logical_lines, simulate
+from maisa.waveform import MeasureError, column, load, rising_edges, samples
 from model import maisa_model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -418,13 +418,7 @@ def compare(folder, header, netlist):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        print("error: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
-        return 2
-    return exit_status(lambda: run(folder, header, netlist))
+    return command_bench(run)
 
 
 if __name__ == "__main__":
