@@ -1017,6 +1017,16 @@ core.
 Every block works and every row holds at the three crossings. The function and supply
 rows, which miss at the hot table corners, were not run at the crossings.
 
+Mismatch samples after the schematics were drawn
+------------------------------------------------
+
+The drawn leaf schematics write the same devices and nets as the earlier ones, in another
+order. In the clean-clone run of 5eb73f3 every figure without mismatch is the same as in
+the run of 36d0a5e, while the offset sigma of 30 samples moved from 2.59 mV to 2.57 mV and
+the worst supply sample from 0.917 mV to 0.826 mV at ff_hot (0.803 mV to 0.782 mV at
+ss_hot, 0.664 mV to 0.691 mV at ss_cold). The netlists differ only in the order of their
+device lines, so each fixed seed now draws its mismatch onto other devices.
+
 Goals of the behavioural model
 ------------------------------
 

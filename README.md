@@ -39,11 +39,10 @@ reset it.
 
 ## Results
 
-Figures of the whole run that `.ci/run` made on a clean clone of commit 36d0a5e on
+Figures of the whole run that `.ci/run` made on a clean clone of commit 5eb73f3 on
 2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
-signoff/ota_core.toml`, which ended SIGNOFF PASS). The commits after it change no circuit.
-They add the datasheet, and the noise bench now also writes its output spectrum, with the
-same figures (310.5 uV and 379.0 uV from `signoff sim signoff/maisa.toml noise --corner tt`). In every row ota_core is simulated as
+signoff/ota_core.toml`, which ended SIGNOFF PASS). The commits after it change documents,
+the datasheet's curves and the reasons in the pending list only. In every row ota_core is simulated as
 extracted from its layout (capacitance only), and bias, cmfb, the switches and the
 network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff,
@@ -62,29 +61,34 @@ network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_c
 | phase_margin_boost_p (deg) | >= 45 | 66.6 | 65.5 | 67.7 | 65.7 | 67.9 | met |
 | phase_margin_boost_n_cm (deg) | >= 45 | 78.9 | 78.3 | 80.3 | 78.1 | 79.7 | met |
 | phase_margin_boost_p_cm (deg) | >= 45 | 93.1 | 95.4 | 92.2 | 93.7 | 91.8 | met |
-| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 0.420 | 0.664 | 0.803 | 0.494 | 0.917 | missed at ss_cold, ss_hot and ff_hot |
-| offset, sigma of 30 samples (mV) | <= 3 | 2.59 | | | | | met |
+| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 0.419 | 0.691 | 0.782 | 0.508 | 0.826 | missed at ss_cold, ss_hot and ff_hot |
+| offset, sigma of 30 samples (mV) | <= 3 | 2.57 | | | | | met |
 | noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 310, 379 | | | | | missed |
 | power (mW) | <= 3.2 | 2.28 | | | | | met |
 | startup (us) | <= 3 | 1.50 | 1.80 | 1.60 | 1.40 | 1.30 | met |
-| model agreement (% of full scale) | <= 0.03 | | | | | | model not built |
-| sfdr, stretch (dB) | >= 66 | | | | | | model not built |
+| model agreement (% of full scale) | <= 0.03 | 0.0032 | 0.0017 | 0.0006 | 0.0074 | 0.0016 | met |
+| sfdr, stretch, on the model (dB) | >= 66 | 133.4 | 125.1 | 114.6 | 141.4 | 106.8 | met |
+| goal: model step at 10 ns (% of the transistors' error) | <= 50 | 3.3 | 24.0 | 4.5 | 5.6 | 10.3 | met |
+| goal: model step at 20 ns (%) | <= 50 | 12.9 | 22.5 | 10.8 | 5.9 | 7.6 | met |
+| goal: model step at 30 ns (%) | <= 50 | 13.7 | 21.2 | 13.8 | 40.6 | 11.3 | met |
+| goal: model tail, 32 to 44 ns (% rms) | <= 50 | 16.3 | 33.0 | 11.1 | 46.4 | 17.2 | met |
+| goal: model supply edge (% of the largest shift) | <= 50 | 24.1 | 7.2 | 4.5 | 26.2 | 5.6 | met |
 | ota_core alone: gain on the extracted layout (dB) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met, with DRC clean and LVS matched |
 
 The planted faults are caught: bias_replica_width_slip and bias_cascode_outputs_swapped by
-the gain row, layout_pair_crossed by LVS. The operating-point listing judged 1754 device operating
+the gain row, loop_switch_length_slip (which also moves the model's time constant from
+2.5 ns to 13 ns) by the settle row, layout_pair_crossed by LVS. The operating-point listing judged 1754 device operating
 points within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
 corners), and the switch sweep 8 of 8 within budget.
 
-That `.ci/run` took 7.0 minutes of wall time on 8 cores, clone to verdict. The stage's
-rows took 347 s and its planted faults 9 s. The slowest bench is supply (8 mismatch
-samples at five corners, 243 s from its first run to its last); the longest single runs
-are startup and function (72 s and 66 s at one corner).
+That `.ci/run` took 7.6 minutes of wall time on 8 cores, clone to verdict. The stage's
+rows took 366 s and its planted faults 30 s. The model bench took 62 s to 72 s at one
+corner in `signoff sim signoff/maisa.toml model` runs.
 
 Each miss, with its figure, its cause and the design-notes entries that record the attempts
-against it, stands in `signoff/pending`, which also lists the parts not built yet: the
-behavioural model with its agreement and SFDR rows and its planted fault, and the
-sections of the datasheet (`doc/datasheet.md`, a first draft) that wait for them. The reasons behind the figures
+against it, stands in `signoff/pending`. Every part of the specification is built; the
+function, supply and noise rows stay unmet with the attempts recorded against them. The
+datasheet is `doc/datasheet.md`. The reasons behind the figures
 are in `doc/design_notes.rst`, the review of the plan and of the first build in
 `doc/design_review.rst`, and the layout in `doc/layout.rst`.
 

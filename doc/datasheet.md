@@ -8,17 +8,14 @@ PMOS-input folded cascode whose NMOS and PMOS cascodes are each regulated by a f
 differential booster (gain boosting). It keeps the output swing of a folded cascode at a
 low supply, and its DC gain is above 80 dB at every corner of the sign-off run named below.
 
-Figures in this document come from one of two runs, named where they are used:
-
-- the clean-clone run of commit 36d0a5e (`signoff run signoff/maisa.toml`, as `.ci/run`
-  makes it, verdict SIGNOFF OPEN), called the sign-off run below,
-- `signoff sim signoff/maisa.toml noise --corner tt -j 1` on the same circuit with the noise
-  testbench writing its output spectrum, called the noise run below.
-
-In both, ota_core is simulated as extracted from its layout (capacitance only, fingers
-joined by `make extracted`), and the bias generator, the CMFB, the switches and the
-switched-capacitor network as schematics with estimated wire loads. No figure comes from a
-behavioural model, which is not built yet.
+Every figure in this document comes from the clean-clone run of commit 5eb73f3
+(`signoff run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-25, verdict SIGNOFF
+OPEN), called the sign-off run below. The commits after it change documents only. In that
+run ota_core is simulated as extracted from its layout (capacitance only, fingers joined
+by `make extracted`), and the bias generator, the CMFB, the switches and the
+switched-capacitor network as schematics with estimated wire loads. Figures of the
+behavioural model are marked as such, and its parameters come from block testbenches on
+the same netlists.
 
 ## Features
 
@@ -110,13 +107,13 @@ because the blocks other than ota_core have no layout.
 | phase_margin_boost_p | PMOS-cascode booster loop | >= 45 | 66.6 | 65.5 (ss_cold) | deg | met |
 | phase_margin_boost_n_cm | common-mode loop of boost_n | >= 45 | 78.9 | 78.1 (ff_cold) | deg | met |
 | phase_margin_boost_p_cm | common-mode loop of boost_p | >= 45 | 93.1 | 91.8 (ff_hot) | deg | met |
-| supply | held sample moved by a 100 mV, 1 MHz square wave on VDD with 1 ns edges, worst of 8 mismatch samples | <= 0.6 | 0.420 | 0.917 (ff_hot, sample 5) | mV | missed at ss_cold, ss_hot and ff_hot |
-| offset | input-referred offset before trim, sigma of 30 mismatch samples, tt only | <= 3 | 2.59 | | mV | met |
+| supply | held sample moved by a 100 mV, 1 MHz square wave on VDD with 1 ns edges, worst of 8 mismatch samples | <= 0.6 | 0.419 | 0.826 (ff_hot, sample 5) | mV | missed at ss_cold (0.691), ss_hot (0.782) and ff_hot |
+| offset | input-referred offset before trim, sigma of 30 mismatch samples, tt only | <= 3 | 2.57 | | mV | met |
 | noise | differential output noise with kT/C, an estimate from .noise, tt at 27 C and 125 C | <= 300 | 310.5 (27 C) | 379.0 (125 C) | uVrms | missed |
 | power | supply power of the running stage, tt only | <= 3.2 | 2.28 | | mW | met |
 | startup | from the end of a 1 us supply ramp to the first of the full-scale samples that stay within 0.1 % | <= 3 | 1.50 | 1.80 (ss_cold) | us | met |
-| model | settled error of a full-scale step, model against transistors | <= 0.03 | | | % of full scale | model not built |
-| sfdr | near-full-scale sine on the model, stretch row | >= 66 | | | dB | model not built |
+| model | settled error of a full-scale step, model against transistors | <= 0.03 | 0.0032 | 0.0074 (ff_cold) | % of full scale | met |
+| sfdr | near-full-scale sine on the model, stretch row | >= 66 | 133.4 | 106.8 (ff_hot) | dB | met, model |
 
 The misses and their causes are listed in `signoff/pending` and traced in
 `doc/design_notes.rst`. At the hot corners the PMOS cascode on the output at 1.25 V sits at
@@ -185,7 +182,7 @@ once the converter's switch is open.
 
 ota_core is drawn by `layout/ota_core.tcl` (`make layout`) and the plot is redrawn from
 the built GDS by `make layout-plot`. The cell is 233.6 um wide and 265.9 um tall
-(62,109 um2), as drawn at commit 36d0a5e. DRC is clean and LVS matches in the sign-off run
+(62,109 um2), as drawn at commit 5eb73f3. DRC is clean and LVS matches in the sign-off run
 of `signoff/ota_core.toml` on the same clean clone. The bias generator, the CMFB and the
 switched-capacitor network are not drawn yet, so the area of the whole stage is not known.
 
@@ -193,7 +190,8 @@ Every port of ota_core is labelled on metal3 at the lower end of a vertical meta
 the right side of the cell, and can be reached along the whole trunk. The trunks are placed
 in mirror order (side 1 nets, shared nets, side 2 nets reversed), so that the two nets of a
 pair have like neighbours. The positions below were read from the port labels of
-`build/layout/ota_core.gds` as `make layout` draws it at commit 36d0a5e, from the lower
+`build/layout/ota_core.gds` as `make layout` draws it at commit 36d0a5e, whose layout script
+commit 5eb73f3 leaves unchanged, from the lower
 left corner of the cell.
 
 | port | x (um) | label y (um) | trunk, y from (um) | trunk, y to (um) |
@@ -230,19 +228,98 @@ schematic blocks.
 ![Output noise density](datasheet/noise_density.png)
 
 Differential output noise density of the amplify phase at tt, 27 C and 125 C, with the
-integrated amplify-phase noise and the total with kT/C. Noise run, extracted core with
-schematic blocks. The noise testbench of the sign-off run wrote only its totals, and the
-noise run repeats them (310.5 uV and 379.0 uV).
+integrated amplify-phase noise and the total with kT/C. Sign-off run, noise testbench
+(`spec/noise/tt_temp_*/noise_density.dat`), extracted core with schematic blocks, an
+estimate from .noise.
+
+![Settling](datasheet/settling.png)
+
+Error left by a full-scale step from -FS to +FS against the time after P2 rises, at the
+five corners, transistors (solid, the odd part of the error of the two signs, against the
+final value of a 999 ns amplify phase) and the behavioural model (dashed). The grey line is
+0.1 % of the 0.8 V full-scale sample. Sign-off run, model testbench
+(`spec/model/CORNER/comparison.json`), extracted core with schematic blocks; the rise at
+the end is P2E falling.
+
+![Supply edge](datasheet/supply_position.png)
+
+Shift of the held +FS sample by a rising 100 mV supply edge against the position of the
+edge in the amplify phase, at the five corners: transistors (dots, against the same
+sequence on a quiet supply) and the behavioural model (lines). Sign-off run, model
+testbench, extracted core with schematic blocks. An edge within 2 ns of P2E moves the
+sample most.
+
+![Model spectrum](datasheet/model_spectrum.png)
+
+Spectrum of the held samples of the behavioural model at tt for a -0.5 dBFS sine of 509
+cycles in 1024 samples at 10 MS/s (4.97 MHz). Model, parameters of the sign-off run.
 
 `make datasheet RUN=FOLDER` redraws the curves with `doc/plots.py` from a run folder of
-`signoff/maisa.toml` (build/signoff/maisa by default), and `NOISE_RUN=FOLDER` takes the
-noise curve from another run folder. The curves above were drawn with
-`RUN` set to the sign-off run's folder and `NOISE_RUN=build/signoff/maisa.sim.noise`.
+`signoff/maisa.toml` (build/signoff/maisa by default), and the block diagram with
+`doc/block_diagram.py`. The curves above were drawn with `RUN` set to the sign-off run's
+folder.
 
 ## Behavioural model
 
-This section will describe the Python model of gain error, doublet settling, slewing and
-supply coupling, with its parameters at each corner and its agreement with the transistors.
+`model/maisa_model.py` computes the held sample of one amplify phase of length T (45 ns) as
+G vin plus the terms below, for any input vin and previous held sample v_prev. The error
+left at a time t into the phase is the slewing or linear-settling term plus the doublet
+term, and the supply term is added for an edge at t_e before the sample.
+
+| term | equation | parameters, and the block bench that measures them |
+|---|---|---|
+| static gain error | -G vin / (1 + A(G vin) beta), G = 1 + Cs / Cf | A at +-0.4 V and +-0.8 V from the settled output of the stage's network frozen in its amplify phase (amplify_step), beta at 1 MHz from its loop at +FS, Cs / Cf from the network's netlist |
+| start of the phase | v_0 = (vin (1 - beta G) + c_a v_prev) / (1 - beta + c_a + c_o) | c_a, the array over Cf; c_o, the core's output capacitance (output_capacitance), the CMFB's sensing capacitor and the wire estimate over Cf |
+| slewing | t_s = (\|e_0\| - SR tau) / SR, with e_0 the final value less v_0 | SR, the slope of the frozen network's full-scale steps while 25 % to 60 % of the step is left |
+| linear settling | e_s exp(-(t - t_s) / tau), e_s = SR tau | tau, read from the same steps while 20 mV to 0.5 mV is left |
+| gain-boost doublet | k e_0 exp(-t / tau_d) | k and tau_d, fitted to what the steps leave beyond slewing and linear settling |
+| supply coupling | h(T - t_e) for a 100 mV edge at t_e | h, the array's response to a 100 mV supply step at +FS in the frozen network |
+
+The model bench (`python3 -m maisa.modelbench`, bench `model` of `signoff/maisa.toml`)
+runs these block benches at every corner on the netlists of the stage, writes the
+parameters to `parameters.json` in its corner folder, and runs the transistor stage beside
+the model: full-scale steps of both signs in the periodic steady state, and a rising
+100 mV supply edge at seven positions in the amplify phase against a quiet run. It prints
+the model row, the SFDR of the model for a -0.5 dBFS sine of 509 cycles in 1024 samples
+(4.97 MHz), and five goals, each with its bound fixed before the model was first compared
+with the transistors. The goals compare the error of the full-scale step at 10, 20 and
+30 ns and from 32 to 44 ns, against the odd part of the transistors' error, and the shift
+against the position of the supply edge.
+
+Parameters of the sign-off run (block testbenches, extracted core with schematic blocks):
+
+| corner | tau (ns) | SR (V/ns) | A at +-0.4 V / +-0.8 V (dB) | beta | c_o (Cf) | k | tau_d (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.52 | 0.126 | 84.0 / 84.0 | 0.416 | 0.422 | 6.8e-4 | 9.5 |
+| ss_cold | 2.76 | 0.121 | 84.9 / 84.8 | 0.430 | 0.416 | 3.2e-4 | 11.5 |
+| ss_hot | 3.36 | 0.114 | 84.6 / 84.4 | 0.419 | 0.455 | 2.3e-3 | 8.5 |
+| ff_cold | 1.99 | 0.139 | 83.3 / 83.3 | 0.409 | 0.393 | 5.3e-4 | 9.1 |
+| ff_hot | 2.81 | 0.133 | 82.6 / 81.8 | 0.397 | 0.451 | 1.0e-2 | 5.6 |
+
+The DC gain that the amplify phase sees is near 84 dB, below the 1 Hz figure of the gain
+row, because the main loop gain has a shelf between a few hundred hertz and a few
+kilohertz. At ff_hot the slow term sits at its lower limit of twice tau and stands for a
+second linear time constant more than for a booster doublet.
+
+Model against transistors in the sign-off run (the goals, each bounded at 50 %, are the
+worst of the two signs; the transistors are the extracted core with schematic blocks):
+
+| corner | model row (% of full scale) | step at 10 ns | step at 20 ns | step at 30 ns | tail, 32 to 44 ns | supply edge | SFDR, model (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0032 | 3.3 % | 12.9 % | 13.7 % | 16.3 % | 24.1 % | 133.4 |
+| ss_cold | 0.0017 | 24.0 % | 22.5 % | 21.2 % | 33.0 % | 7.2 % | 125.1 |
+| ss_hot | 0.0006 | 4.5 % | 10.8 % | 13.8 % | 11.1 % | 4.5 % | 114.6 |
+| ff_cold | 0.0074 | 5.6 % | 5.9 % | 40.6 % | 46.4 % | 26.2 % | 141.4 |
+| ff_hot | 0.0016 | 10.3 % | 7.6 % | 11.3 % | 17.2 % | 5.6 % | 106.8 |
+
+The model is linear apart from the gain's small change with level and the slewing, which
+has ended long before the sample, so its SFDR is far above the stretch row. It leaves out
+the offset and the mismatch of the stage, and the even part of the transistors' error
+that the drawn core's asymmetry leaves (8.8 uV at 30 ns at tt).
+
+`make model RUN=FOLDER` prints the terms of the full-scale steps and the SFDR at every
+corner of a run, and `python3 model/maisa_model.py PARAMETERS.json --previous V --inputs V
+...` prints the held samples of a sequence of inputs.
 
 ## Schematics
 
