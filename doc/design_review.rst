@@ -32,7 +32,8 @@ CI unless its last column says otherwise.
      - serious
      - Budget in millivolts: 0.18 mV static, 0.30 mV settling, 0.30 mV supply.
      - function and function_typical rows, error as a share of the full-scale sample.
-       The model's three terms are not printed yet (model not built).
+       ``make model`` prints the model's static, settling and doublet terms at every
+       corner of a run.
    * - DR3
      - No row measured the main figure while the CPU switches.
      - serious
