@@ -42,7 +42,7 @@ reset it.
 Figures of the whole run that `.ci/run` made on a clean clone of commit 5eb73f3 on
 2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
 signoff/ota_core.toml`, which ended SIGNOFF PASS). The commits after it change documents,
-the datasheet's curves and the reasons in the pending list only. In every row ota_core is simulated as
+the datasheet's curves and the text of the pending list only. In every row ota_core is simulated as
 extracted from its layout (capacitance only), and bias, cmfb, the switches and the
 network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
 (ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff,

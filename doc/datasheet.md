@@ -10,7 +10,8 @@ low supply, and its DC gain is above 80 dB at every corner of the sign-off run n
 
 Every figure in this document comes from the clean-clone run of commit 5eb73f3
 (`signoff run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-25, verdict SIGNOFF
-OPEN), called the sign-off run below. The commits after it change documents only. In that
+OPEN), called the sign-off run below. The commits after it change documents, the datasheet's curves and the text of the
+pending list only. In that
 run ota_core is simulated as extracted from its layout (capacitance only, fingers joined
 by `make extracted`), and the bias generator, the CMFB, the switches and the
 switched-capacitor network as schematics with estimated wire loads. Figures of the
