@@ -42,11 +42,11 @@ reset it.
 Figures of the whole run that `.ci/run` made on a clean clone of commit 5eb73f3 on
 2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
 signoff/ota_core.toml`, which ended SIGNOFF PASS). The commits after it change documents,
-the datasheet's curves and the text of the pending list only. In every row ota_core is simulated as
-extracted from its layout (capacitance only), and bias, cmfb, the switches and the
-network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff,
-1.9 V, -40 C, low passives), ff_hot (ff, 1.7 V, 125 C, low passives).
+the datasheet's curves and the text of the pending list only. In every row ota_core is
+simulated as extracted from its layout (capacitance only), and bias, cmfb, the switches
+and the network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives),
+ff_cold (ff, 1.9 V, -40 C, low passives), ff_hot (ff, 1.7 V, 125 C, low passives).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|

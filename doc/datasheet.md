@@ -8,15 +8,14 @@ PMOS-input folded cascode whose NMOS and PMOS cascodes are each regulated by a f
 differential booster (gain boosting). It keeps the output swing of a folded cascode at a
 low supply, and its DC gain is above 80 dB at every corner of the sign-off run named below.
 
-Every figure in this document comes from the clean-clone run of commit 5eb73f3
-(`signoff run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-25, verdict SIGNOFF
-OPEN), called the sign-off run below. The commits after it change documents, the datasheet's curves and the text of the
-pending list only. In that
-run ota_core is simulated as extracted from its layout (capacitance only, fingers joined
-by `make extracted`), and the bias generator, the CMFB, the switches and the
-switched-capacitor network as schematics with estimated wire loads. Figures of the
-behavioural model are marked as such, and its parameters come from block testbenches on
-the same netlists.
+Every figure in this document comes from the clean-clone run of commit 5eb73f3 (`signoff
+run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-25, verdict SIGNOFF OPEN),
+called the sign-off run below. The commits after it change documents, the datasheet's
+curves and the text of the pending list only. In that run ota_core is simulated as
+extracted from its layout (capacitance only, fingers joined by `make extracted`), and the
+bias generator, the CMFB, the switches and the switched-capacitor network as schematics
+with estimated wire loads. Figures of the behavioural model are marked as such, and its
+parameters come from block testbenches on the same netlists.
 
 ## Features
 
