@@ -189,7 +189,7 @@ CI unless its last column says otherwise.
    * - B9
      - Leaf schematics have no wires.
      - style
-     - All seven leaf schematics are drawn and wired by hand in xschem. The netlists that
+     - All seven leaf schematics are xschem drawings with wires, written by hand. The netlists that
        ``make netlists`` writes (build/xschem and build/lvs) were saved before the redraw and
        compared with those after it: the device lines of every cell, sorted and with their
        continuation lines joined, are identical, and ``netgen -batch lvs`` of old against
