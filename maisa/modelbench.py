@@ -11,11 +11,11 @@ import numpy as np
 
 from maisa import boostbench, drive, loopgain
 from maisa.kit import command_bench, logical_lines, simulate
+from maisa.measure import GAIN
 from maisa.waveform import MeasureError, column, load, rising_edges, samples
 from model import maisa_model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GAIN = 2.0
 MIM_FARAD_PER_UM2 = 2e-15
 
 # the frozen network's drive: output steps and settled levels, ns (benches/amplify_step.sp)
@@ -35,30 +35,34 @@ def deck(title, header, netlist, path):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def capacitor_area(path, name):
-    """W L in um2 of a MIM capacitor instance in a SPICE file."""
-    with open(os.path.join(ROOT, path)) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields and fields[0].lower() == name.lower():
-                sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-                try:
-                    return float(sizes["w"]) * float(sizes["l"])
-                except (KeyError, ValueError):
-                    raise MeasureError(f"{path}: {name} has no numeric W and L")
-    raise MeasureError(f"{path}: no instance {name}")
+def instance(lines, name, where):
+    """Fields of the element line named name."""
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == name.lower():
+            return fields
+    raise MeasureError(f"{where}: no instance {name}")
 
 
-def wire_capacitance(path, name):
+def file_lines(path):
     with open(os.path.join(ROOT, path)) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields and fields[0].lower() == name.lower():
-                match = re.fullmatch(r"([0-9.]+)f", fields[3].lower())
-                if not match:
-                    raise MeasureError(f"{path}: {name} is not given in fF")
-                return float(match[1]) * 1e-15
-    raise MeasureError(f"{path}: no instance {name}")
+        return logical_lines(handle.read())
+
+
+def area(fields, where):
+    """W L in um2 of a MIM capacitor's element line."""
+    sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+    try:
+        return float(sizes["w"]) * float(sizes["l"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{where}: {fields[0]} has no numeric W and L")
+
+
+def wire_capacitance(fields, where):
+    match = re.fullmatch(r"([0-9.]+)f", fields[3].lower()) if len(fields) > 3 else None
+    if not match:
+        raise MeasureError(f"{where}: {fields[0]} is not given in fF")
+    return float(match[1]) * 1e-15
 
 
 def cmfb_capacitance(netlist):
@@ -68,25 +72,19 @@ def cmfb_capacitance(netlist):
         cells = boostbench.subcircuits(logical_lines(handle.read()))
     if "cmfb" not in cells:
         raise MeasureError(f"{netlist}: no subcircuit cmfb")
-    for line in cells["cmfb"][1]:
-        fields = line.split()
-        if fields and fields[0].lower() == "xc1":
-            sizes = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-            try:
-                return MIM_FARAD_PER_UM2 * float(sizes["w"]) * float(sizes["l"])
-            except (KeyError, ValueError):
-                raise MeasureError(f"{netlist}: cmfb XC1 has no numeric W and L")
-    raise MeasureError(f"{netlist}: cmfb lacks its sensing capacitor XC1")
+    return MIM_FARAD_PER_UM2 * area(instance(cells["cmfb"][1], "xc1", f"{netlist}, cmfb"), netlist)
 
 
 def network_shares(netlist, core_output):
     """Cs / Cf, array / Cf and the rest of the output node over Cf: the core's own output
     capacitance, the CMFB's sensing capacitor and the wire estimate. Cf is taken at the
     kit's nominal MIM density."""
-    sampling = capacitor_area("spice/sc_network.spice", "xcsa")
-    feedback = capacitor_area("spice/sc_network.spice", "xcfa")
-    array = capacitor_area("benches/converter.inc", "xarrp")
-    other = wire_capacitance("spice/sc_network.spice", "cwotp") + cmfb_capacitance(netlist) + core_output
+    network, converter = file_lines("spice/sc_network.spice"), file_lines("benches/converter.inc")
+    sampling = area(instance(network, "xcsa", "sc_network"), "sc_network")
+    feedback = area(instance(network, "xcfa", "sc_network"), "sc_network")
+    array = area(instance(converter, "xarrp", "converter.inc"), "converter.inc")
+    wire = wire_capacitance(instance(network, "cwotp", "sc_network"), "sc_network")
+    other = wire + cmfb_capacitance(netlist) + core_output
     return sampling / feedback, array / feedback, other / (MIM_FARAD_PER_UM2 * feedback)
 
 

@@ -150,3 +150,15 @@ def test_linear_time_constant_of_a_known_step():
         modelbench.linear_time_constant(short)
     with pytest.raises(MeasureError):
         modelbench.linear_time_constant([([0.0, 1e-9], [1e-4, 1e-5], 1.6)])
+
+
+def test_element_lines_are_found_and_read():
+    lines = ["xcsa SUMN BSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=10 MF=1", "cwotp OTP VSS 30f", "cbad A B 1p"]
+    assert modelbench.area(modelbench.instance(lines, "XCSA", "net"), "net") == pytest.approx(222.0)
+    assert modelbench.wire_capacitance(modelbench.instance(lines, "cwotp", "net"), "net") == pytest.approx(30e-15)
+    with pytest.raises(MeasureError, match="not given in fF"):
+        modelbench.wire_capacitance(modelbench.instance(lines, "cbad", "net"), "net")
+    with pytest.raises(MeasureError, match="no instance"):
+        modelbench.instance(lines, "xcfa", "net")
+    with pytest.raises(MeasureError, match="no numeric"):
+        modelbench.area(["xc", "a", "b", "cap", "W=1"], "net")
