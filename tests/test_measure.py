@@ -109,14 +109,23 @@ def edged_numbers(cycles, sign):
     return [number for number, cycle in enumerate(cycles) if cycle.edge and cycle.vin * sign > 0]
 
 
-def test_function_known_answer_and_worst_in_either_order(tmp_path):
-    cycles, _, _ = drive.function_cycles()
-    first, second = edged_numbers(cycles, 1)[3], edged_numbers(cycles, -1)[5]
-    for name, errors in (("a", {first: 0.8e-3, second: -0.4e-3}), ("b", {first: 0.4e-3, second: -0.8e-3})):
+# bench, its cycles, the two edge cases picked, the two errors in volts, the figure expected
+WORST_CASES = {
+    "function": (drive.function_cycles, (3, 5), (0.8e-3, 0.4e-3), 0.100),
+    "supply": (drive.supply_cycles, (2, 7), (0.5e-3, 0.3e-3), 0.5),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(WORST_CASES))
+def test_known_answer_and_worst_in_either_order(tmp_path, bench):
+    sequence, (rising, falling), (large, small), expected = WORST_CASES[bench]
+    cycles, _, _ = sequence()
+    first, second = edged_numbers(cycles, 1)[rising], edged_numbers(cycles, -1)[falling]
+    for name, errors in (("a", {first: large, second: -small}), ("b", {first: small, second: -large})):
         folder = tmp_path / name
         folder.mkdir()
-        twin_records(folder, "function", errors=errors)
-        assert measure.function(str(folder)) == pytest.approx(0.100, abs=1e-4)
+        twin_records(folder, bench, errors=errors)
+        assert getattr(measure, bench)(str(folder)) == pytest.approx(expected, rel=1e-3)
 
 
 def test_function_removes_the_offset_and_catches_a_gain_of_one(tmp_path):
@@ -159,16 +168,6 @@ def test_function_needs_both_records(tmp_path):
     os.remove(tmp_path / "function_quiet.dat")
     with pytest.raises(MeasureError, match="missing"):
         measure.function(str(tmp_path))
-
-
-def test_supply_shift_worst_in_either_order(tmp_path):
-    cycles, _, _ = drive.supply_cycles()
-    first, second = edged_numbers(cycles, 1)[2], edged_numbers(cycles, -1)[7]
-    for name, errors in (("a", {first: 0.3e-3, second: -0.5e-3}), ("b", {first: 0.5e-3, second: -0.3e-3})):
-        folder = tmp_path / name
-        folder.mkdir()
-        twin_records(folder, "supply", errors=errors)
-        assert measure.supply(str(folder)) == pytest.approx(0.5, rel=1e-3)
 
 
 def test_supply_refuses_a_case_while_the_common_mode_moves(tmp_path):
