@@ -1062,9 +1062,10 @@ A first look at the frozen amplify network (benches/amplify_step.sp at tt, extra
 showed two things that shaped the model before any comparison. The 1 Gohm paths that set
 the summing nodes' operating point let the full-scale output drift by 0.8 uV/ns, which
 looks like a settling tail. The held output settles 0.12 mV short of full scale, a gain
-error of 1.5e-4, although the gain bench reads 106 dB at full scale. The gain bench reads at
-1 Hz, and the main loop gain falls from 103 dB at 1 Hz to a shelf of 76 dB between 300 Hz
-and 3 kHz, so the amplify phase sees about 84 dB. The model therefore takes its DC gain from
+error of 1.5e-4, although the gain bench reads 106 dB at full scale (clean-clone run of
+36d0a5e, tt). The gain bench reads at 1 Hz, and the main loop gain of the loop bench in the
+same run falls from 103 dB at 1 Hz to a shelf of 76 dB between 300 Hz and 3 kHz, so the
+amplify phase sees about 84 dB. The model therefore takes its DC gain from
 the settled output of the frozen network at two levels of each sign, not from the gain bench.
 
 Model against the transistors

@@ -76,8 +76,8 @@ ff_cold (ff, 1.9 V, -40 C, low passives), ff_hot (ff, 1.7 V, 125 C, low passives
 | ota_core alone: gain on the extracted layout (dB) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met, with DRC clean and LVS matched |
 
 The planted faults are caught: bias_replica_width_slip and bias_cascode_outputs_swapped by
-the gain row, loop_switch_length_slip (which also moves the model's time constant from
-2.5 ns to 13 ns) by the settle row, layout_pair_crossed by LVS. The operating-point listing judged 1754 device operating
+the gain row, loop_switch_length_slip by the settle row (on a patched copy, the model
+bench at tt also moves the model's time constant from 2.5 ns to 13 ns; design notes), layout_pair_crossed by LVS. The operating-point listing judged 1754 device operating
 points within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
 corners), and the switch sweep 8 of 8 within budget.
 

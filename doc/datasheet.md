@@ -297,8 +297,8 @@ Parameters of the sign-off run (block testbenches, extracted core with schematic
 | ff_hot | 2.81 | 0.133 | 82.6 / 81.8 | 0.397 | 0.451 | 1.0e-2 | 5.6 |
 
 The DC gain that the amplify phase sees is near 84 dB, below the 1 Hz figure of the gain
-row, because the main loop gain has a shelf between a few hundred hertz and a few
-kilohertz. At ff_hot the slow term sits at its lower limit of twice tau and stands for a
+row, because the main loop gain of the loop testbench (sign-off run, tt) has a shelf of
+76 dB between 300 Hz and 3 kHz. At ff_hot the slow term sits at its lower limit of twice tau and stands for a
 second linear time constant more than for a booster doublet.
 
 Model against transistors in the sign-off run (the goals, each bounded at 50 %, are the
