@@ -39,10 +39,11 @@ reset it.
 
 ## Results
 
-Figures of the whole run that `.ci/run` made on a clean clone of commit 5eb73f3 on
+Figures of the whole run that `.ci/run` made on a clean clone of commit 99ba389 on
 2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
-signoff/ota_core.toml`, which ended SIGNOFF PASS). The commits after it change documents,
-the datasheet's curves and the text of the pending list only. In every row ota_core is
+signoff/ota_core.toml`, which ended SIGNOFF PASS); every figure of spec/values.csv equals
+that of the earlier clean-clone run of 5eb73f3, from which the datasheet's curves are
+drawn, and the commits after 99ba389 change documents only. In every row ota_core is
 simulated as extracted from its layout (capacitance only), and bias, cmfb, the switches
 and the network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives),
@@ -81,8 +82,8 @@ bench at tt also moves the model's time constant from 2.5 ns to 13 ns; design no
 points within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
 corners), and the switch sweep 8 of 8 within budget.
 
-That `.ci/run` took 7.6 minutes of wall time on 8 cores, clone to verdict. The stage's
-rows took 366 s and its planted faults 30 s. The model bench took 62 s to 72 s at one
+That `.ci/run` took 7.3 minutes of wall time on 8 cores, clone to verdict. The stage's
+rows took 352 s and its planted faults 29 s. The model bench took 62 s to 72 s at one
 corner in `signoff sim signoff/maisa.toml model` runs.
 
 Each miss, with its figure, its cause and the design-notes entries that record the attempts

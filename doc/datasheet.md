@@ -10,12 +10,13 @@ low supply, and its DC gain is above 80 dB at every corner of the sign-off run n
 
 Every figure in this document comes from the clean-clone run of commit 5eb73f3 (`signoff
 run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-25, verdict SIGNOFF OPEN),
-called the sign-off run below. The commits after it change documents, the datasheet's
-curves and the text of the pending list only. In that run ota_core is simulated as
-extracted from its layout (capacitance only, fingers joined by `make extracted`), and the
-bias generator, the CMFB, the switches and the switched-capacitor network as schematics
-with estimated wire loads. Figures of the behavioural model are marked as such, and its
-parameters come from block testbenches on the same netlists.
+called the sign-off run below. The later clean-clone run of commit 99ba389, whose changes
+to the code after 5eb73f3 are refactors of the testbench scripts and their tests, gave the
+same figure in every row. In both runs ota_core is simulated as extracted from its layout
+(capacitance only, fingers joined by `make extracted`), and the bias generator, the CMFB,
+the switches and the switched-capacitor network as schematics with estimated wire loads.
+Figures of the behavioural model are marked as such, and its parameters come from block
+testbenches on the same netlists.
 
 ## Features
 
