@@ -1,6 +1,6 @@
 XSCHEM_RC := xschem/xschemrc
-LEAVES := ota_main boost_n boost_p bias cmfb switch_sample switch_loop
-CELLS := ota_core bias cmfb switch_sample switch_loop
+LEAVES := ota_main boost_n boost_p bias cmfb switch_sample switch_loop well_filter
+CELLS := ota_core bias cmfb switch_sample switch_loop well_filter
 SIM_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LVS_NETLISTS := $(LEAVES:%=build/lvs/%.spice)
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice) $(CELLS:%=build/cells_lvs/%.spice)

@@ -14,7 +14,7 @@ from maisa.kit import ROOT, header, simulate
 from maisa.waveform import MeasureError, column, exit_status, load, samples, value_at
 
 CORNERS = ("ss_hot", "ff_hot")
-CELLS = ("ota_core", "bias", "cmfb", "switch_sample", "switch_loop")
+CELLS = ("ota_core", "bias", "cmfb", "switch_sample", "switch_loop", "well_filter")
 NODES = ("fp1", "fp2", "gp1", "gp2", "fn1", "fn2", "otp", "otn")
 CYCLES = 11
 P2E_FALLS = 96.9e-9
