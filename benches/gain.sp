@@ -9,7 +9,7 @@ vac acin 0 dc 0 ac 1
 * VCMFB follow the inductor currents, so the core itself carries the operating point and no high-gain
 * servo has to converge
 .subckt gain_fixture outp outn vdd vbn vbp vcn vcp vrn vrp acin level=0
-xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb ota_core
+xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb vdd ota_core
 cloadp outp 0 2.2p
 cloadn outn 0 2.2p
 lholdp outp holdp 1e11

@@ -63,7 +63,7 @@ set capacitors {
   p.XC2      4     4     GP1     VDD
 }
 
-set ports {VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB}
+set ports {VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB VNW}
 
 # side 1 and side 2 of every differential net, so that their tracks and trunks mirror
 set pairs {
@@ -171,7 +171,7 @@ set rows [list \
   [list [list VSS dummy:m.XM11 {*}[alternate m.XM11 m.XM12] dummy:m.XM12]] \
   [list [list VSS dummy:m.XM3 {*}[centroid m.XM3 m.XM4] dummy:m.XM4]] \
   [list [list TAIL dummy:m.XM1 {*}[centroid m.XM1 m.XM2] dummy:m.XM2]] \
-  [list [list VDD dummy:m.XM5 {*}[centroid m.XM5 m.XM6] dummy:m.XM6]] \
+  [list [list VNW dummy:m.XM5 {*}[centroid m.XM5 m.XM6] dummy:m.XM6]] \
   [list [list VDD dummy:m.XM7 {*}[alternate m.XM7 m.XM8] dummy:m.XM8]] \
   [list [list VDD dummy:m.XMT {*}[repeat m.XMT] dummy:m.XMT]] \
   [list [list VDD p.XM12 p.XM4 p.XM6 p.XM7 p.XM5 p.XM16]] \

@@ -21,7 +21,7 @@ NETLISTS = ("build/cells/ota_core.spice", "build/cells/bias.spice")
 
 FIXTURE = """
 .subckt oplist_fixture vdd vbn vbp vcn vcp vrn vrp level=0
-xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb ota_core
+xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb vdd ota_core
 lholdp outp holdp 1e11
 lholdn outn holdn 1e11
 vholdp holdp 0 '0.85 + level / 2'

@@ -21,6 +21,7 @@ C {opin.sym} -900 -60 0 1 {name=p14 lab=FN1}
 C {opin.sym} 900 -60 0 0 {name=p15 lab=FN2}
 C {opin.sym} -900 -390 0 1 {name=p16 lab=FP1}
 C {opin.sym} 900 -390 0 0 {name=p17 lab=FP2}
+C {ipin.sym} -900 -560 0 0 {name=p18 lab=VNW}
 T {INP side folds into OUTN} -220 -760 0 0 0.3 0.3 {}
 
 N -900 -600 480 -600 {}
@@ -69,9 +70,9 @@ N 480 -390 480 -330 {}
 N 480 -390 900 -390 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=M5 L=0.5 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -480 -300 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} -480 -300 0 1 {name=l12 lab=VNW}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 1 {name=M6 L=0.5 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 -300 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 480 -300 0 0 {name=l13 lab=VNW}
 T {low-vt, l 0.5 for less dibl at the 1.25 V end,
 vdsat 0.15 V at ff_hot, 0.18 V at that end,
 small gate for boost_p} -880 -290 0 0 0.2 0.2 {}

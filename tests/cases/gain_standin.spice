@@ -10,7 +10,7 @@ vrn VRN VSS 1.0
 vrp VRP VSS 0.8
 rref IREF VSS 10k
 .ends
-.subckt ota_core VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB
+.subckt ota_core VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB VNW
 gp VSS OUTP cur = 'gm_standin / 2 * (v(INP) - v(INN)) - 1m * (v(VCMFB) - 0.7)'
 gn VSS OUTN cur = '-gm_standin / 2 * (v(INP) - v(INN)) - 1m * (v(VCMFB) - 0.7)'
 rp OUTP mid 'r_standin'
