@@ -221,8 +221,9 @@ def function(folder):
 
 
 def supply(folder):
-    shifts = {}
+    shifts, levels = {}, []
     for _, still, moved, edge in twin_cases(folder, "supply"):
+        levels.append(still.common_mode)
         if edge is None:
             raise MeasureError(f"case at {moved.converted_at * 1e9:.1f} ns has no supply edge")
         name = case_name(level_name(moved.vin), *edge)
@@ -233,7 +234,11 @@ def supply(folder):
     for name in sorted(shifts):
         print(f"* {name}: shift {shifts[name]:.4f} mV")
     worst = max(shifts.values())
+    common_mode = sum(levels) / len(levels)
+    print(f"* output common mode at the sampling edges of the {len(levels)} quiet cases: "
+          f"{min(levels) * 1e3:.3f} mV to {max(levels) * 1e3:.3f} mV")
     print(f"shift_mv = {worst:.5f}")
+    print(f"common_mode_mv = {common_mode * 1e3:.3f}")
     return worst
 
 

@@ -319,3 +319,15 @@ def test_twin_records_fail_when_garbled_or_unmatched(tmp_path):
     write(tmp_path / "function_quiet.dat", [(cycle.vin, 2 * cycle.vin, 45e-9) for cycle in cycles], cases=marks, step=0.25e-9)
     with pytest.raises(MeasureError, match="do not mark the same cases"):
         measure.function(str(tmp_path))
+
+
+def test_supply_prints_the_output_common_mode_of_the_quiet_cases(tmp_path, capsys):
+    cycles, _, _ = drive.supply_cycles()
+    levels = [0.8600 + 0.0003 * (number % 2) for number in range(len(cycles))]
+    twin_records(tmp_path, "supply", common=levels)
+    measure.supply(str(tmp_path))
+    printed = capsys.readouterr().out
+    marked = [level for level, cycle in zip(levels, cycles) if cycle.case]
+    expected = sum(marked) / len(marked) * 1e3
+    assert f"common_mode_mv = {expected:.3f}" in printed
+    assert "860.000 mV to 860.300 mV" in printed
