@@ -1,8 +1,8 @@
 * the stage's network frozen in its amplify phase, with each sampling capacitor's bottom plate
 * on its own drive, so that a differential step reaches the summing nodes as in P2
 
-xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
-xcore vdd 0 sump sumn ocp ocn vbn vbp vcn vcp vrn vrp vcmfb vnwo ota_core
+xbias vdd 0 iref vbn vbp vbs vcn vcp vrn vrp bias
+xcore vdd 0 sump sumn ocp ocn vbn vbp vbs vcn vcp vrn vrp vcmfb vnwo ota_core
 xwello vdd 0 vnwo well_filter
 xcmfb vdd 0 otp otn vcmo vbn vcmfb p1 p2 cmfb
 

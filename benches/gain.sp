@@ -1,6 +1,6 @@
 gain: ota_core open loop at 1 Hz, read at the core's own pins, at the centre and both ends of the swing
 
-xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
+xbias vdd 0 iref vbn vbp vbs vcn vcp vrn vrp bias
 iref vdd iref 10u
 vsup vdd 0 {vdd}
 vac acin 0 dc 0 ac 1
@@ -8,8 +8,8 @@ vac acin 0 dc 0 ac 1
 * each output is held at its level through 1e11 H, a short at DC and 6e11 ohm at 1 Hz; the inputs and
 * VCMFB follow the inductor currents, so the core itself carries the operating point and no high-gain
 * servo has to converge
-.subckt gain_fixture outp outn vdd vbn vbp vcn vcp vrn vrp acin level=0
-xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb vdd ota_core
+.subckt gain_fixture outp outn vdd vbn vbp vbs vcn vcp vrn vrp acin level=0
+xcore vdd 0 inp inn outp outn vbn vbp vbs vcn vcp vrn vrp vcmfb vdd ota_core
 cloadp outp 0 2.2p
 cloadn outn 0 2.2p
 lholdp outp holdp 1e11
@@ -20,9 +20,9 @@ edm inp inn vol = '-1e5 * (i(vholdp) - i(vholdn)) + v(acin)'
 ecm inn 0 vol = '0.4 - 0.5 * v(inp, inn)'
 egcm vcmfb 0 vol = 'v(vbn) + 1e4 * (i(vholdp) + i(vholdn))'
 .ends
-xcentre outp0 outn0 vdd vbn vbp vcn vcp vrn vrp acin gain_fixture level=0
-xhigh outp1 outn1 vdd vbn vbp vcn vcp vrn vrp acin gain_fixture level=0.8
-xlow outp2 outn2 vdd vbn vbp vcn vcp vrn vrp acin gain_fixture level=-0.8
+xcentre outp0 outn0 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=0
+xhigh outp1 outn1 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=0.8
+xlow outp2 outn2 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=-0.8
 
 .control
 op

@@ -1,7 +1,7 @@
 output_capacitance: capacitance at each ota_core output with its inputs at AC ground
 
-xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
-xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb vdd ota_core
+xbias vdd 0 iref vbn vbp vbs vcn vcp vrn vrp bias
+xcore vdd 0 inp inn outp outn vbn vbp vbs vcn vcp vrn vrp vcmfb vdd ota_core
 iref vdd iref 10u
 vsup vdd 0 {vdd}
 vinp inp 0 0.4

@@ -20,8 +20,8 @@ LEVELS = {"centre": 0.0, "high": 0.8, "low": -0.8}
 NETLISTS = ("build/cells/ota_core.spice", "build/cells/bias.spice")
 
 FIXTURE = """
-.subckt oplist_fixture vdd vbn vbp vcn vcp vrn vrp level=0
-xcore vdd 0 inp inn outp outn vbn vbp vcn vcp vrn vrp vcmfb vdd ota_core
+.subckt oplist_fixture vdd vbn vbp vbs vcn vcp vrn vrp level=0
+xcore vdd 0 inp inn outp outn vbn vbp vbs vcn vcp vrn vrp vcmfb vdd ota_core
 lholdp outp holdp 1e11
 lholdn outn holdn 1e11
 vholdp holdp 0 '0.85 + level / 2'
@@ -30,7 +30,7 @@ edm inp inn vol = '-1e5 * (i(vholdp) - i(vholdn))'
 ecm inn 0 vol = '0.4 - 0.5 * v(inp, inn)'
 egcm vcmfb 0 vol = 'v(vbn) + 1e4 * (i(vholdp) + i(vholdn))'
 .ends
-xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
+xbias vdd 0 iref vbn vbp vbs vcn vcp vrn vrp bias
 iref vdd iref 10u
 vsup vdd 0 {vdd}
 """
@@ -72,7 +72,7 @@ def deck(corner, text, listed):
     lines = [f"operating-point listing at {corner}", header(corner)]
     lines += [f".include {os.path.join(ROOT, path)}" for path in NETLISTS]
     lines.append(FIXTURE)
-    lines += [f"x{level} vdd vbn vbp vcn vcp vrn vrp oplist_fixture level={value}" for level, value in LEVELS.items()]
+    lines += [f"x{level} vdd vbn vbp vbs vcn vcp vrn vrp oplist_fixture level={value}" for level, value in LEVELS.items()]
     lines += [".control", "op"]
     for label, path in listed:
         lines.append(f'echo "device {label} $&@{path}[vds] $&@{path}[vdsat] $&@{path}[id]"')

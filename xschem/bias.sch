@@ -7,15 +7,16 @@ E {}
 C {iopin.sym} -1240 -500 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1240 120 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1240 -200 0 0 {name=p3 lab=IREF}
-C {opin.sym} 1600 -320 0 0 {name=p4 lab=VBN}
-C {opin.sym} 1600 -280 0 0 {name=p5 lab=VBP}
-C {opin.sym} 1600 -240 0 0 {name=p6 lab=VCN}
-C {opin.sym} 1600 -200 0 0 {name=p7 lab=VCP}
-C {opin.sym} 1600 -160 0 0 {name=p8 lab=VRN}
-C {opin.sym} 1600 -120 0 0 {name=p9 lab=VRP}
+C {opin.sym} 2000 -320 0 0 {name=p4 lab=VBN}
+C {opin.sym} 2000 -280 0 0 {name=p5 lab=VBP}
+C {opin.sym} 2000 -80 0 0 {name=p10 lab=VBS}
+C {opin.sym} 2000 -240 0 0 {name=p6 lab=VCN}
+C {opin.sym} 2000 -200 0 0 {name=p7 lab=VCP}
+C {opin.sym} 2000 -160 0 0 {name=p8 lab=VRN}
+C {opin.sym} 2000 -120 0 0 {name=p9 lab=VRP}
 
-N -1240 -500 1400 -500 {}
-N -1240 120 1400 120 {}
+N -1240 -500 1880 -500 {}
+N -1240 120 1880 120 {}
 
 C {sky130_fd_pr/res_high_po.sym} -1160 -140 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1180 -140 0 0 {name=l1 lab=VSS}
@@ -257,6 +258,27 @@ C {lab_pin.sym} 1400 -10 0 0 {name=l63 lab=VRN}
 N 1080 50 1080 120 {}
 N 1240 50 1240 120 {}
 N 1400 50 1400 120 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -420 0 0 {name=MPBS L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -420 0 1 {name=l70 lab=VDD}
+T {diode of the main sources' gate line,
+0.25 ua/um as they, lower vdsat
+than the tail's vbp} 1590 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 20 0 0 {name=MNBS L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 20 0 0 {name=l71 lab=VBN}
+C {lab_pin.sym} 1580 20 0 1 {name=l72 lab=VSS}
+T {two unit sinks, 20 ua} 1590 50 0 0 0.2 0.2 {}
+N 1580 -500 1580 -450 {}
+N 1540 -420 1540 -370 {}
+N 1540 -370 1580 -370 {}
+N 1580 -390 1580 -200 {}
+N 1580 -200 1580 -10 {}
+C {lab_wire.sym} 1580 -200 0 1 {name=l73 lab=VBS}
+N 1580 50 1580 120 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -420 2 0 {name=C7 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -390 0 0 {name=l74 lab=VBS}
+N 1760 -500 1760 -450 {}
+
 T {1 pf decoupling to
 the rail of its devices} 1080 -240 0 0 0.2 0.2 {}
 
@@ -271,9 +293,12 @@ C {lab_pin.sym} 900 210 0 0 {name=l67 lab=VCP}
 C {capa.sym} 1000 240 0 0 {name=CW5 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 1000 210 0 0 {name=l68 lab=VRN}
 C {capa.sym} 1100 240 0 0 {name=CW6 m=1 value=20f lvs_ignore=open}
+C {capa.sym} 1200 240 0 0 {name=CW7 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 1200 210 0 0 {name=l75 lab=VBS}
+N 1200 270 1200 300 {}
 C {lab_pin.sym} 1100 210 0 0 {name=l69 lab=VRP}
 N 500 120 500 300 {}
-N 500 300 1100 300 {}
+N 500 300 1200 300 {}
 N 600 270 600 300 {}
 N 700 270 700 300 {}
 N 800 270 800 300 {}

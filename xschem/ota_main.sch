@@ -22,6 +22,7 @@ C {opin.sym} 900 -60 0 0 {name=p15 lab=FN2}
 C {opin.sym} -900 -390 0 1 {name=p16 lab=FP1}
 C {opin.sym} 900 -390 0 0 {name=p17 lab=FP2}
 C {ipin.sym} -900 -560 0 0 {name=p18 lab=VNW}
+C {ipin.sym} -900 -800 0 0 {name=p19 lab=VBS}
 T {INP side folds into OUTN} -220 -760 0 0 0.3 0.3 {}
 
 N -900 -600 480 -600 {}
@@ -51,15 +52,15 @@ well on TAIL} -420 -450 0 0 0.2 0.2 {}
 N -100 -440 -100 -410 {}
 N 100 -440 100 -410 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -500 -480 0 0 {name=M7 L=1 W=528 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -520 -480 0 0 {name=l8 lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -480 0 0 {name=M7 L=1 W=864 nf=108 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 -480 0 0 {name=l8 lab=VBS}
 C {lab_pin.sym} -480 -480 0 1 {name=l9 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -480 0 1 {name=M8 L=1 W=528 nf=66 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -480 0 1 {name=l10 lab=VBP}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -480 0 1 {name=M8 L=1 W=864 nf=108 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -480 0 1 {name=l10 lab=VBS}
 C {lab_pin.sym} 480 -480 0 0 {name=l11 lab=VDD}
-T {22 units of 24 um, 0.22 mA,
-I_B1 - I_D1, third of the old density,
-vdsat 0.14 V hot} -880 -470 0 0 0.2 0.2 {}
+T {36 units of 24 um, 0.22 mA,
+I_B1 - I_D1, 0.25 ua/um on their own
+gate line, vdsat 0.11 V hot} -880 -470 0 0 0.2 0.2 {}
 N -480 -600 -480 -510 {}
 N 480 -600 480 -510 {}
 N -480 -450 -480 -390 {}
@@ -69,13 +70,13 @@ N 480 -450 480 -390 {}
 N 480 -390 480 -330 {}
 N 480 -390 900 -390 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=M5 L=0.5 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=M5 L=0.5 W=576 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -480 -300 0 1 {name=l12 lab=VNW}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 1 {name=M6 L=0.5 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 1 {name=M6 L=0.5 W=576 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l13 lab=VNW}
 T {low-vt, l 0.5 for less dibl at the 1.25 V end,
-vdsat 0.15 V at ff_hot, 0.18 V at that end,
-small gate for boost_p} -880 -290 0 0 0.2 0.2 {}
+0.38 ua/um, vdsat 0.14 V at ff_hot,
+70 mV margin there at 1.65 V} -880 -290 0 0 0.2 0.2 {}
 N -900 -300 -520 -300 {}
 N 520 -300 900 -300 {}
 N -480 -270 -480 -220 {}
