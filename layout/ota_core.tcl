@@ -4,10 +4,10 @@ set devices {
   m.XMT      pfet_01v8      864   1     108 12    TAIL    VBP     VDD
   m.XM1      pfet_01v8_lvt  272   0.35  48  4     FN1     INP     TAIL
   m.XM2      pfet_01v8_lvt  272   0.35  48  4     FN2     INN     TAIL
-  m.XM7      pfet_01v8      528   1     66  6     FP1     VBP     VDD
-  m.XM8      pfet_01v8      528   1     66  6     FP2     VBP     VDD
-  m.XM5      pfet_01v8_lvt  288   0.5   24  4     OUTN    GP1     FP1
-  m.XM6      pfet_01v8_lvt  288   0.5   24  4     OUTP    GP2     FP2
+  m.XM7      pfet_01v8      864   1     72  6     FP1     VBS     VDD
+  m.XM8      pfet_01v8      864   1     72  6     FP2     VBS     VDD
+  m.XM5      pfet_01v8_lvt  576   0.5   48  4     OUTN    GP1     FP1
+  m.XM6      pfet_01v8_lvt  576   0.5   48  4     OUTP    GP2     FP2
   m.XM3      nfet_01v8      48    0.3   8   2     OUTN    GN1     FN1
   m.XM4      nfet_01v8      48    0.3   8   2     OUTP    GN2     FN2
   m.XM9      nfet_01v8      120   1     30  6     FN1     VBN     VSS
@@ -63,7 +63,7 @@ set capacitors {
   p.XC2      4     4     GP1     VDD
 }
 
-set ports {VDD VSS INP INN OUTP OUTN VBN VBP VCN VCP VRN VRP VCMFB VNW}
+set ports {VDD VSS INP INN OUTP OUTN VBN VBP VBS VCN VCP VRN VRP VCMFB VNW}
 
 # side 1 and side 2 of every differential net, so that their tracks and trunks mirror
 set pairs {
@@ -193,7 +193,7 @@ set well_spacing 1.27
 set well_margin 0.6
 
 # nets routed over an n-well on VDD
-set under {GP1 GP2 VBP}
+set under {GP1 GP2 VBP VBS}
 
 # painting
 proc grid {value} { return [expr {round($value * 200) / 200.0}] }
