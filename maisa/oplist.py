@@ -99,13 +99,36 @@ def margins(values):
             for label, (vds, vdsat, current) in values.items()}
 
 
+# the devices of each output's stack, at the swing end where that output is held
+ENDS = {
+    "1.25 V end, PMOS source": ("high/ota_main/xm8", "low/ota_main/xm7"),
+    "1.25 V end, PMOS cascode": ("high/ota_main/xm6", "low/ota_main/xm5"),
+    "0.45 V end, NMOS cascode": ("high/ota_main/xm3", "low/ota_main/xm4"),
+    "0.45 V end, NMOS sinks": ("high/ota_main/xm9", "high/ota_main/xm11", "low/ota_main/xm10", "low/ota_main/xm12"),
+}
+
+
+def swing_ends(margin):
+    """Least margin of each stack position at the end of the swing where it is tightest."""
+    ends = {}
+    for position, labels in ENDS.items():
+        found = [margin[label] for label in labels if margin.get(label) is not None]
+        if len(found) != len(labels):
+            raise MeasureError(f"no margin for every device of the {position}")
+        ends[position] = min(found)
+    return ends
+
+
 def collect():
     text = "\n".join(open(os.path.join(ROOT, path)).read() for path in NETLISTS)
     listed = devices(text)
     failures, passes, unjudged = {}, set(), set()
     for corner in CORNERS:
         log = simulate(os.path.join(ROOT, "build", "checks", "oplist"), corner, deck(corner, text, listed))
-        for label, margin in margins(parse(log, listed)).items():
+        margin_of = margins(parse(log, listed))
+        ends = swing_ends(margin_of)
+        print(f"{corner}: " + ", ".join(f"{position} {value * 1e3:.0f} mV" for position, value in ends.items()))
+        for label, margin in margin_of.items():
             item = f"{corner}/{label}"
             if margin is None:
                 unjudged.add(item)

@@ -132,3 +132,28 @@ def test_supply_nodes_report_needs_both_runs(tmp_path):
     (tmp_path / "edge.dat").write_text("time v(vdd)\n0 1.7\n1e-9 1.7\n")
     with pytest.raises(MeasureError, match="not a number"):
         supply_nodes.report(str(tmp_path), "ss_hot")
+
+
+def test_swing_ends_take_the_side_held_at_each_end():
+    margin = {label: 0.2 for labels in oplist.ENDS.values() for label in labels}
+    margin["high/ota_main/xm6"] = 0.03
+    margin["low/ota_main/xm4"] = 0.06
+    margin["low/ota_main/xm12"] = 0.08
+    margin["high/ota_main/xm5"] = 0.01
+    ends = oplist.swing_ends(margin)
+    assert ends["1.25 V end, PMOS cascode"] == pytest.approx(0.03)
+    assert ends["0.45 V end, NMOS cascode"] == pytest.approx(0.06)
+    assert ends["0.45 V end, NMOS sinks"] == pytest.approx(0.08)
+    assert ends["1.25 V end, PMOS source"] == pytest.approx(0.2)
+    margin["high/ota_main/xm6"], margin["low/ota_main/xm5"] = 0.2, 0.03
+    assert oplist.swing_ends(margin)["1.25 V end, PMOS cascode"] == pytest.approx(0.03)
+
+
+def test_swing_ends_need_every_device():
+    margin = {label: 0.2 for labels in oplist.ENDS.values() for label in labels}
+    margin["high/ota_main/xm3"] = None
+    with pytest.raises(MeasureError, match="NMOS cascode"):
+        oplist.swing_ends(margin)
+    del margin["high/ota_main/xm3"]
+    with pytest.raises(MeasureError, match="NMOS cascode"):
+        oplist.swing_ends(margin)
