@@ -15,8 +15,8 @@ C {opin.sym} 2000 -200 0 0 {name=p7 lab=VCP}
 C {opin.sym} 2000 -160 0 0 {name=p8 lab=VRN}
 C {opin.sym} 2000 -120 0 0 {name=p9 lab=VRP}
 
-N -1240 -500 1880 -500 {}
-N -1240 120 1880 120 {}
+N -1240 -500 3180 -500 {}
+N -1240 120 3180 120 {}
 
 C {sky130_fd_pr/res_high_po.sym} -1160 -140 0 0 {name=R1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -1180 -140 0 0 {name=l1 lab=VSS}
@@ -154,11 +154,11 @@ N -120 -50 -120 -10 {}
 C {lab_wire.sym} -120 -50 0 1 {name=l36 lab=N3D}
 N -120 50 -120 120 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 60 -420 0 0 {name=MPS L=1 W=72 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -420 0 0 {name=MPS L=1 W=48 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 -420 0 0 {name=l37 lab=VBP}
 C {lab_pin.sym} 80 -420 0 1 {name=l38 lab=VDD}
-T {three unit sources over sp} 90 -475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 -280 0 0 {name=MPB L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two unit sources over sp} 90 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -280 0 0 {name=MPB L=1 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 -280 0 0 {name=l39 lab=GP}
 C {lab_pin.sym} 80 -280 0 1 {name=l40 lab=VDD}
 T {moderate-inversion
@@ -168,7 +168,6 @@ N 80 -500 80 -450 {}
 N 80 -390 80 -340 {}
 N 80 -340 80 -310 {}
 N 80 -340 280 -340 {}
-N 280 -340 480 -340 {}
 C {lab_wire.sym} 180 -340 0 1 {name=l41 lab=SP}
 N 80 -250 80 120 {}
 
@@ -190,20 +189,20 @@ N 280 -100 280 -10 {}
 C {lab_wire.sym} 280 -100 0 1 {name=l45 lab=VCP}
 N 280 50 280 120 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -280 0 0 {name=MPRR L=0.5 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -280 0 0 {name=MPRR L=0.5 W=26 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 -280 0 1 {name=l46 lab=VDD}
-T {vrp replica, 0.6 ua/um
-against the cascode 0.76,
-lifts fp to sp} 490 -200 0 0 0.2 0.2 {}
+T {main cascode replica,
+0.38 ua/um as they, drain
+held low like theirs} 490 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 20 0 0 {name=MN5 L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 20 0 0 {name=l47 lab=GW}
 C {lab_pin.sym} 480 20 0 1 {name=l48 lab=VSS}
-T {low-vdsat sink for
-the vrp replica} 490 50 0 0 0.2 0.2 {}
-N 480 -340 480 -310 {}
-N 440 -280 440 -230 {}
-N 440 -230 480 -230 {}
-N 480 -250 480 -100 {}
+T {low-vdsat sink,
+sets the replica current} 490 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 -310 0 1 {name=l80 lab=SR}
+C {lab_pin.sym} 440 -280 0 0 {name=l81 lab=VRP}
+N 480 -250 480 -200 {}
+C {lab_pin.sym} 480 -200 0 1 {name=l82 lab=DR}
 N 480 -100 480 -10 {}
 C {lab_wire.sym} 480 -100 0 1 {name=l49 lab=VRP}
 N 480 50 480 120 {}
@@ -306,3 +305,78 @@ N 900 270 900 300 {}
 N 1000 270 1000 300 {}
 N 1100 270 1100 300 {}
 T {wire estimates, absent from the lvs netlist} 500 320 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -420 0 0 {name=MPFD L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -420 0 1 {name=l101 lab=VDD}
+T {feed diode, 0.1 ua/um for
+a low vdsat under sr} 2230 -370 0 0 0.2 0.2 {}
+N 2220 -500 2220 -450 {}
+N 2180 -420 2180 -370 {}
+N 2180 -370 2220 -370 {}
+N 2220 -390 2220 -10 {}
+C {lab_wire.sym} 2220 -200 0 1 {name=l102 lab=GF}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 20 0 0 {name=MNFD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 20 0 0 {name=l103 lab=VBN}
+C {lab_pin.sym} 2220 20 0 1 {name=l104 lab=VSS}
+N 2220 50 2220 120 {}
+T {unit sink} 2230 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -420 0 0 {name=MPSR L=1 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -420 0 0 {name=l105 lab=GF}
+C {lab_pin.sym} 2460 -420 0 1 {name=l106 lab=VDD}
+T {20 ua into sr} 2470 -470 0 0 0.2 0.2 {}
+N 2460 -500 2460 -450 {}
+N 2460 -390 2460 -310 {}
+C {lab_wire.sym} 2460 -350 0 1 {name=l107 lab=SR}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -280 0 0 {name=MPBR L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -280 0 0 {name=l108 lab=GR}
+C {lab_pin.sym} 2460 -280 0 1 {name=l109 lab=SR}
+N 2460 -250 2460 120 {}
+T {follower, own well,
+0.25 ua/um against the
+diode's 0.67: sr tracks
+vdd - vdsat - 40 mv} 2470 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -420 0 0 {name=MPGR L=4 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2700 -420 0 1 {name=l110 lab=VDD}
+T {long diode, its width
+sets the sr level} 2710 -370 0 0 0.2 0.2 {}
+N 2700 -500 2700 -450 {}
+N 2660 -420 2660 -370 {}
+N 2660 -370 2700 -370 {}
+N 2700 -390 2700 -10 {}
+C {lab_wire.sym} 2700 -200 0 1 {name=l111 lab=GR}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 20 0 0 {name=MNGR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 20 0 0 {name=l112 lab=VBN}
+C {lab_pin.sym} 2700 20 0 1 {name=l113 lab=VSS}
+N 2700 50 2700 120 {}
+T {unit sink} 2710 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 20 0 0 {name=MNRD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 20 0 1 {name=l114 lab=VSS}
+N 2920 50 2920 120 {}
+N 2880 20 2880 -30 {}
+N 2880 -30 2920 -30 {}
+N 2920 -10 2920 -100 {}
+C {lab_pin.sym} 2920 -100 0 1 {name=l115 lab=DR}
+T {diode holds the replica
+drain near the output level,
+so its dibl matches} 2930 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 20 0 0 {name=MNRM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3040 20 0 0 {name=l116 lab=DR}
+C {lab_pin.sym} 3080 20 0 1 {name=l117 lab=VSS}
+N 3080 50 3080 120 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 -420 0 0 {name=MPRM L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3080 -420 0 1 {name=l118 lab=VDD}
+N 3080 -500 3080 -450 {}
+N 3040 -420 3040 -370 {}
+N 3040 -370 3080 -370 {}
+N 3080 -390 3080 -10 {}
+C {lab_wire.sym} 3080 -200 0 1 {name=l119 lab=PM}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 -420 0 0 {name=MPRV L=1 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 -420 0 0 {name=l120 lab=PM}
+C {lab_pin.sym} 3240 -420 0 1 {name=l121 lab=VDD}
+N 3180 -500 3240 -500 {}
+N 3240 -500 3240 -450 {}
+N 3240 -390 3240 -340 {}
+C {lab_pin.sym} 3240 -340 0 1 {name=l122 lab=VRP}
+T {mirrors the replica current
+into vrp against mn5, so
+vrp settles where they match} 3250 -300 0 0 0.2 0.2 {}
