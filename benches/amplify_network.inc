@@ -5,6 +5,7 @@
 xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
 xcore vdd 0 sump sumn ocp ocn vbn vbp vcn vcp vrn vrp vcmfb vnwo ota_core
 xwello vdd 0 vnwo well_filter
+xwells vdd 0 vnws well_filter
 xcmfb vdd 0 otp otn vcmo vbn vcmfb p1 p2 cmfb
 
 * probe: series sources from the core outputs, shunt currents into the network side
@@ -14,7 +15,7 @@ iprobep 0 otp dc 0 ac 0
 iproben 0 otn dc 0 ac 0
 
 * the stage's own network, with its OTP and OTN on the network side of the probe
-xnet vdd 0 inp inn otp otn outp outn sump sumn vcmi vcmo p1 p1e p2 sc_network
+xnet vdd 0 vnws inp inn otp otn outp outn sump sumn vcmi vcmo p1 p1e p2 sc_network
 
 * converter array with its switch closed
 .include benches/converter.inc

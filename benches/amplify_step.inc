@@ -4,6 +4,7 @@
 xbias vdd 0 iref vbn vbp vcn vcp vrn vrp bias
 xcore vdd 0 sump sumn ocp ocn vbn vbp vcn vcp vrn vrp vcmfb vnwo ota_core
 xwello vdd 0 vnwo well_filter
+xwells vdd 0 vnws well_filter
 xcmfb vdd 0 otp otn vcmo vbn vcmfb p1 p2 cmfb
 
 * Tian probe at the core outputs, silent in the transient
@@ -15,25 +16,25 @@ iproben 0 otn dc 0 ac 0
 * INP side, as in sc_network
 xcsa sumn bsa sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcfa sumn bfa sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xs1a vdd 0 inp bsa p1 switch_sample
-xs2a vdd 0 inp bfa p1 switch_sample
-xs3a vdd 0 drivea bsa p2 switch_loop
-xs4a vdd 0 bfa otp p2 switch_loop
-xs5a vdd 0 sumn vcmi p1e switch_sample
+xs1a vdd 0 vnws inp bsa p1 switch_sample
+xs2a vdd 0 vnws inp bfa p1 switch_sample
+xs3a vdd 0 vnws drivea bsa p2 switch_loop
+xs4a vdd 0 vnws bfa otp p2 switch_loop
+xs5a vdd 0 vnws sumn vcmi p1e switch_sample
 
 * INN side
 xcsb sump bsb sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcfb sump bfb sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
-xs1b vdd 0 inn bsb p1 switch_sample
-xs2b vdd 0 inn bfb p1 switch_sample
-xs3b vdd 0 driveb bsb p2 switch_loop
-xs4b vdd 0 bfb otn p2 switch_loop
-xs5b vdd 0 sump vcmi p1e switch_sample
+xs1b vdd 0 vnws inn bsb p1 switch_sample
+xs2b vdd 0 vnws inn bfb p1 switch_sample
+xs3b vdd 0 vnws driveb bsb p2 switch_loop
+xs4b vdd 0 vnws bfb otn p2 switch_loop
+xs5b vdd 0 vnws sump vcmi p1e switch_sample
 
 * output short and the converter's switches
-xs6 vdd 0 otp otn p1 switch_loop
-xs7p vdd 0 otp outp p2 switch_loop
-xs7n vdd 0 otn outn p2 switch_loop
+xs6 vdd 0 vnws otp otn p1 switch_loop
+xs7p vdd 0 vnws otp outp p2 switch_loop
+xs7n vdd 0 vnws otn outn p2 switch_loop
 
 * wire estimates of sc_network
 cwbsa bsa 0 20f

@@ -74,13 +74,43 @@ def test_header_refuses_an_unknown_corner():
         kit.header("nokit_corner")
 
 
-def test_switch_sweep_reads_a_known_resistor(tmp_path):
+def test_switch_sweep_holds_the_levels_of_a_known_cell(tmp_path):
     netlist = os.path.join(ROOT, "tests", "cases", "resistor_switch.spice")
-    log = kit.simulate(str(tmp_path), "sweep", switch_sweep.deck("tt", "resistor_switch", netlist))
-    points = switch_sweep.parse(log)
+    levels, points = switch_sweep.measure(str(tmp_path), "tt", "resistor_switch", netlist)
+    assert levels["gate_n"] == pytest.approx(0.9 * 1.8, rel=1e-3)
+    assert levels["gate_p"] == pytest.approx(0, abs=1e-3)
+    assert levels["vnw"] == pytest.approx(1.8, abs=2e-3)
     assert min(ohms for _, ohms in points) == pytest.approx(470, rel=1e-3)
     assert max(ohms for _, ohms in points) == pytest.approx(470, rel=1e-3)
     assert points[0][0] == pytest.approx(0.4) and points[-1][0] == pytest.approx(1.3)
+
+
+def test_switch_sweep_fails_a_cell_over_its_budget(tmp_path):
+    netlists = {"resistor_switch": os.path.join(ROOT, "tests", "cases", "resistor_switch.spice")}
+    failures, passes, _ = switch_sweep.collect({"resistor_switch": 460.0}, ("tt",), netlists, str(tmp_path))
+    assert list(failures) == ["tt/resistor_switch"] and not passes
+    failures, passes, _ = switch_sweep.collect({"resistor_switch": 480.0}, ("tt",), netlists, str(tmp_path))
+    assert passes == {"tt/resistor_switch"} and not failures
+
+
+def levels_log(gate_n="1.62 1.62", gate_p="0 0", vnw="1.8 1.8", vdd="1.8 1.8"):
+    return "".join(f'"held {name} {value}"\n' for name, value in
+                   (("gate_n", gate_n), ("gate_p", gate_p), ("vnw", vnw), ("vdd", vdd)) if value is not None)
+
+
+def test_switch_levels_are_read_and_refused_when_missing_or_garbled():
+    assert switch_sweep.parse_levels(levels_log())["gate_n"] == pytest.approx(1.62)
+    with pytest.raises(MeasureError, match="no gate_n"):
+        switch_sweep.parse_levels(levels_log(gate_n=None))
+    with pytest.raises(MeasureError, match="cannot read the vnw"):
+        switch_sweep.parse_levels(levels_log(vnw="1.8 &early_vnw"))
+    with pytest.raises(MeasureError, match="over the last cycle"):
+        switch_sweep.parse_levels(levels_log(gate_n="1.62 1.64"))
+
+
+def test_switch_levels_refuse_an_off_phase_reading():
+    with pytest.raises(MeasureError, match="not in the on-phase"):
+        switch_sweep.parse_levels(levels_log(gate_n="0 0", gate_p="1.8 1.8"))
 
 
 def test_judge_counts_off_devices_apart_and_refuses_listed_ones(tmp_path, capsys):

@@ -172,7 +172,7 @@ Two checks stand beside the signoff rows and run in `make test` on the schematic
 | check | what it does | fails on |
 |---|---|---|
 | `python3 -m maisa.oplist` | V_DS - V_DSsat of every transistor of ota_core and bias at tt, ss_cold, ss_hot, ff_cold and ff_hot (the corners of the rows) and at each of them with 1.65 V, outputs held at 0.85 V and at both swing ends | any transistor under 50 mV that is not listed in signoff/pending |
-| `python3 -m maisa.switch_sweep` | resistance of each transmission gate from 0.4 V to 1.3 V at ss_cold (1.7 V and 1.65 V), ss_hot and ff at 125 C and 1.7 V | over 300 ohm for switch_loop, 1.3 kohm for switch_sample |
+| `python3 -m maisa.switch_sweep` | resistance of each transmission gate from 0.4 V to 1.3 V at ss_cold (1.7 V and 1.65 V), ss_hot and ff at 125 C and 1.7 V, with its gate and well levels held where a clocked transient of the cell leaves them late in a 50 ns on-phase | over 300 ohm for switch_loop, 1.3 kohm for switch_sample |
 
 A miss that is listed under `check:CHECK:ITEM` in signoff/pending is printed and does not
 fail; a listed item that passes fails, so the list stays current.

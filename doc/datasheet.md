@@ -357,9 +357,13 @@ bias, the cascode bias generator with its start-up, fed by IREF.
 ![switch_sample](schematics/switch_sample.png)
 
 switch_sample, the transmission gate of the input and summing-node switches, with its gate
-drivers.
+drivers. The PMOS n-well is on VNW, which the stage feeds from its own well_filter (VNWS).
+Each gate driver takes its high level from a local MOS reservoir that is refilled from VDD
+only while that gate is low, so that no gate follows VDD while it is high. The NMOS gate
+reservoir is 1 pF and the PMOS gate reservoir 0.8 pF.
 
 ![switch_loop](schematics/switch_loop.png)
 
 switch_loop, the transmission gate of the feedback, output-short and output switches, with
-its gate drivers.
+its gate drivers, drawn as switch_sample with a 4 pF NMOS gate reservoir and a 3.2 pF PMOS
+gate reservoir.
