@@ -11,7 +11,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives layout extracted layout-plot schematic-plots datasheet stage test unit checks supply-nodes signoff model offset-split offset-seed2 crossing clean
+.PHONY: all deps netlists drives layout extracted layout-plot schematic-plots datasheet stage test unit checks supply-nodes signoff model offset-split offset-seed2 crossing supply-split clean
 
 all: netlists layout extracted
 
@@ -117,6 +117,10 @@ offset-split: netlists layout extracted
 
 offset-seed2: netlists layout extracted
 	$(PYTHON) -m maisa.offset_split --seed 2 --groups pair,sinks,cmfb_sinks,sources,boost_n
+
+# each supply path's shift of a full-scale held sample at five corners, three runs at a time
+supply-split: netlists layout extracted
+	$(PYTHON) -m maisa.supply_split -j 3
 
 # ss at -40 C and 1.9 V, and each process corner with the other passives
 crossing: netlists layout extracted

@@ -1,0 +1,3 @@
+.subckt sc_network VDD VSS INP INN OTP OTN OUTP OUTN SUMP SUMN VCMI VCMO P1 P1E P2
+xs1a VDD VSS INP BSA P1 switch_sample
+.ends
