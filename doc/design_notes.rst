@@ -1246,3 +1246,117 @@ With these, the model bench at each corner (``signoff sim signoff/maisa.toml mod
 
 The tail at ff_cold comes closest to its bound. There the stage's tail decays with about
 16 ns against the model's 9.1 ns, and at 44 ns it is 13 uV against 4.8 uV.
+
+Supply paths of a held full-scale sample
+----------------------------------------
+
+``make supply-split`` (maisa/supply_split.py, outside CI) takes the function row's worst
+case: a full-scale sample held after ten cycles, with a 100 mV, 1 ns supply edge centred
+1 ns before P2E of the eleventh. A copy of the stage in the run folder puts each path on its
+own supply: the switches' gate drivers (the switch cells' VDD pin), the switches' n-wells
+(the transmission-gate PMOS bodies, or the VDD pin of their own well filter once the stage
+has one), the CMFB, and ota_core with the bias generator and the cascode-well filter. One
+path moves at a time while the rest stay at the level before the edge, and then the whole
+stage moves. Each shift is taken against the same deck on a quiet supply. The run makes
+120 transients (20 decks of six), takes 685 s of wall time with ``-j 3``, and fails on
+any run that does not give a steady held sample.
+
+The table below is the extracted core at the design of f511183, in mV on the held
+differential sample. The edge rises from 50 mV under the corner's supply or falls from
+50 mV over it. A star marks a figure over its target (drivers, wells and CMFB 0.05 mV
+each, OTA with bias 0.15 mV, sum of the paths' magnitudes 0.30 mV).
+
+========  ======  ====  ========  ========  =======  ========  =======  ======
+corner    sample  edge  drivers   wells     CMFB     OTA       sum      whole
+========  ======  ====  ========  ========  =======  ========  =======  ======
+tt        +FS     rise  -2.448 *  +2.343 *  +0.023   -1.576 *  6.390 *  -1.764
+tt        +FS     fall  +2.452 *  -2.325 *  -0.026   +2.143 *  6.945 *  +2.106
+tt        -FS     rise  +2.444 *  -2.256 *  -0.025   +1.350 *  6.074 *  +1.627
+tt        -FS     fall  -2.450 *  +2.234 *  +0.026   -1.887 *  6.597 *  -1.941
+ss_cold   +FS     rise  -2.279 *  +1.620 *  +0.016   -1.325 *  5.239 *  -1.917
+ss_cold   +FS     fall  +2.322 *  -1.683 *  -0.018   +2.014 *  6.036 *  +2.679
+ss_cold   -FS     rise  +2.278 *  -1.556 *  -0.016   +1.186 *  5.036 *  +1.840
+ss_cold   -FS     fall  -2.322 *  +1.617 *  +0.017   -1.826 *  5.782 *  -2.560
+ss_hot    +FS     rise  -2.016 *  +1.895 *  +0.013   -0.306 *  4.230 *  -0.428
+ss_hot    +FS     fall  +1.970 *  -2.045 *  -0.013   +0.904 *  4.932 *  +0.738
+ss_hot    -FS     rise  +2.011 *  -1.819 *  -0.012   +0.184 *  4.025 *  +0.378
+ss_hot    -FS     fall  -1.965 *  +1.967 *  +0.012   -0.766 *  4.711 *  -0.674
+ff_cold   +FS     rise  -2.071 *  +2.102 *  +0.036   -2.058 *  6.267 *  -2.123
+ff_cold   +FS     fall  +2.114 *  -2.070 *  -0.038   +2.846 *  7.068 *  +2.700
+ff_cold   -FS     rise  +2.071 *  -2.020 *  -0.036   +1.776 *  5.902 *  +1.921
+ff_cold   -FS     fall  -2.114 *  +1.988 *  +0.038   -2.507 *  6.647 *  -2.446
+ff_hot    +FS     rise  -2.315 *  +1.740 *  +0.013   +0.790 *  4.858 *  +0.248
+ff_hot    +FS     fall  +2.244 *  -1.975 *  -0.013   +0.088    4.319 *  +0.271
+ff_hot    -FS     rise  +2.308 *  -1.652 *  -0.012   -0.969 *  4.942 *  -0.345
+ff_hot    -FS     fall  -2.237 *  +1.886 *  +0.012   +0.111    4.246 *  -0.156
+========  ======  ====  ========  ========  =======  ========  =======  ======
+
+The worst sum is 6.95 mV at tt, 6.04 mV at ss_cold, 4.93 mV at ss_hot, 7.07 mV at ff_cold
+and 4.94 mV at ff_hot, so no corner meets the 0.30 mV target. Only the CMFB meets its own.
+The drivers and the wells are as before the cascode-well filter. The OTA term changes sign
+with the edge and the sample except at ff_hot, where the rising edge starts from 1.65 V.
+
+Split of ota_core
+~~~~~~~~~~~~~~~~~
+
+``python3 -m maisa.supply_split --split groups`` keeps the switches, the CMFB and the rest
+of the stage quiet and moves one group of ota_core at a time. Each group gets its own copy
+of VBP, VCP and VRP that follows its supply, and its own copy of the cascode-well filter.
+Every copy is a series source that is zero in the quiet run, so the quiet run is the stage
+itself. The bias group moves the bias generator alone, and ota_core then sees its outputs
+less the supply move, which leaves only the generator's own tracking error. ``--split
+devices`` moves one transistor or MIM capacitor at a time. The figures are for a +FS sample
+and a rising edge, extracted core.
+
+=========================================  ======  =======  ======
+moved                                      tt      ss_cold  ff_hot
+=========================================  ======  =======  ======
+whole OTA path with its bias               -1.576  -1.325   +0.790
+tail XMT                                   -0.576  -0.469   -0.316
+sources XM7 and XM8                        -1.558  -1.396   -0.588
+cascodes XM5, XM6 and their well on VNWO   +0.006  +0.003   +0.014
+boost_p                                    +0.752  +0.743   +1.015
+boost_n                                    -0.049  -0.012   -0.026
+bias generator, tracking error only        -0.011  -0.006   -0.014
+extracted capacitors to VDD                +0.150  +0.206   +0.884
+XM7 alone (folding node fp1, OUTN side)    -8.994  -7.305   -7.287
+XM8 alone (folding node fp2, OUTP side)    +7.454  +5.932   +6.708
+XM7 alone without its junctions            -7.510  -6.348   -6.057
+XM8 alone without its junctions            +6.217  +5.151   +5.574
+XMT alone without its junctions            -0.442  -0.365   -0.238
+100 fF from fp1 to the supply              -2.800  -1.827   -2.384
+100 fF from fp2 to the supply              +2.347  +1.502   +2.203
+100 fF from OUTN to the supply             -2.967  -2.031   -3.039
+100 fF from OUTP to the supply             +2.573  +1.729   +2.745
+100 fF from TAIL to the supply             -0.196  -0.145   -0.121
+=========================================  ======  =======  ======
+
+The groups add to -1.29 mV at tt, -0.93 mV at ss_cold and +0.97 mV at ff_hot, against
+the path's own figures above, so the split covers most of the path but is not exactly
+additive. The filtered cascode well has removed the +2.4 mV to +3.7 mV term of the second build.
+The tail-and-sources term is a common-mode charge. The source and gate of each main PMOS
+source (XM7, XM8) follow the edge, because VBP is decoupled to VDD, so its gate-drain
+overlap, its drain junction to the n-well on VDD and its output conductance push a charge
+into its folding node, which the boosted cascode passes to the output. Against the
+test capacitors, each source acts as about 320 fF at tt (400 fF at ss_cold, 305 fF at
+ff_hot), of which its drain junction is 52 fF at every corner. The tail acts the same way
+through the pair and the NMOS cascodes, as about 290 fF. The two outputs take the same
+charge unequally at full scale: 100 fF on OUTP moves the sample 13 % less than on OUTN at
+tt (15 % at ss_cold, 10 % at ff_hot). The folding nodes show nearly the same ratio (16 %
+at tt), so the imbalance lies mostly at the outputs and little in the cascodes. That imbalance of two near-equal
+charges (XM7 and XM8 alone give -9.0 mV and +7.5 mV at tt) is the -1.6 mV term.
+
+The term is cut at its source by fewer femtofarads from VDD-tracking terminals into the
+nodes that feed the outputs. For the sources and the tail that is mainly the gate-drain
+overlap, which scales with W, so a lower current density at the same length will raise
+this term in proportion to W, and a shorter channel at the same W/L lowers it. A drain
+layout that shares each source's drain diffusion removes part of the other 52 fF. The
+ratio of the output imbalance sets how much of the remaining charge is seen, and the
+target of 0.15 mV for the whole OTA path needs both.
+
+boost_p (+0.75 mV to +1.0 mV) is the same kind of residue. At tt each of its devices
+alone gives 0.2 mV to 1.5 mV, and its pairs add to +0.26 mV for the output capacitors
+to VDD (XC1, XC2 on GP2 and GP1), +0.29 mV for the current sources XM4 and XM5, -0.40 mV
+for the cascodes XM6 and XM7, +0.40 mV for the common-mode sense devices XM15 and XM19
+on VRP, and +0.11 mV for XM12 and XM16. The extracted capacitors to VDD at ff_hot
+(+0.88 mV) and the device split at corners other than tt are not yet run.

@@ -13,7 +13,11 @@ that moves with it and a copy of its cascode well's filter. Every copy is a seri
 that is zero in the quiet run, so the quiet run is the stage itself.
 
 python3 -m maisa.supply_split [--corners a,b] [--schematic] [-j CORES]
-python3 -m maisa.supply_split --split groups|devices|NAME,NAME [--corners a,b] [--signs +,-] [--ways rise,fall]
+python3 -m maisa.supply_split --split groups|devices|LABEL,LABEL [--corners a,b] [--signs +,-] [--ways rise,fall]
+
+A LABEL is a group, a device of the flat ota_core (x4), a device moved without its
+junctions (x4/junctions), or a test capacitor from a net to the moving supply with nothing
+else moved (cap:fp1:1e-13).
 """
 
 import argparse
@@ -213,14 +217,18 @@ def on_supply(nets):
     return any(net in MOVED for net in nets)
 
 
-def split_core(ports, devices, chosen):
+def split_core(ports, devices, chosen, bare=(), added=()):
     """Flat ota_core text with the devices in chosen on vdd_split and their own tracking
-    copies of VBP, VCP, VRP and of the cascode well."""
+    copies of VBP, VCP, VRP and of the cascode well. Devices in bare lose their junctions
+    (ad, as, pd, ps), and added holds (net, farads) of capacitors from a net to vdd_split."""
     lines = [".subckt ota_core " + " ".join(ports)]
     for name, nets, tail in devices:
         if name in chosen:
             nets = [MOVED.get(net, net) for net in nets]
+        if name in bare:
+            tail = re.sub(r"\b(ad|as|pd|ps)=\S+", r"\1=0", tail)
         lines.append(" ".join([name] + nets + [tail]))
+    lines += [f"cadded{index} {net} vdd_split {value:.4g}" for index, (net, value) in enumerate(added)]
     lines += [f"e{net}_split {net}_split {net} vdd_split vdd 1" for net in TRACKED]
     lines += ["xwell_moved vdd_split vss vnw_moved well_filter", "xwell_still vdd vss vnw_still well_filter",
               "evnw_split vnw_split vnw vnw_moved vnw_still 1", ".ends"]
@@ -411,12 +419,15 @@ def path_case(fixture, corner, sign, way):
 
 
 def split_case(fixture, corner, sign, way, label, chosen, devices, ports):
-    folder = os.path.join(fixture.out, f"{case_name(corner, sign, way)}_{label}")
+    folder = os.path.join(fixture.out, re.sub(r"[^\w.-]", "_", f"{case_name(corner, sign, way)}_{label}"))
     stage, core = fixture.stage, fixture.core
     if label == "bias":
         stage = fixture.write(os.path.join(os.path.basename(folder) + ".maisa.spice"), bias_split(fixture.stage_text))
     else:
-        core = fixture.write(os.path.basename(folder) + ".ota_core.spice", split_core(ports, devices, chosen))
+        bare = chosen if label.endswith("/junctions") else ()
+        added = [(net, float(value)) for _, net, value in [label.split(":")]] if label.startswith("cap:") else ()
+        core = fixture.write(os.path.basename(folder) + ".ota_core.spice",
+                             split_core(ports, devices, chosen, bare, added))
     runs = [("quiet", ()), ("moved", ("vdd_split",))]
     simulate(folder, "split", deck(corner, sign, way, core, fixture.cells, stage, runs,
                                    f"ota_core split at {corner}: {label}"))
@@ -447,24 +458,35 @@ def run_paths(arguments, fixture):
     print_table(rows, worst)
 
 
+def chosen_by(label, supplied, groups, devices):
+    """(label, devices moved) for a group, a device, a device with /junctions (moved without
+    its junctions), or cap:NET:FARADS (only a capacitor from NET to the moving supply)."""
+    name = label.split("/")[0]
+    if label.startswith("cap:"):
+        fields = label.split(":")
+        if len(fields) != 3 or not any(fields[1] in nets for _, nets, _ in devices):
+            raise MeasureError(f"{label}: not cap:NET:FARADS on a net of ota_core")
+        float(fields[2])
+        return label, set()
+    if label not in (name, name + "/junctions") or (name not in supplied and name not in GROUPS):
+        raise MeasureError(f"no device or group on the supply named {label}")
+    return label, {item for item in supplied if groups[item] == name} if name in GROUPS else {name}
+
+
 def run_split(arguments, fixture):
     ports, devices, names, groups = core_devices(fixture)
     supplied = {name for name, nets, _ in devices if on_supply(nets)}
     if arguments.split == "groups":
         jobs = [(group, {name for name in supplied if groups[name] == group}) for group in GROUPS]
     elif arguments.split == "devices":
-        jobs = [(name, {name}) for name in sorted(supplied, key=lambda item: (groups[item], item))]
+        transistors = [name for name in supplied if not name.split(".")[-1].startswith("c")]
+        jobs = [(name, {name}) for name in sorted(transistors, key=lambda item: (groups[item], item))]
     else:
-        wanted = arguments.split.split(",")
-        unknown = [name for name in wanted if name not in supplied and name not in GROUPS]
-        if unknown:
-            raise MeasureError(f"no device or group on the supply named {', '.join(unknown)}")
-        jobs = [(name, {item for item in supplied if groups[item] == name} if name in GROUPS else {name})
-                for name in wanted]
+        jobs = [chosen_by(label, supplied, groups, devices) for label in arguments.split.split(",") if label]
     for label, chosen in jobs:
-        if not chosen and label != "bias":
+        if not chosen and label != "bias" and not label.startswith("cap:"):
             print(f"{label}: no device on the supply, VBP, VCP, VRP or the cascode well, not run")
-    jobs = [(label, chosen) for label, chosen in jobs if chosen or label == "bias"]
+    jobs = [(label, chosen) for label, chosen in jobs if chosen or label == "bias" or label.startswith("cap:")]
     cases = [(corner, sign, way) for corner in arguments.corners for sign in arguments.signs for way in arguments.ways]
     with ThreadPoolExecutor(max_workers=arguments.cores) as pool:
         futures = {(case, label): pool.submit(split_case, fixture, *case, label, chosen, devices, ports)
@@ -473,11 +495,17 @@ def run_split(arguments, fixture):
     print("| device or group | group | schematic name | " + " | ".join(case_name(*case) for case in cases) + " |")
     print("|---|---|---|" + "---|" * len(cases))
     for label, chosen in jobs:
-        first = sorted(chosen)[0] if chosen else ""
-        group = label if label in GROUPS else groups[label]
-        name = names.get(label, "") if label not in GROUPS else f"{len(chosen)} devices"
+        device = label.split("/")[0]
+        if label == "bias":
+            group, name = "bias", "bias cell"
+        elif label.startswith("cap:"):
+            group, name = "fixture", "capacitor to the supply"
+        elif label in GROUPS:
+            group, name = label, f"{len(chosen)} devices"
+        else:
+            group, name = groups[device], names.get(device, "no match") + (" without junctions" if "/" in label else "")
         cells = [f"{results[(case, label)] * 1e3:+.3f}" for case in cases]
-        print(f"| {label} | {group} | {name or first} | " + " | ".join(cells) + " |")
+        print(f"| {label} | {group} | {name} | " + " | ".join(cells) + " |")
     print("\nshifts in mV on the held differential sample, the rest of the stage quiet")
 
 
@@ -498,7 +526,7 @@ def main(argv):
         print(f"error: bad corners, signs, ways or cores {' '.join(unknown)}", file=sys.stderr)
         return 2
     kind = "schematic" if arguments.schematic else "extracted"
-    out = os.path.join(ROOT, "build", "supply_split", f"{kind}_{arguments.split or 'paths'}".replace(",", "_"))
+    out = os.path.join(ROOT, "build", "supply_split", re.sub(r"[^\w.-]", "_", f"{kind}_{arguments.split or 'paths'}")[:80])
     shutil.rmtree(out, ignore_errors=True)
     started = time.time()
 

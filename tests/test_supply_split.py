@@ -156,3 +156,22 @@ def test_bias_alone_is_moved_with_its_outputs_corrected():
     lines = supply_split.bias_split(stage).splitlines()
     assert "xbias vdd_split VSS IREF VBN VBP_bias VCN VCP_bias VRN VRP_bias bias" in lines
     assert "eVBP_bias VBP VBP_bias vdd_split vdd_ota -1" in lines
+
+
+def test_device_without_junctions_and_fixture_capacitor():
+    ports, devices = supply_split.flat_devices(case_text("split_core.spice"))
+    lines = supply_split.split_core(ports, devices, {"x0"}, bare={"x0"}, added=[("fp1", 1e-13)]).splitlines()
+    assert "x0 vdd_split vbp_split xmain_tail vdd_split sky130_fd_pr__pfet_01v8 ad=0 as=0 w=864 l=1 nf=108" in lines
+    assert "cadded0 fp1 vdd_split 1e-13" in lines
+
+
+def test_split_labels():
+    _, devices = supply_split.flat_devices(case_text("split_core.spice"))
+    supplied = {name for name, nets, _ in devices if supply_split.on_supply(nets)}
+    groups = {"x0": "tail", "x3": "cascodes", "x4": "sources", "c1": "parasitics", "c2": "parasitics"}
+    assert supply_split.chosen_by("sources", supplied, groups, devices) == ("sources", {"x4"})
+    assert supply_split.chosen_by("x0/junctions", supplied, groups, devices) == ("x0/junctions", {"x0"})
+    assert supply_split.chosen_by("cap:fp1:1e-13", supplied, groups, devices) == ("cap:fp1:1e-13", set())
+    for label in ("x9", "x0/gate", "cap:nowhere:1e-13", "cap:fp1"):
+        with pytest.raises(MeasureError):
+            supply_split.chosen_by(label, supplied, groups, devices)
