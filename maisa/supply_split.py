@@ -8,7 +8,7 @@ ota_core with its bias and cascode-well filter. Each path's edge run, and one wi
 path moving, is taken against the same deck on a quiet supply at the level before the edge.
 
 With --split, the rest of the stage stays quiet and ota_core is split further: each group
-of devices, or each device, is put on its own supply, with its own copy of VBP, VCP and VRP
+of devices, or each device, is put on its own supply, with its own copy of VBP, VBS, VCP and VRP
 that moves with it and a copy of its cascode well's filter. Every copy is a series source
 that is zero in the quiet run, so the quiet run is the stage itself.
 
@@ -43,8 +43,9 @@ LEAD = 1e-9
 STEP = 0.1
 FULL_SCALE = 0.4
 WRITTEN = "v(p1e_drv) v(p2_drv) v(p2e_drv) v(outp) v(topp) v(outn) v(topn) v(vin) v(xdut.otp) v(xdut.otn)"
-TRACKED = ("vbp", "vcp", "vrp")
-MOVED = {"vdd": "vdd_split", "vbp": "vbp_split", "vcp": "vcp_split", "vrp": "vrp_split", "vnw": "vnw_split"}
+TRACKED = ("vbp", "vbs", "vcp", "vrp")
+MOVED = {"vdd": "vdd_split", "vbp": "vbp_split", "vbs": "vbs_split", "vcp": "vcp_split", "vrp": "vrp_split",
+         "vnw": "vnw_split"}
 GROUPS = ("tail", "sources", "cascodes", "pair_wells", "boost_p", "boost_n", "bias", "parasitics", "other")
 NAMED = {"xmain.xmt": "tail", "xmain.xm7": "sources", "xmain.xm8": "sources", "xmain.xm5": "cascodes",
          "xmain.xm6": "cascodes", "xmain.xm1": "pair_wells", "xmain.xm2": "pair_wells"}
@@ -219,7 +220,7 @@ def on_supply(nets):
 
 def split_core(ports, devices, chosen, bare=(), added=()):
     """Flat ota_core text with the devices in chosen on vdd_split and their own tracking
-    copies of VBP, VCP, VRP and of the cascode well. Devices in bare lose their junctions
+    copies of VBP, VBS, VCP, VRP and of the cascode well. Devices in bare lose their junctions
     (ad, as, pd, ps), and added holds (net, farads) of capacitors from a net to vdd_split."""
     lines = [".subckt ota_core " + " ".join(ports)]
     for name, nets, tail in devices:
@@ -235,6 +236,9 @@ def split_core(ports, devices, chosen, bare=(), added=()):
     return "\n".join(lines) + "\n"
 
 
+REFERENCED = ("VBP", "VBS", "VCP", "VRP")
+
+
 def bias_split(stage_text):
     """The fixture stage with the bias generator alone on vdd_split; each P-referenced output
     reaches the stage less the move, so that only the bias's own tracking error remains."""
@@ -243,10 +247,10 @@ def bias_split(stage_text):
         fields = line.split()
         if fields and fields[-1].lower() == "bias":
             fields[1] = "vdd_split"
-            for index in (5, 7, 9):
-                fields[index] = fields[index] + "_bias"
+            tracked = [net for net in fields[2:-1] if net.upper() in REFERENCED]
+            fields = [field + "_bias" if field in tracked else field for field in fields]
             out.append(" ".join(fields))
-            out += [f"e{net}_bias {net} {net}_bias vdd_split vdd_ota -1" for net in ("VBP", "VCP", "VRP")]
+            out += [f"e{net}_bias {net} {net}_bias vdd_split vdd_ota -1" for net in tracked]
         else:
             out.append(line)
     if not any(line.startswith("eVBP_bias") for line in out):
@@ -485,7 +489,7 @@ def run_split(arguments, fixture):
         jobs = [chosen_by(label, supplied, groups, devices) for label in arguments.split.split(",") if label]
     for label, chosen in jobs:
         if not chosen and label != "bias" and not label.startswith("cap:"):
-            print(f"{label}: no device on the supply, VBP, VCP, VRP or the cascode well, not run")
+            print(f"{label}: no device on the supply, VBP, VBS, VCP, VRP or the cascode well, not run")
     jobs = [(label, chosen) for label, chosen in jobs if chosen or label == "bias" or label.startswith("cap:")]
     cases = [(corner, sign, way) for corner in arguments.corners for sign in arguments.signs for way in arguments.ways]
     with ThreadPoolExecutor(max_workers=arguments.cores) as pool:

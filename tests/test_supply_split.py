@@ -154,8 +154,10 @@ def test_bias_alone_is_moved_with_its_outputs_corrected():
     stage, _ = supply_split.stage_fixture(case_text("split_stage.spice"), case_text("split_network.spice"),
                                           {"switch_sample": case_text("split_switch.spice")}, PORTS)
     lines = supply_split.bias_split(stage).splitlines()
-    assert "xbias vdd_split VSS IREF VBN VBP_bias VCN VCP_bias VRN VRP_bias bias" in lines
+    assert "xbias vdd_split VSS IREF VBN VBP_bias VBS_bias VCN VCP_bias VRN VRP_bias bias" in lines
     assert "eVBP_bias VBP VBP_bias vdd_split vdd_ota -1" in lines
+    assert "eVBS_bias VBS VBS_bias vdd_split vdd_ota -1" in lines
+    assert not any(line.startswith(("eVCN", "eVRN", "eVBN")) for line in lines)
 
 
 def test_device_without_junctions_and_fixture_capacitor():
