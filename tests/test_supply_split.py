@@ -97,7 +97,7 @@ def test_fixture_puts_each_path_on_its_own_supply():
     stage, switches = supply_split.stage_fixture(case_text("split_stage.spice"), case_text("split_network.spice"),
                                                  {"switch_sample": case_text("split_switch.spice")}, ports)
     lines = stage.splitlines()
-    assert "xbias vdd_ota VSS IREF VBN VBP VCN VCP VRN VRP bias" in lines
+    assert "xbias vdd_ota VSS IREF VBN VBP VBS VCN VCP VRN VRP bias" in lines
     assert "xwello vdd_ota VSS VNWO well_filter" in lines
     assert "xcmfb vdd_cmfb VSS OTP OTN VCMO VBN VCMFB P1 P2 cmfb" in lines
     assert lines[-2].startswith("xnet vdd_drivers VSS INP")
