@@ -33,25 +33,25 @@ set devices {
   n.XM17     nfet_01v8      6     0.5   3   3     n.PB    GN2     n.CB
   n.XM18     nfet_01v8      6     0.5   3   3     n.PB    GN1     n.CB
   n.XM19     nfet_01v8      10    0.5   5   5     VDD     VRN     n.CB
-  p.XM1      nfet_01v8      16    1     4   4     p.TAIL  VBN     VSS
-  p.XM2      nfet_01v8      8     0.5   2   2     p.FA    FP1     p.TAIL
-  p.XM3      nfet_01v8      8     0.5   2   2     p.FB    FP2     p.TAIL
-  p.XM4      pfet_01v8      96    1     12  12    p.FA    VBP     VDD
-  p.XM5      pfet_01v8      96    1     12  12    p.FB    VBP     VDD
-  p.XM6      pfet_01v8      16    0.5   2   2     GP1     VCP     p.FA
-  p.XM7      pfet_01v8      16    0.5   2   2     GP2     VCP     p.FB
-  p.XM8      nfet_01v8      8     0.5   2   2     GP1     VCN     p.NA
-  p.XM9      nfet_01v8      8     0.5   2   2     GP2     VCN     p.NB
-  p.XM10     nfet_01v8      16    1     4   4     p.NA    VBN     VSS
-  p.XM11     nfet_01v8      16    1     4   4     p.NB    VBN     VSS
-  p.XM12     pfet_01v8      96    1     12  12    p.CA    VBP     VDD
-  p.XM13     pfet_01v8_lvt  15    0.5   3   3     p.NA    GP2     p.CA
-  p.XM14     pfet_01v8_lvt  15    0.5   3   3     p.NA    GP1     p.CA
-  p.XM15     pfet_01v8_lvt  30    0.5   6   6     VSS     VRP     p.CA
-  p.XM16     pfet_01v8      96    1     12  12    p.CB    VBP     VDD
-  p.XM17     pfet_01v8_lvt  15    0.5   3   3     p.NB    GP2     p.CB
-  p.XM18     pfet_01v8_lvt  15    0.5   3   3     p.NB    GP1     p.CB
-  p.XM19     pfet_01v8_lvt  30    0.5   6   6     VSS     VRP     p.CB
+  p.XM1      nfet_01v8      20    1     5   5     p.TAIL  VBN     VSS
+  p.XM2      nfet_01v8      10    0.5   2   2     p.FA    FP1     p.TAIL
+  p.XM3      nfet_01v8      10    0.5   2   2     p.FB    FP2     p.TAIL
+  p.XM4      pfet_01v8      200   1     25  25    p.FA    VBS     VDD
+  p.XM5      pfet_01v8      200   1     25  25    p.FB    VBS     VDD
+  p.XM6      pfet_01v8_hvt  100   0.8   10  10    GP1     VCP     p.FA
+  p.XM7      pfet_01v8_hvt  100   0.8   10  10    GP2     VCP     p.FB
+  p.XM8      nfet_01v8      10    0.5   2   2     GP1     VCN     p.NA
+  p.XM9      nfet_01v8      10    0.5   2   2     GP2     VCN     p.NB
+  p.XM10     nfet_01v8      20    1     5   5     p.NA    VBN     VSS
+  p.XM11     nfet_01v8      20    1     5   5     p.NB    VBN     VSS
+  p.XM12     pfet_01v8      120   1     15  15    p.CA    VBP     VDD
+  p.XM13     pfet_01v8_lvt  30    0.5   6   6     p.NA    GP2     p.CA
+  p.XM14     pfet_01v8_lvt  30    0.5   6   6     p.NA    GP1     p.CA
+  p.XM15     pfet_01v8_lvt  50    0.5   10  10    VSS     VRP     p.CA
+  p.XM16     pfet_01v8      120   1     15  15    p.CB    VBP     VDD
+  p.XM17     pfet_01v8_lvt  30    0.5   6   6     p.NB    GP2     p.CB
+  p.XM18     pfet_01v8_lvt  30    0.5   6   6     p.NB    GP1     p.CB
+  p.XM19     pfet_01v8_lvt  50    0.5   10  10    VSS     VRP     p.CB
 }
 
 # mim capacitors, top plate first

@@ -335,7 +335,7 @@ T {follower, own well,
 0.25 ua/um against the
 diode's 0.67: sr tracks
 vdd - vdsat - 40 mv} 2470 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -420 0 0 {name=MPGR L=4 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 -420 0 0 {name=MPGR L=4 W=13.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2700 -420 0 1 {name=l110 lab=VDD}
 T {long diode, its width
 sets the sr level} 2710 -370 0 0 0.2 0.2 {}
