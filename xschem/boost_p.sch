@@ -47,7 +47,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 -280 0 1 {name=M7 L=0.8 W=100 nf=10 mult=
 C {lab_pin.sym} 440 -280 0 1 {name=l9 lab=VCP}
 C {lab_pin.sym} 400 -280 0 0 {name=l10 lab=VDD}
 T {hvt at 0.25 ua/um, whose higher vth
-lifts fa clear of m4's saturation edge} -320 -300 0 0 0.2 0.2 {}
+lifts fa clear of m4's saturation edge} -290 -300 0 0 0.2 0.2 {}
 N -400 -250 -400 -200 {}
 N -400 -200 -400 -150 {}
 N -700 -200 -400 -200 {}
