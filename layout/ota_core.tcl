@@ -4,8 +4,8 @@ set devices {
   m.XMT      pfet_01v8      864   1     108 12    TAIL    VBP     VDD
   m.XM1      pfet_01v8_lvt  272   0.35  48  4     FN1     INP     TAIL
   m.XM2      pfet_01v8_lvt  272   0.35  48  4     FN2     INN     TAIL
-  m.XM7      pfet_01v8      432   0.5   36  6     FP1     VBS     VDD
-  m.XM8      pfet_01v8      432   0.5   36  6     FP2     VBS     VDD
+  m.XM7      pfet_01v8      864   1     72  6     FP1     VBS     VDD
+  m.XM8      pfet_01v8      864   1     72  6     FP2     VBS     VDD
   m.XM5      pfet_01v8_lvt  576   0.5   48  4     OUTN    GP1     FP1
   m.XM6      pfet_01v8_lvt  576   0.5   48  4     OUTP    GP2     FP2
   m.XM3      nfet_01v8      48    0.3   8   2     OUTN    GN1     FN1

@@ -258,7 +258,7 @@ C {lab_pin.sym} 1400 -10 0 0 {name=l63 lab=VRN}
 N 1080 50 1080 120 {}
 N 1240 50 1240 120 {}
 N 1400 50 1400 120 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -420 0 0 {name=MPBS L=0.5 W=40 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -420 0 0 {name=MPBS L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -420 0 1 {name=l70 lab=VDD}
 T {diode of the main sources' gate line,
 0.25 ua/um as they, lower vdsat

@@ -52,10 +52,10 @@ well on TAIL} -420 -450 0 0 0.2 0.2 {}
 N -100 -440 -100 -410 {}
 N 100 -440 100 -410 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -500 -480 0 0 {name=M7 L=0.5 W=432 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -480 0 0 {name=M7 L=1 W=864 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -520 -480 0 0 {name=l8 lab=VBS}
 C {lab_pin.sym} -480 -480 0 1 {name=l9 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -480 0 1 {name=M8 L=0.5 W=432 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -480 0 1 {name=M8 L=1 W=864 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -480 0 1 {name=l10 lab=VBS}
 C {lab_pin.sym} 480 -480 0 0 {name=l11 lab=VDD}
 T {72 fingers of 12 um, 0.22 mA,
