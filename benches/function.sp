@@ -5,7 +5,7 @@ vsup vdd square {vdd}
 
 .include benches/clocks.inc
 
-* eight warm-up samples, the nine quiet cases, then 100 mV, 1 ns edges of a square wave centred on the
+* twelve warm-up samples, the nine quiet cases, then 100 mV, 1 ns edges of a square wave centred on the
 * corner supply at or 1, 3 and 10 ns before the sampling edge (P1E) and the converter's sampling edge (P2E)
 * of full-scale samples that follow the opposite one; inputs move in mid-P2
 .include benches/function_drive.inc

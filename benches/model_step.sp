@@ -3,7 +3,7 @@ model_step: full-scale steps of both signs in the periodic steady state, with th
 .include benches/stage_load.inc
 vdd vdd 0 {vdd}
 
-* eight warm-up samples ending at -FS, the step to +FS, the step back to -FS and a zero input,
+* twelve warm-up samples ending at -FS, the step to +FS, the step back to -FS and a zero input,
 * then -FS, and +FS and -FS each with a 999 ns amplify phase
 .include benches/model_step_drive.inc
 

@@ -3,7 +3,7 @@ settle: full-scale step from -FS to +FS, held sample against the same input held
 .include benches/stage_load.inc
 vdd vdd 0 {vdd}
 
-* eight warm-up samples ending at -FS, the marked step to +FS, then +FS again with a 999 ns
+* twelve warm-up samples ending at -FS, the marked step to +FS, then +FS again with a 999 ns
 * amplify phase; the input moves to +FS while the -FS sample is amplified
 .include benches/settle_drive.inc
 

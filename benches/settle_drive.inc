@@ -1,6 +1,6 @@
 * settle bench drive, written by python3 -m maisa.drive
-* 10 cycles, the last with a 999 ns amplify phase; the step is marked by v(cases)
-.csparam stop_time=1954e-9
+* 14 cycles, the last with a 999 ns amplify phase; the step is marked by v(cases)
+.csparam stop_time=2354e-9
 vp1 p1_drv 0 pwl(
 + 0n {vdd} 49.8n {vdd} 50n 0.0000 99.8n 0.0000 100n {vdd} 149.8n {vdd}
 + 150n 0.0000 199.8n 0.0000 200n {vdd} 249.8n {vdd} 250n 0.0000 299.8n 0.0000
@@ -8,7 +8,10 @@ vp1 p1_drv 0 pwl(
 + 450n 0.0000 499.8n 0.0000 500n {vdd} 549.8n {vdd} 550n 0.0000 599.8n 0.0000
 + 600n {vdd} 649.8n {vdd} 650n 0.0000 699.8n 0.0000 700n {vdd} 749.8n {vdd}
 + 750n 0.0000 799.8n 0.0000 800n {vdd} 849.8n {vdd} 850n 0.0000 899.8n 0.0000
-+ 900n {vdd} 949.8n {vdd} 950n 0.0000)
++ 900n {vdd} 949.8n {vdd} 950n 0.0000 999.8n 0.0000 1000n {vdd} 1049.8n {vdd}
++ 1050n 0.0000 1099.8n 0.0000 1100n {vdd} 1149.8n {vdd} 1150n 0.0000 1199.8n 0.0000
++ 1200n {vdd} 1249.8n {vdd} 1250n 0.0000 1299.8n 0.0000 1300n {vdd} 1349.8n {vdd}
++ 1350n 0.0000)
 vp1e p1e_drv 0 pwl(
 + 0n {vdd} 49.3n {vdd} 49.5n 0.0000 99.8n 0.0000 100n {vdd} 149.3n {vdd}
 + 149.5n 0.0000 199.8n 0.0000 200n {vdd} 249.3n {vdd} 249.5n 0.0000 299.8n 0.0000
@@ -16,7 +19,10 @@ vp1e p1e_drv 0 pwl(
 + 449.5n 0.0000 499.8n 0.0000 500n {vdd} 549.3n {vdd} 549.5n 0.0000 599.8n 0.0000
 + 600n {vdd} 649.3n {vdd} 649.5n 0.0000 699.8n 0.0000 700n {vdd} 749.3n {vdd}
 + 749.5n 0.0000 799.8n 0.0000 800n {vdd} 849.3n {vdd} 849.5n 0.0000 899.8n 0.0000
-+ 900n {vdd} 949.3n {vdd} 949.5n 0.0000)
++ 900n {vdd} 949.3n {vdd} 949.5n 0.0000 999.8n 0.0000 1000n {vdd} 1049.3n {vdd}
++ 1049.5n 0.0000 1099.8n 0.0000 1100n {vdd} 1149.3n {vdd} 1149.5n 0.0000 1199.8n 0.0000
++ 1200n {vdd} 1249.3n {vdd} 1249.5n 0.0000 1299.8n 0.0000 1300n {vdd} 1349.3n {vdd}
++ 1349.5n 0.0000)
 vp2 p2_drv 0 pwl(
 + 0n 0.0000 51.8n 0.0000 52n {vdd} 97.3n {vdd} 97.5n 0.0000 151.8n 0.0000
 + 152n {vdd} 197.3n {vdd} 197.5n 0.0000 251.8n 0.0000 252n {vdd} 297.3n {vdd}
@@ -24,7 +30,10 @@ vp2 p2_drv 0 pwl(
 + 452n {vdd} 497.3n {vdd} 497.5n 0.0000 551.8n 0.0000 552n {vdd} 597.3n {vdd}
 + 597.5n 0.0000 651.8n 0.0000 652n {vdd} 697.3n {vdd} 697.5n 0.0000 751.8n 0.0000
 + 752n {vdd} 797.3n {vdd} 797.5n 0.0000 851.8n 0.0000 852n {vdd} 897.3n {vdd}
-+ 897.5n 0.0000 951.8n 0.0000 952n {vdd} 1951.3n {vdd} 1951.5n 0.0000)
++ 897.5n 0.0000 951.8n 0.0000 952n {vdd} 997.3n {vdd} 997.5n 0.0000 1051.8n 0.0000
++ 1052n {vdd} 1097.3n {vdd} 1097.5n 0.0000 1151.8n 0.0000 1152n {vdd} 1197.3n {vdd}
++ 1197.5n 0.0000 1251.8n 0.0000 1252n {vdd} 1297.3n {vdd} 1297.5n 0.0000 1351.8n 0.0000
++ 1352n {vdd} 2351.3n {vdd} 2351.5n 0.0000)
 vp2e p2e_drv 0 pwl(
 + 0n 0.0000 51.8n 0.0000 52n {vdd} 96.8n {vdd} 97n 0.0000 151.8n 0.0000
 + 152n {vdd} 196.8n {vdd} 197n 0.0000 251.8n 0.0000 252n {vdd} 296.8n {vdd}
@@ -32,16 +41,21 @@ vp2e p2e_drv 0 pwl(
 + 452n {vdd} 496.8n {vdd} 497n 0.0000 551.8n 0.0000 552n {vdd} 596.8n {vdd}
 + 597n 0.0000 651.8n 0.0000 652n {vdd} 696.8n {vdd} 697n 0.0000 751.8n 0.0000
 + 752n {vdd} 796.8n {vdd} 797n 0.0000 851.8n 0.0000 852n {vdd} 896.8n {vdd}
-+ 897n 0.0000 951.8n 0.0000 952n {vdd} 1950.8n {vdd} 1951n 0.0000)
++ 897n 0.0000 951.8n 0.0000 952n {vdd} 996.8n {vdd} 997n 0.0000 1051.8n 0.0000
++ 1052n {vdd} 1096.8n {vdd} 1097n 0.0000 1151.8n 0.0000 1152n {vdd} 1196.8n {vdd}
++ 1197n 0.0000 1251.8n 0.0000 1252n {vdd} 1296.8n {vdd} 1297n 0.0000 1351.8n 0.0000
++ 1352n {vdd} 2350.8n {vdd} 2351n 0.0000)
 vinp vinp 0 pwl(
 + 0n 1.0500 70n 1.0500 71n 0.6500 170n 0.6500 171n 1.0500 270n 1.0500
 + 271n 0.6500 370n 0.6500 371n 1.0500 470n 1.0500 471n 0.6500 570n 0.6500
 + 571n 1.0500 670n 1.0500 671n 0.6500 770n 0.6500 771n 1.0500 870n 1.0500
-+ 871n 1.0500)
++ 871n 0.6500 970n 0.6500 971n 1.0500 1070n 1.0500 1071n 0.6500 1170n 0.6500
++ 1171n 1.0500 1270n 1.0500 1271n 1.0500)
 vinn vinn 0 pwl(
 + 0n 0.6500 70n 0.6500 71n 1.0500 170n 1.0500 171n 0.6500 270n 0.6500
 + 271n 1.0500 370n 1.0500 371n 0.6500 470n 0.6500 471n 1.0500 570n 1.0500
 + 571n 0.6500 670n 0.6500 671n 1.0500 770n 1.0500 771n 0.6500 870n 0.6500
-+ 871n 0.6500)
++ 871n 1.0500 970n 1.0500 971n 0.6500 1070n 0.6500 1071n 1.0500 1170n 1.0500
++ 1171n 0.6500 1270n 0.6500 1271n 0.6500)
 vcases cases 0 pwl(
-+ 0n 0.0000 805n 0.0000 806n 1.0000 860n 1.0000 861n 0.0000)
++ 0n 0.0000 1205n 0.0000 1206n 1.0000 1260n 1.0000 1261n 0.0000)

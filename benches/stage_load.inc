@@ -6,6 +6,11 @@ xdut vdd 0 inp inn outp outn vcmi vcmo iref p1 p1e p2 maisa
 
 .include benches/sources.inc
 
+* the switch cells' gate reservoirs float while their phase holds them, which stops the
+* operating point at the cold corners; 1e12 ohm from every node gives them a DC level
+* with a time constant of seconds
+.option rshunt=1e12
+
 * clock drivers
 rp1 p1_drv p1 100
 rp1e p1e_drv p1e 100

@@ -5,7 +5,7 @@ vsup vdd square {vdd}
 
 .include benches/clocks.inc
 
-* eight warm-up samples, then inputs at +FS, -FS and 0 (each full scale after the opposite one, zero after
+* twelve warm-up samples, then inputs at +FS, -FS and 0 (each full scale after the opposite one, zero after
 * -FS) under edges of a square wave centred on the corner supply, at and 5 ns before P1E and P2E
 .include benches/supply_drive.inc
 

@@ -172,7 +172,7 @@ def test_function_needs_both_records(tmp_path):
 
 def test_supply_refuses_a_case_while_the_common_mode_moves(tmp_path):
     cycles, _, _ = drive.supply_cycles()
-    levels = [0.85] * 8 + [0.8494] * (len(cycles) - 8)
+    levels = [0.85] * drive.WARM_CYCLES + [0.8494] * (len(cycles) - drive.WARM_CYCLES)
     twin_records(tmp_path, "supply", common=levels)
     with pytest.raises(MeasureError, match="still moves"):
         measure.supply(str(tmp_path))
