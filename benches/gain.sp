@@ -24,6 +24,11 @@ xcentre outp0 outn0 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=0
 xhigh outp1 outn1 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=0.8
 xlow outp2 outn2 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=-0.8
 
+* the PMOS drain nodes start near their level, VDD less V_DSsat and the sources' margin: from elsewhere
+* the operating point can fail at ff_cold and tt
+.nodeset v(xcentre.xcore.fp1)={vdd - 0.17} v(xcentre.xcore.fp2)={vdd - 0.17} v(xhigh.xcore.fp1)={vdd - 0.17}
++ v(xhigh.xcore.fp2)={vdd - 0.17} v(xlow.xcore.fp1)={vdd - 0.17} v(xlow.xcore.fp2)={vdd - 0.17}
+
 .control
 op
 let held_currents = vector(4) * 0 - 1

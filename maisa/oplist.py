@@ -73,6 +73,7 @@ def deck(corner, text, listed):
     lines += [f".include {os.path.join(ROOT, path)}" for path in NETLISTS]
     lines.append(FIXTURE)
     lines += [f"x{level} vdd vbn vbp vbs vcn vcp vrn vrp oplist_fixture level={value}" for level, value in LEVELS.items()]
+    lines.append(".nodeset " + " ".join(f"v(x{level}.xcore.fp{side})={{vdd - 0.17}}" for level in LEVELS for side in (1, 2)))
     lines += [".control", "op"]
     for label, path in listed:
         lines.append(f'echo "device {label} $&@{path}[vds] $&@{path}[vdsat] $&@{path}[id]"')

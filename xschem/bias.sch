@@ -108,11 +108,11 @@ C {lab_pin.sym} -360 -420 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} -320 -420 0 1 {name=l23 lab=VDD}
 T {unit source into
 the vrn replica} -310 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -340 -120 0 0 {name=MNRR L=0.3 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -340 -120 0 0 {name=MNRR L=0.3 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -120 0 1 {name=l24 lab=VSS}
-T {vrn replica, 3.6 ua/um
+T {vrn replica, 3.3 ua/um
 against the main cascode's 4.6,
-fn 15 mV lower for the cascode
+fn 20 mV lower for the cascode
 at the 0.45 V end} -310 -90 0 0 0.2 0.2 {}
 N -320 -500 -320 -450 {}
 N -320 -390 -320 -200 {}
