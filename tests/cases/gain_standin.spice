@@ -19,4 +19,7 @@ rn OUTN mid 'r_standin'
 vmid mid VSS 0.85
 cp OUTP VSS 0.5p
 cn OUTN VSS 0.5p
+* the drain nodes that the bench starts near their level
+rfp1 FP1 VSS 1g
+rfp2 FP2 VSS 1g
 .ends
