@@ -1360,3 +1360,264 @@ to VDD (XC1, XC2 on GP2 and GP1), +0.29 mV for the current sources XM4 and XM5, 
 for the cascodes XM6 and XM7, +0.40 mV for the common-mode sense devices XM15 and XM19
 on VRP, and +0.11 mV for XM12 and XM16. The extracted capacitors to VDD at ff_hot
 (+0.88 mV) and the device split at corners other than tt are not yet run.
+
+Supply paths cut at their source
+--------------------------------
+
+The separable paths were cut one at a time, each checked with ``make supply-split`` or
+the same deck at one corner. Every figure in this section comes from the extracted core
+with schematic netlists of the other cells, unless it says otherwise.
+
+Switch drive and wells
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each switch cell now drives both gates of its transmission gate from local reservoirs,
+and the PMOS bodies sit on the port VNW, fed in the stage by its own well filter
+(``xwells``, 100 kohm and 2 pF with no DC load). The NMOS gate's driver runs from
+``reservoir_n``, a MOS capacitor (4 pF in switch_loop, 1 pF in switch_sample) that M9
+refills from VDD only while the phase is off. While the switch conducts, its NMOS gate
+therefore sees no path from VDD, and it sits 20 mV to 26 mV under VDD after the charge is
+shared with the gate.
+
+The plan kept the PMOS-gate drivers on VDD, because a PMOS gate sits at VSS while its
+switch is on. That is true of the switches that are on, but the switches that are off in
+P2 hold their PMOS gates at VDD, and a throwaway deck that moved those drivers alone
+still gave +0.18 mV and -0.19 mV at ff_hot through the gate overlap into OTP, OTN, the
+bottom plates and the summing nodes. The PMOS gate's high level therefore comes from a
+second reservoir, ``reservoir_p`` (3.2 pF and 0.8 pF), which M13 refills only while the
+phase is on, and sits 51 mV to 64 mV under VDD. The PMOS halves are 1.5 times wider, so
+that both cells stay within their resistance budgets with the drooped NMOS gate. The
+switch sweep (``make checks``) now runs a 15-cycle clocked transient of each cell on a
+well filter, reads gate_n, gate_p and VNW 0.5 ns before the phase ends, and holds those
+levels in its DC sweep.
+
+.. list-table:: Worst switch resistance, schematic, gates at VDD before and at their transient levels after
+   :header-rows: 1
+
+   * - corner
+     - switch_loop (300 ohm)
+     - switch_sample (1300 ohm)
+   * - ss_cold, 1.65 V
+     - 278 to 245 ohm
+     - 1154 to 1036 ohm
+   * - ss_cold
+     - 226 to 198 ohm
+     - 932 to 832 ohm
+   * - ss_hot
+     - 159 to 150 ohm
+     - 640 to 608 ohm
+   * - ff_hot
+     - 111 to 104 ohm
+     - 446 to 419 ohm
+
+The gate edges and delays stay within 10 ps of the old cells. Note that every PMOS switch
+gate couples into its well, so VNWS carries a square ripple of about +40 mV in P1 and
+-65 mV in P2 around VDD, with spikes to 1.95 V at tt. Its mean does not move, but the
+sweep's single-cell VNW (about 25 mV under VDD) is somewhat optimistic for the P1
+switches. The planted fault loop_switch_length_slip was remade on the new switch_loop and
+gives 2.07 % in the settle row at tt.
+
+With floating reservoirs the stage's operating point failed at the cold corners (gmin and
+source stepping), and ngspice's transient operating point started the outputs near
+0.4 V, so the output common mode still moved 1.8 mV a cycle after the eight warm-up
+samples at ss_cold. The stage benches now set 1e12 ohm from every node to ground
+(``.option rshunt`` in benches/stage_load.inc, a time constant of seconds on a
+reservoir), which lets the operating point converge at every corner, and warm up for
+twelve samples, which the drive generator writes.
+
+Upper stack at 1.65 V
+~~~~~~~~~~~~~~~~~~~~~
+
+At 1.65 V the two PMOS devices on the 1.25 V output share 0.40 V. The budget is
+V_DSsat,src + 50 mV + V_DSsat,casc + m_c + 3 sigma of the output common mode = 0.40 V with
+the cascode margin m_c at 70 mV or more. The second build needed 0.30 V to 0.32 V for
+the two saturation voltages alone. The main sources are now 864/1 at 0.25 uA/um on their
+own gate line VBS (a diode of 80/1 fed by 20 uA in the bias generator), and the
+cascodes 576/0.5 low-threshold at 0.38 uA/um. The listing gives, at the 1.25 V end and
+1.65 V (``python3 -m maisa.oplist`` deck, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V_DSsat,src
+     - source margin
+     - V_DSsat,casc
+     - cascode margin
+     - sum
+   * - ss_hot, 1.65 V
+     - 115 mV
+     - 53 mV
+     - 123 mV
+     - 109 mV
+     - 400 mV
+   * - ff_hot, 1.65 V
+     - 113 mV
+     - 53 mV
+     - 132 mV
+     - 101 mV
+     - 399 mV
+
+The 3-sigma output common-mode error comes out of the cascode margin, so 70 mV or more
+remains while that error stays under 31 mV. The supply bench prints the output common
+mode of every mismatch sample, and the run that the README names gives their spread.
+
+VRP now comes from its own replica branch. The drain-node level SR is the difference of
+two PMOS V_SG at L = 4 um (MPGR 13.7/4 as a diode, MPBR 40/4 as a follower in its own
+well), which tracks the V_DSsat of a source at the main density plus about 40 mV, and the
+replica cascode MPRR (26/0.5, the main cascode's density) sits on an NMOS diode near the
+output level, so that its DIBL matches the main cascodes. The main sources keep 53 mV to
+59 mV of margin over the thirty cases of the listing, against 52 mV to 79 mV with the
+second build's follower, which drifted by 25 mV from -40 C to 125 C. The branch raises the
+bias generator's current from 103 uA to 157 uA at tt.
+
+boost_p's output stage had no room left: VDD - GP is about 0.39 V at ff_hot, and its
+PMOS source on VBP and cascode at 1.25 uA/um needed 137 mV and 161 mV of V_DSsat, so the
+cascodes sat at -8 mV. Its sources are now 200/1 on VBS and its cascodes high-threshold
+100/0.8 at 0.25 uA/um, whose threshold lifts its folding node clear of the sources'
+edge. Shorter high-threshold cascodes did not hold both margins, and longer ones pulled
+its folding pole down to 42 to 48 degrees of phase margin at ff_hot. Its branches carry
+50 uA instead of 40 uA, a quarter more for a load that doubled, which is the least that
+keeps its unity-gain frequency at its old value at tt, ss_cold and ff_hot. Its
+common-mode pair (30/0.5 against 50/0.5) centres GP within -12 mV and +6 mV of VRP.
+
+The NMOS cascode at the 0.45 V end had 50 mV at ff_hot. The VRN replica MNRR is 3.0/0.3
+(3.3 uA/um against the main cascode's 4.6 uA/um), which moves the folding nodes about
+20 mV lower: the cascode keeps 67 mV and the sinks 63 mV at ss_hot and 1.65 V. At 2.6 um
+and 3.3 um the listing's operating point at ff_cold fell into a state with the VCMFB sinks
+in deep triode, and at 2.8 um the gain bench's did at tt. Both fixtures now start the PMOS
+drain nodes at VDD - 0.17 V with a nodeset, and every case converges.
+
+OTA path
+~~~~~~~~
+
+Split on the new upper stack (``--split groups``, +FS, rising edge), the sources gave
+-3.04 mV at tt, -2.46 mV at ss_cold and -1.00 mV at ff_hot, twice the second build's,
+because the gate-drain overlap and drain junction of a source grow with its width. The
+path is a common-mode charge from the VDD-referenced tail and sources, and the held
+sample sees the part of it that the two outputs take unequally at full scale. Three
+changes were tried against it (OTA path of ``make supply-split``, +FS, rising edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - tt
+     - ss_cold
+     - ff_hot
+     - kept
+   * - second build, f511183
+     - -1.576
+     - -1.325
+     - +0.790
+     -
+   * - sources 864/1 on VBS, cascodes 576/0.5, new VRP and boost_p
+     - -3.133
+     - -2.467
+     - -0.496
+     - yes
+   * - sources 432/0.5 at the same W/L, half the overlap
+     - -2.365
+     - -1.821
+     - -0.432
+     - no
+   * - 1 pF from GP1 and GP2 to VDD
+     - -1.363
+     - -1.118
+     - +0.505
+     - no
+   * - 1.9 pF from GP1 and GP2 to VDD (boost_p's C1, C2 at 30 x 30 um)
+     - -0.990
+     - -0.787
+     - +0.668
+     - yes
+
+The shorter sources cut a quarter of the term, moved their V_DSsat off the VRP replica's
+and left the operating point at tt and ff_cold without convergence, so they were not
+kept. With GP tied to VDD through 1.9 pF, the main cascode gates and, through them, the
+drain nodes follow an edge, so the sources see less change across their overlap and
+junction. That took tt from -3.13 mV to -0.99 mV and ss_cold from -2.47 mV to -0.79 mV,
+raised boost_p's differential phase margin to 79 degrees at tt (56 degrees on the schematic without
+the capacitors), and grew the core
+from 68475 um2 to 76014 um2. At ff_hot the sign turns positive, so the capacitors trade
+the sources' charge for the cascodes' own gate-drain charge there, and 1.9 pF is kept as
+the value with the least worst case over the corners of the split.
+
+Moved alone, the sources and boost_p with its capacitors now give large opposite terms
+(``--split groups``, +FS, falling edge: sources +5.69 mV, boost_p -4.10 mV, tail
++0.78 mV, extracted capacitors to VDD +0.52 mV at tt; +8.05, -4.93, +0.93 and +0.58 mV at
+ff_cold). That split holds the drain nodes still whenever boost_p is quiet, so it no longer
+separates mechanisms: in the stage the sources and the cascode gates move together, and
+both push charge of the same sign into the outputs. ``make supply-nodes`` on the kept
+design shows the drain nodes following a 100 mV rising edge by 76 mV and the cascode gates
+by 85 mV at tt and ff_cold, while the output common mode rises by 9 mV and 10 mV and the
+held sample moves by -0.78 mV and -1.29 mV.
+
+The supply split of the kept design (``make supply-split``, extracted core, 774 s of wall
+time with ``-j 6``) gives, in mV on the held differential sample:
+
+========  ======  ====  =======  =======  =======  ========  ========  ======
+corner    sample  edge  drivers  wells    CMFB     OTA       sum       whole
+========  ======  ====  =======  =======  =======  ========  ========  ======
+tt        +FS     rise  +0.001   +0.009   +0.032   -0.990 *  1.032 *   -0.953
+tt        +FS     fall  +0.000   -0.007   -0.031   +1.358 *  1.397 *   +1.319
+tt        -FS     rise  -0.001   -0.009   -0.030   +0.822 *  0.862 *   +0.786
+tt        -FS     fall  +0.003   +0.010   +0.033   -1.185 *  1.231 *   -1.147
+ss_cold   +FS     rise  +0.001   +0.003   +0.022   -0.787 *  0.813 *   -0.762
+ss_cold   +FS     fall  -0.002   -0.004   -0.022   +1.094 *  1.122 *   +1.066
+ss_cold   -FS     rise  -0.001   -0.003   -0.021   +0.683 *  0.708 *   +0.658
+ss_cold   -FS     fall  +0.002   +0.004   +0.021   -0.979 *  1.006 *   -0.952
+ss_hot    +FS     rise  +0.002   +0.004   +0.013   -0.096    0.116     -0.077
+ss_hot    +FS     fall  -0.002   -0.004   -0.014   +0.414 *  0.433 *   +0.394
+ss_hot    -FS     rise  -0.002   -0.004   -0.012   +0.034    0.053     +0.016
+ss_hot    -FS     fall  +0.002   +0.004   +0.013   -0.350 *  0.368 *   -0.331
+ff_cold   +FS     rise  -0.001   +0.010   +0.049   -1.645 *  1.705 *   -1.589
+ff_cold   +FS     fall  +0.001   -0.010   -0.050   +2.128 *  2.188 *   +2.070
+ff_cold   -FS     rise  +0.001   -0.010   -0.048   +1.383 *  1.442 *   +1.327
+ff_cold   -FS     fall  -0.001   +0.009   +0.049   -1.862 *  1.921 *   -1.805
+ff_hot    +FS     rise  +0.002   +0.008   +0.012   +0.668 *  0.689 *   +0.688
+ff_hot    +FS     fall  -0.003   -0.005   -0.011   -0.276 *  0.295     -0.303
+ff_hot    -FS     rise  -0.002   -0.007   -0.011   -0.774 *  0.794 *   -0.793
+ff_hot    -FS     fall  +0.004   +0.005   +0.010   +0.383 *  0.402 *   +0.408
+========  ======  ====  =======  =======  =======  ========  ========  ======
+
+The worst sum falls from 6.95 mV to 1.40 mV at tt, from 6.04 mV to 1.12 mV at ss_cold,
+from 4.93 mV to 0.43 mV at ss_hot, from 7.07 mV to 2.19 mV at ff_cold and from 4.94 mV to
+0.79 mV at ff_hot. The drivers and the wells are within 0.010 mV everywhere, the CMFB within
+0.050 mV, and the whole stage now equals the OTA path within 0.06 mV, so no row rests on
+opposite paths. The OTA path is 0.4 mV to 2.1 mV against its 0.15 mV share.
+
+The OTA path is out of reach of this topology. The charge comes from the tail and the
+PMOS sources, whose sources sit on VDD and whose gates must follow it, and the outputs
+take it unequally because the loop's response at the 0.45 V and the 1.25 V output
+differs by 10 % to 15 % at full scale (100 fF on either output, above). Cutting it needs
+those devices on a supply that the edge does not reach. A series filter cannot be that
+supply: the tail and sources draw about 0.8 mA, and a filter slow enough for a 1 ns edge
+(10 ns with 100 pF) drops 80 mV, which the 0.40 V upper stack at 1.65 V does not have.
+
+Power
+~~~~~
+
+.. list-table:: Stage power at tt (power row, limit 3.2 mW)
+   :header-rows: 1
+
+   * - change
+     - power
+     - run
+   * - before this work (f511183)
+     - 2.279 mW
+     - ``signoff sim signoff/maisa.toml power --corner tt``, extracted core
+   * - switch reservoirs
+     - +0.012 mW
+     - the same, schematic core, switch cells alone changed
+   * - VRP replica branch, 54 uA more in the bias generator
+     - +0.08 mW
+     - the same, schematic core
+   * - boost_p at 50 uA a branch
+     - +0.075 mW
+     - the same, schematic core
+   * - kept design
+     - 2.464 mW
+     - ``signoff sim signoff/maisa.toml power --corner tt``, extracted core
+
+That leaves 0.74 mW under the row for the noise work.

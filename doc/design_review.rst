@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, in
 passes that each hunted one kind of fault. A second review of the plan added the cases
-R1 to R3. Every finding below is covered by a row, bench or project check that runs in
+R1 to R3, a review of the second build the cases C1 to C5, and a check of the revised
+plan the cases D1 to D5. Every finding below is covered by a row, bench or project check that runs in
 CI unless its last column says otherwise.
 
 .. list-table::
@@ -196,3 +197,83 @@ CI unless its last column says otherwise.
        new matches every cell uniquely with no property errors.
      - the figures in doc/schematics (``make schematic-plots``); both bias faults, remade on
        the drawn bias.sch, give the same faulty netlists as before.
+   * - C1
+     - At every corner the switches' clock drivers alone moved a +FS sample by -2.0 mV to
+       -2.5 mV for an edge 1 ns before P2E, and their n-wells alone by +1.6 mV to +2.3 mV.
+       The function row was met at tt only because the two cancelled.
+     - serious
+     - Each path is cut at its source: the NMOS gate of every switch is driven from a
+       reservoir that is refilled only while its phase is off, the PMOS gate's high level
+       from a second reservoir refilled only while its phase is on, and the PMOS bodies
+       sit on their own unloaded well filter. The drivers now give 0.004 mV or less and
+       the wells 0.010 mV or less at five corners. The OTA path remains (C2).
+     - ``make supply-split``, outside CI, with its table in the design notes; the function
+       and supply rows at five corners.
+   * - C2
+     - The PMOS cascode on the 1.25 V output kept 1 mV of margin at ff_hot and 1.65 V, and
+       the OTA gave +1.4 mV to +3.0 mV at the hot corners even with the bias tracking
+       ideally, from the cascodes' n-well and from the tail and sources.
+     - serious
+     - The cascodes' n-well is on its own well filter. The sources are 864/1 on their own
+       gate line VBS, the cascodes 576/0.5, VRP comes from a replica that holds the sources
+       at 53 mV to 59 mV, and boost_p has room and a quarter more current. GP is tied to
+       VDD through 1.9 pF. The cascode keeps 101 mV at ff_hot and 1.65 V. The OTA path is
+       still 0.4 mV to 2.1 mV: a common-mode charge of the VDD-referenced tail and sources
+       that the two outputs take unequally at full scale. Its 0.15 mV target is not met.
+     - the operating-point listing with each stack's margin at the swing ends (CI); the
+       group split of ``make supply-split``; the function and supply rows.
+   * - C3
+     - The input pair makes a small part of the amplify-phase noise.
+     - serious
+     - Not built yet: the noise work follows on the OTA that the supply-path work left.
+     - the noise row, pending.
+   * - C4
+     - The model's SFDR leaves out the input network's tracking.
+     - serious
+     - Not built yet.
+     - none yet.
+   * - C5
+     - The values table and the datasheet's pin table do not say where their figures come
+       from.
+     - moderate
+     - Not built yet.
+     - none yet.
+   * - D1
+     - An RC-filtered supply for the switch drivers carries their own charge, drops the
+       rail and steps it at each phase edge.
+     - serious
+     - Reservoirs refilled only while isolated from the switch they drive, as in C1, and
+       wells on an RC node with no DC load. The switch sweep holds the gate and well levels
+       that a clocked transient of each cell gives.
+     - ``make checks`` (switch sweep) in CI; ``make supply-split``.
+   * - D2
+     - Four paths at 0.15 mV each would meet a per-path bar and still sum to 0.6 mV.
+     - serious
+     - ``make supply-split`` prints the sum of the paths' magnitudes against 0.30 mV with
+       the shares of 0.15 mV and 0.05 mV. The sum is 0.05 mV to 2.2 mV, set by the OTA
+       path.
+     - ``make supply-split``, outside CI.
+   * - D3
+     - A VRP margin of 30 mV would put the main sources under the listing's 50 mV floor.
+     - serious
+     - The upper stack is written as a budget at 1.65 V in the design notes, and VRP holds
+       the sources within 10 mV of the floor over all thirty cases of the listing.
+     - the operating-point listing in CI, which prints each stack's least margin at the
+       swing ends.
+   * - D4
+     - Moving current between the fixed and the VCMFB sinks changes no noise, and a smaller
+       VCMFB share raises the output common-mode error.
+     - serious
+     - That lever is struck. The supply bench prints the output common mode of every
+       mismatch sample. Sizing the VCMFB share from a common-mode budget belongs to the
+       noise work.
+     - the supply row's printed levels.
+   * - D5
+     - The noise levers named first reach about 0.8 of the noise power.
+     - serious
+     - Not built yet: tables of each lever's ceiling and of power come with the noise work.
+     - the noise row, pending.
+
+The sampling-linearity work names the input switches only. switch_sample is also the P1E
+switch on the summing node, which sets the sampling instant and keeps its design. Not built
+yet.

@@ -185,13 +185,14 @@ These targets run outside CI, and their figures are recorded in `doc/design_note
 |---|---|
 | `make layout`, `make extracted` | draws ota_core into build/layout, extracts it with `signoff extract` and joins its fingers into build/extracted/ota_core_merged.spice (both are also steps of `make test`) |
 | `make layout-plot` | redraws doc/ota_core_layout.png from the built GDS |
-| `make schematic-plots` | exports the seven leaf schematics from xschem as SVG and converts them with ImageMagick into doc/schematics/*.png |
+| `make schematic-plots` | exports the eight leaf schematics from xschem as SVG and converts them with ImageMagick into doc/schematics/*.png |
 | `make datasheet RUN=FOLDER` | redraws the datasheet's curves in doc/datasheet/ from a run folder of signoff/maisa.toml (build/signoff/maisa by default, `NOISE_RUN=FOLDER` for the noise curve) with doc/plots.py, and its block diagram with doc/block_diagram.py |
 | `make drives` | rewrites the generated benches/*_drive.inc sources |
 | `make model RUN=FOLDER` | prints the model's terms for the full-scale steps and its SFDR at every corner, from the parameters that a run of the model bench left in FOLDER |
 | `make offset-split` | the offset row once for every device group, with the mismatch of the other devices quietened |
 | `make offset-seed2` | the same for the largest groups with a second seed set |
 | `make crossing` | gain, loop, boost, settle and startup at ss with -40 C and 1.9 V, and at each process corner with the other passives |
+| `make supply-split` | the function row's worst case (a full-scale sample held after ten cycles, a 100 mV supply edge 1 ns before P2E) with one separable supply path moving at a time (switch drivers, switch wells, CMFB, ota_core with bias) at five corners, both signs and both edges; `--split groups` or `--split devices` moves one group or device of ota_core with its own tracking copies of VBP, VBS, VCP and VRP |
 | `make supply-nodes` | ten cycles of a +FS sample at ss_hot and ff_hot, then a 100 mV rising supply edge 1 ns before P2E, with the moves of the held sample and of FP1, FP2, GP1, GP2, FN1, FN2, OTP and OTN against a quiet run |
 
 ## Source tree
@@ -201,7 +202,7 @@ These targets run outside CI, and their figures are recorded in `doc/design_note
 | xschem/ | the seven leaf schematics, drawn and wired in xschem, the xschemrc that points at the kit, and plot.py, which exports them for doc/schematics |
 | spice/ | ota_core, sc_network (the flip-around capacitors and their switches) and maisa, written by hand |
 | benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), the sources, clocks and converter load they share (sources.inc, clocks.inc, converter.inc), the frozen amplify network of the model bench (amplify_step.inc), and the input, supply and clock sources of the function, supply, settle and model decks (*_drive.inc, written by `make drives`) |
-| maisa/ | Python measurement code of the benches, the boost bench that breaks the booster loops in the flattened core, the model bench (modelbench.py), the generator of the *_drive.inc sources (drive.py), the finger join of the extracted core (merge_fingers.py), the design runs (offset_split.py, crossing.py, supply_nodes.py) and the two project checks |
+| maisa/ | Python measurement code of the benches, the boost bench that breaks the booster loops in the flattened core, the model bench (modelbench.py), the generator of the *_drive.inc sources (drive.py), the finger join of the extracted core (merge_fingers.py), the design runs (offset_split.py, crossing.py, supply_nodes.py, supply_split.py) and the two project checks |
 | layout/ | ota_core.tcl, the Magic script that draws ota_core, and plot.py, which renders its GDS |
 | model/ | maisa_model.py, the behavioural model |
 | signoff/ | maisa.toml and ota_core.toml, the copies of their limits files, pending |
