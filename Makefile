@@ -11,7 +11,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps netlists drives layout extracted layout-plot schematic-plots datasheet stage test unit checks supply-nodes signoff model offset-split offset-seed2 crossing supply-split clean
+.PHONY: all deps netlists drives layout extracted layout-plot pins schematic-plots datasheet stage test unit checks supply-nodes signoff model offset-split offset-seed2 crossing supply-split clean
 
 all: netlists layout extracted
 
@@ -68,6 +68,10 @@ layout-plot: doc/ota_core_layout.png
 
 doc/ota_core_layout.png: build/layout/ota_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# the datasheet's pin table, read from the built GDS
+pins: build/layout/ota_core.gds layout/pins.py
+	$(KLAYOUT_PYTHON) layout/pins.py $<
 
 schematic-plots: $(SCHEMATIC_PLOTS)
 

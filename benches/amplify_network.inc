@@ -22,6 +22,39 @@ xnet vdd 0 vnws inp inn otp otn outp outn sump sumn vcmi vcmo p1 p1e p2 sc_netwo
 
 * sources and frozen phases
 .include benches/sources.inc
+
+* the PMOS drain nodes start near their level, VDD less V_DSsat and the sources' margin
+.nodeset v(xcore.fp1)={vdd - 0.17} v(xcore.fp2)={vdd - 0.17}
+
+* the phases are frozen, so the switch cells' gate reservoirs would float; 1 Mohm to VDD
+* holds each at the level that the refill leaves, and its 4 us time constant with the
+* reservoir keeps it out of the loop and noise bands
+rkeepn1a xnet.xs1a.reservoir_n vdd 1meg noisy=0
+rkeepp1a xnet.xs1a.reservoir_p vdd 1meg noisy=0
+rkeepn2a xnet.xs2a.reservoir_n vdd 1meg noisy=0
+rkeepp2a xnet.xs2a.reservoir_p vdd 1meg noisy=0
+rkeepn3a xnet.xs3a.reservoir_n vdd 1meg noisy=0
+rkeepp3a xnet.xs3a.reservoir_p vdd 1meg noisy=0
+rkeepn4a xnet.xs4a.reservoir_n vdd 1meg noisy=0
+rkeepp4a xnet.xs4a.reservoir_p vdd 1meg noisy=0
+rkeepn5a xnet.xs5a.reservoir_n vdd 1meg noisy=0
+rkeepp5a xnet.xs5a.reservoir_p vdd 1meg noisy=0
+rkeepn1b xnet.xs1b.reservoir_n vdd 1meg noisy=0
+rkeepp1b xnet.xs1b.reservoir_p vdd 1meg noisy=0
+rkeepn2b xnet.xs2b.reservoir_n vdd 1meg noisy=0
+rkeepp2b xnet.xs2b.reservoir_p vdd 1meg noisy=0
+rkeepn3b xnet.xs3b.reservoir_n vdd 1meg noisy=0
+rkeepp3b xnet.xs3b.reservoir_p vdd 1meg noisy=0
+rkeepn4b xnet.xs4b.reservoir_n vdd 1meg noisy=0
+rkeepp4b xnet.xs4b.reservoir_p vdd 1meg noisy=0
+rkeepn5b xnet.xs5b.reservoir_n vdd 1meg noisy=0
+rkeepp5b xnet.xs5b.reservoir_p vdd 1meg noisy=0
+rkeepn6 xnet.xs6.reservoir_n vdd 1meg noisy=0
+rkeepp6 xnet.xs6.reservoir_p vdd 1meg noisy=0
+rkeepn7p xnet.xs7p.reservoir_n vdd 1meg noisy=0
+rkeepp7p xnet.xs7p.reservoir_p vdd 1meg noisy=0
+rkeepn7n xnet.xs7n.reservoir_n vdd 1meg noisy=0
+rkeepp7n xnet.xs7n.reservoir_p vdd 1meg noisy=0
 vsup vdd 0 {vdd}
 vinp vinp 0 0.85
 vinn vinn 0 0.85

@@ -48,6 +48,39 @@ cwotn otn 0 30f
 
 .include benches/converter.inc
 .include benches/sources.inc
+
+* the PMOS drain nodes start near their level, VDD less V_DSsat and the sources' margin
+.nodeset v(xcore.fp1)={vdd - 0.17} v(xcore.fp2)={vdd - 0.17}
+
+* the phases are frozen, so the switch cells' gate reservoirs would float; 1 Mohm to VDD
+* holds each at the level that the refill leaves, and its 4 us time constant with the
+* reservoir keeps it out of the loop and noise bands
+rkeepn1a xs1a.reservoir_n vdd 1meg noisy=0
+rkeepp1a xs1a.reservoir_p vdd 1meg noisy=0
+rkeepn2a xs2a.reservoir_n vdd 1meg noisy=0
+rkeepp2a xs2a.reservoir_p vdd 1meg noisy=0
+rkeepn3a xs3a.reservoir_n vdd 1meg noisy=0
+rkeepp3a xs3a.reservoir_p vdd 1meg noisy=0
+rkeepn4a xs4a.reservoir_n vdd 1meg noisy=0
+rkeepp4a xs4a.reservoir_p vdd 1meg noisy=0
+rkeepn5a xs5a.reservoir_n vdd 1meg noisy=0
+rkeepp5a xs5a.reservoir_p vdd 1meg noisy=0
+rkeepn1b xs1b.reservoir_n vdd 1meg noisy=0
+rkeepp1b xs1b.reservoir_p vdd 1meg noisy=0
+rkeepn2b xs2b.reservoir_n vdd 1meg noisy=0
+rkeepp2b xs2b.reservoir_p vdd 1meg noisy=0
+rkeepn3b xs3b.reservoir_n vdd 1meg noisy=0
+rkeepp3b xs3b.reservoir_p vdd 1meg noisy=0
+rkeepn4b xs4b.reservoir_n vdd 1meg noisy=0
+rkeepp4b xs4b.reservoir_p vdd 1meg noisy=0
+rkeepn5b xs5b.reservoir_n vdd 1meg noisy=0
+rkeepp5b xs5b.reservoir_p vdd 1meg noisy=0
+rkeepn6 xs6.reservoir_n vdd 1meg noisy=0
+rkeepp6 xs6.reservoir_p vdd 1meg noisy=0
+rkeepn7p xs7p.reservoir_n vdd 1meg noisy=0
+rkeepp7p xs7p.reservoir_p vdd 1meg noisy=0
+rkeepn7n xs7n.reservoir_n vdd 1meg noisy=0
+rkeepp7n xs7n.reservoir_p vdd 1meg noisy=0
 vinp vinp 0 0.85
 vinn vinn 0 0.85
 vp1 p1 0 0

@@ -6,10 +6,38 @@ xdut vdd 0 inp inn outp outn vcmi vcmo iref p1 p1e p2 maisa
 
 .include benches/sources.inc
 
+* the PMOS drain nodes start near their level, VDD less V_DSsat and the sources' margin
+.nodeset v(xdut.xota.fp1)={vdd - 0.17} v(xdut.xota.fp2)={vdd - 0.17}
+
 * the switch cells' gate reservoirs float while their phase holds them, which stops the
-* operating point at the cold corners; 1e12 ohm from every node gives them a DC level
-* with a time constant of seconds
-.option rshunt=1e12
+* operating point; 1e12 ohm to VDD from each, a time constant of seconds, gives them
+* the level that the refill leaves
+rkeepn1a xdut.xnet.xs1a.reservoir_n vdd 1e12 noisy=0
+rkeepp1a xdut.xnet.xs1a.reservoir_p vdd 1e12 noisy=0
+rkeepn2a xdut.xnet.xs2a.reservoir_n vdd 1e12 noisy=0
+rkeepp2a xdut.xnet.xs2a.reservoir_p vdd 1e12 noisy=0
+rkeepn3a xdut.xnet.xs3a.reservoir_n vdd 1e12 noisy=0
+rkeepp3a xdut.xnet.xs3a.reservoir_p vdd 1e12 noisy=0
+rkeepn4a xdut.xnet.xs4a.reservoir_n vdd 1e12 noisy=0
+rkeepp4a xdut.xnet.xs4a.reservoir_p vdd 1e12 noisy=0
+rkeepn5a xdut.xnet.xs5a.reservoir_n vdd 1e12 noisy=0
+rkeepp5a xdut.xnet.xs5a.reservoir_p vdd 1e12 noisy=0
+rkeepn1b xdut.xnet.xs1b.reservoir_n vdd 1e12 noisy=0
+rkeepp1b xdut.xnet.xs1b.reservoir_p vdd 1e12 noisy=0
+rkeepn2b xdut.xnet.xs2b.reservoir_n vdd 1e12 noisy=0
+rkeepp2b xdut.xnet.xs2b.reservoir_p vdd 1e12 noisy=0
+rkeepn3b xdut.xnet.xs3b.reservoir_n vdd 1e12 noisy=0
+rkeepp3b xdut.xnet.xs3b.reservoir_p vdd 1e12 noisy=0
+rkeepn4b xdut.xnet.xs4b.reservoir_n vdd 1e12 noisy=0
+rkeepp4b xdut.xnet.xs4b.reservoir_p vdd 1e12 noisy=0
+rkeepn5b xdut.xnet.xs5b.reservoir_n vdd 1e12 noisy=0
+rkeepp5b xdut.xnet.xs5b.reservoir_p vdd 1e12 noisy=0
+rkeepn6 xdut.xnet.xs6.reservoir_n vdd 1e12 noisy=0
+rkeepp6 xdut.xnet.xs6.reservoir_p vdd 1e12 noisy=0
+rkeepn7p xdut.xnet.xs7p.reservoir_n vdd 1e12 noisy=0
+rkeepp7p xdut.xnet.xs7p.reservoir_p vdd 1e12 noisy=0
+rkeepn7n xdut.xnet.xs7n.reservoir_n vdd 1e12 noisy=0
+rkeepp7n xdut.xnet.xs7n.reservoir_p vdd 1e12 noisy=0
 
 * clock drivers
 rp1 p1_drv p1 100

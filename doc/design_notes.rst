@@ -1417,13 +1417,8 @@ sweep's single-cell VNW (about 25 mV under VDD) is somewhat optimistic for the P
 switches. The planted fault loop_switch_length_slip was remade on the new switch_loop and
 gives 2.07 % in the settle row at tt.
 
-With floating reservoirs the stage's operating point failed at the cold corners (gmin and
-source stepping), and ngspice's transient operating point started the outputs near
-0.4 V, so the output common mode still moved 1.8 mV a cycle after the eight warm-up
-samples at ss_cold. The stage benches now set 1e12 ohm from every node to ground
-(``.option rshunt`` in benches/stage_load.inc, a time constant of seconds on a
-reservoir), which lets the operating point converge at every corner, and warm up for
-twelve samples, which the drive generator writes.
+The floating reservoirs made the benches' operating points fragile; the cure is under
+"Operating points of the frozen benches" below.
 
 Upper stack at 1.65 V
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1530,62 +1525,62 @@ changes were tried against it (OTA path of ``make supply-split``, +FS, rising ed
      - -0.990
      - -0.787
      - +0.668
-     - yes
+     - no
 
 The shorter sources cut a quarter of the term, moved their V_DSsat off the VRP replica's
 and left the operating point at tt and ff_cold without convergence, so they were not
 kept. With GP tied to VDD through 1.9 pF, the main cascode gates and, through them, the
 drain nodes follow an edge, so the sources see less change across their overlap and
-junction. That took tt from -3.13 mV to -0.99 mV and ss_cold from -2.47 mV to -0.79 mV,
-raised boost_p's differential phase margin to 79 degrees at tt (56 degrees on the schematic without
-the capacitors), and grew the core
-from 68475 um2 to 76014 um2. At ff_hot the sign turns positive, so the capacitors trade
-the sources' charge for the cascodes' own gate-drain charge there, and 1.9 pF is kept as
-the value with the least worst case over the corners of the split.
+junction. The whole supply split with those capacitors gave a worst sum of the paths of
+1.40 mV at tt, 1.12 mV at ss_cold, 0.43 mV at ss_hot, 2.19 mV at ff_cold and 0.79 mV at
+ff_hot, and the function row 0.165 %, 0.132 %, 0.039 %, 0.276 % and 0.087 % at the same
+corners (``signoff sim``, without mismatch). They were not kept, because the capacitors
+load boost_p 2.3 times and put its unity-gain frequency under the main loop's. The
+settling then carries a slow doublet that the model's single term does not follow: the
+model bench's goals at tt read 466 % at 30 ns and 169 % over the tail against their 50 %,
+against 25 % and 39 % without them. Keeping both needs boost_p at about 2.3 times its
+current, near 0.3 mW more, which the noise work needs. Note also that the group split with
+those capacitors gave large opposite terms (sources +5.69 mV, boost_p -4.10 mV at tt,
+falling edge), because it holds the drain nodes still whenever boost_p is quiet; in the
+stage the drain nodes followed the edge by 76 mV and the cascode gates by 85 mV
+(``make supply-nodes``, tt).
 
-Moved alone, the sources and boost_p with its capacitors now give large opposite terms
-(``--split groups``, +FS, falling edge: sources +5.69 mV, boost_p -4.10 mV, tail
-+0.78 mV, extracted capacitors to VDD +0.52 mV at tt; +8.05, -4.93, +0.93 and +0.58 mV at
-ff_cold). That split holds the drain nodes still whenever boost_p is quiet, so it no longer
-separates mechanisms: in the stage the sources and the cascode gates move together, and
-both push charge of the same sign into the outputs. ``make supply-nodes`` on the kept
-design shows the drain nodes following a 100 mV rising edge by 76 mV and the cascode gates
-by 85 mV at tt and ff_cold, while the output common mode rises by 9 mV and 10 mV and the
-held sample moves by -0.78 mV and -1.29 mV.
-
-The supply split of the kept design (``make supply-split``, extracted core, 774 s of wall
-time with ``-j 6``) gives, in mV on the held differential sample:
+The supply split of the kept design (``make supply-split``, extracted core, with ``-j 6``)
+gives, in mV on the held differential sample:
 
 ========  ======  ====  =======  =======  =======  ========  ========  ======
 corner    sample  edge  drivers  wells    CMFB     OTA       sum       whole
 ========  ======  ====  =======  =======  =======  ========  ========  ======
-tt        +FS     rise  +0.001   +0.009   +0.032   -0.990 *  1.032 *   -0.953
-tt        +FS     fall  +0.000   -0.007   -0.031   +1.358 *  1.397 *   +1.319
-tt        -FS     rise  -0.001   -0.009   -0.030   +0.822 *  0.862 *   +0.786
-tt        -FS     fall  +0.003   +0.010   +0.033   -1.185 *  1.231 *   -1.147
-ss_cold   +FS     rise  +0.001   +0.003   +0.022   -0.787 *  0.813 *   -0.762
-ss_cold   +FS     fall  -0.002   -0.004   -0.022   +1.094 *  1.122 *   +1.066
-ss_cold   -FS     rise  -0.001   -0.003   -0.021   +0.683 *  0.708 *   +0.658
-ss_cold   -FS     fall  +0.002   +0.004   +0.021   -0.979 *  1.006 *   -0.952
-ss_hot    +FS     rise  +0.002   +0.004   +0.013   -0.096    0.116     -0.077
-ss_hot    +FS     fall  -0.002   -0.004   -0.014   +0.414 *  0.433 *   +0.394
-ss_hot    -FS     rise  -0.002   -0.004   -0.012   +0.034    0.053     +0.016
-ss_hot    -FS     fall  +0.002   +0.004   +0.013   -0.350 *  0.368 *   -0.331
-ff_cold   +FS     rise  -0.001   +0.010   +0.049   -1.645 *  1.705 *   -1.589
-ff_cold   +FS     fall  +0.001   -0.010   -0.050   +2.128 *  2.188 *   +2.070
-ff_cold   -FS     rise  +0.001   -0.010   -0.048   +1.383 *  1.442 *   +1.327
-ff_cold   -FS     fall  -0.001   +0.009   +0.049   -1.862 *  1.921 *   -1.805
-ff_hot    +FS     rise  +0.002   +0.008   +0.012   +0.668 *  0.689 *   +0.688
-ff_hot    +FS     fall  -0.003   -0.005   -0.011   -0.276 *  0.295     -0.303
-ff_hot    -FS     rise  -0.002   -0.007   -0.011   -0.774 *  0.794 *   -0.793
-ff_hot    -FS     fall  +0.004   +0.005   +0.010   +0.383 *  0.402 *   +0.408
+tt        +FS     rise  +0.001   +0.009   +0.029   -2.844 *  2.883 *   -2.810
+tt        +FS     fall  -0.004   -0.012   -0.033   +3.893 *  3.942 *   +3.858
+tt        -FS     rise  -0.001   -0.009   -0.028   +2.648 *  2.686 *   +2.615
+tt        -FS     fall  -0.000   +0.007   +0.027   -3.694 *  3.728 *   -3.659
+ss_cold   +FS     rise  +0.001   +0.003   +0.019   -2.183 *  2.206 *   -2.160
+ss_cold   +FS     fall  -0.002   -0.004   -0.019   +3.225 *  3.250 *   +3.199
+ss_cold   -FS     rise  -0.001   -0.004   -0.019   +2.062 *  2.085 *   +2.040
+ss_cold   -FS     fall  +0.001   +0.004   +0.019   -3.074 *  3.098 *   -3.049
+ss_hot    +FS     rise  +0.002   +0.004   +0.012   -1.310 *  1.329 *   -1.292
+ss_hot    +FS     fall  -0.002   -0.004   -0.012   +1.916 *  1.934 *   +1.896
+ss_hot    -FS     rise  -0.002   -0.004   -0.011   +1.217 *  1.234 *   +1.200
+ss_hot    -FS     fall  +0.002   +0.004   +0.012   -1.823 *  1.840 *   -1.804
+ff_cold   +FS     rise  -0.001   +0.011   +0.042   -3.785 *  3.838 *   -3.733
+ff_cold   +FS     fall  +0.001   -0.010   -0.043   +5.349 *  5.403 *   +5.299
+ff_cold   -FS     rise  +0.001   -0.010   -0.042   +3.515 *  3.568 *   +3.464
+ff_cold   -FS     fall  -0.001   +0.009   +0.042   -5.048 *  5.101 *   -4.999
+ff_hot    +FS     rise  +0.002   +0.007   +0.011   -0.281 *  0.301 *   -0.262
+ff_hot    +FS     fall  -0.004   -0.005   -0.010   +0.732 *  0.752 *   +0.706
+ff_hot    -FS     rise  -0.002   -0.007   -0.009   +0.144    0.163     +0.126
+ff_hot    -FS     fall  +0.004   +0.005   +0.009   -0.602 *  0.621 *   -0.578
 ========  ======  ====  =======  =======  =======  ========  ========  ======
 
-The worst sum falls from 6.95 mV to 1.40 mV at tt, from 6.04 mV to 1.12 mV at ss_cold,
-from 4.93 mV to 0.43 mV at ss_hot, from 7.07 mV to 2.19 mV at ff_cold and from 4.94 mV to
-0.79 mV at ff_hot. The drivers and the wells are within 0.010 mV everywhere, the CMFB within
-0.050 mV, and the whole stage now equals the OTA path within 0.06 mV, so no row rests on
-opposite paths. The OTA path is 0.4 mV to 2.1 mV against its 0.15 mV share.
+The run took 672 s of wall time. The worst sum of the paths' magnitudes is 3.94 mV at tt,
+3.25 mV at ss_cold, 1.93 mV at ss_hot, 5.40 mV at ff_cold and 0.75 mV at ff_hot, against
+6.95, 6.04, 4.93, 7.07 and 4.94 mV before this work. The drivers and the wells are within
+0.012 mV everywhere and the CMFB within 0.043 mV, so those three paths meet their shares,
+and the whole stage equals the OTA path within 0.06 mV, so no row rests on opposite paths.
+The OTA path is 0.14 mV to 5.35 mV against its 0.15 mV share. It is larger than the second
+build's at tt and the cold corners, because the wider sources carry more overlap onto the
+drain nodes, and smaller at the hot corners, where the cascode now has its margin.
 
 The OTA path is out of reach of this topology. The charge comes from the tail and the
 PMOS sources, whose sources sit on VDD and whose gates must follow it, and the outputs
@@ -1594,6 +1589,24 @@ differs by 10 % to 15 % at full scale (100 fF on either output, above). Cutting 
 those devices on a supply that the edge does not reach. A series filter cannot be that
 supply: the tail and sources draw about 0.8 mA, and a filter slow enough for a 1 ns edge
 (10 ns with 100 pF) drops 80 mV, which the 0.40 V upper stack at 1.65 V does not have.
+
+Operating points of the frozen benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the reservoirs floating, the operating point of the stage and of the frozen
+amplify-phase benches failed its gmin and source stepping at some corners, and ngspice's
+transient fallback then left a wrong state: the noise bench read 673 uV at tt in one clean
+clone run, and the model bench stopped at ss_cold with a loop gain under one at 1 Hz.
+1e12 ohm from every node to ground (``.option rshunt``) or a lower gmin each cured some
+corners and broke others, and a node shunt moved the levels that the 1 Gohm paths of the
+frozen benches set. The benches now hold each reservoir to VDD: 1e12 ohm in the stage
+benches (benches/stage_load.inc), where the phases run and the reservoirs refill, and
+1 Mohm in the frozen benches (amplify_network.inc, amplify_step.inc), where the phases
+stand still and a 4 us time constant keeps the keeper out of the loop and noise bands.
+All three also start the PMOS drain nodes at VDD - 0.17 V. The stage benches warm up for
+twelve samples instead of eight, because the outputs still start far from their level at
+the cold corners. ngspice can also write a breakpoint twice, which the waveform reader now
+takes as one point with the later values, and a time that goes back still fails.
 
 Power
 ~~~~~

@@ -206,7 +206,7 @@ CI unless its last column says otherwise.
        reservoir that is refilled only while its phase is off, the PMOS gate's high level
        from a second reservoir refilled only while its phase is on, and the PMOS bodies
        sit on their own unloaded well filter. The drivers now give 0.004 mV or less and
-       the wells 0.010 mV or less at five corners. The OTA path remains (C2).
+       the wells 0.012 mV or less at five corners. The OTA path remains (C2).
      - ``make supply-split``, outside CI, with its table in the design notes; the function
        and supply rows at five corners.
    * - C2
@@ -216,9 +216,9 @@ CI unless its last column says otherwise.
      - serious
      - The cascodes' n-well is on its own well filter. The sources are 864/1 on their own
        gate line VBS, the cascodes 576/0.5, VRP comes from a replica that holds the sources
-       at 53 mV to 59 mV, and boost_p has room and a quarter more current. GP is tied to
-       VDD through 1.9 pF. The cascode keeps 101 mV at ff_hot and 1.65 V. The OTA path is
-       still 0.4 mV to 2.1 mV: a common-mode charge of the VDD-referenced tail and sources
+       at 53 mV to 59 mV, and boost_p has room and a quarter more current. The cascode
+       keeps 101 mV at ff_hot and 1.65 V. The OTA path is
+       still 0.14 mV to 5.35 mV: a common-mode charge of the VDD-referenced tail and sources
        that the two outputs take unequally at full scale. Its 0.15 mV target is not met.
      - the operating-point listing with each stack's margin at the swing ends (CI); the
        group split of ``make supply-split``; the function and supply rows.
@@ -236,8 +236,9 @@ CI unless its last column says otherwise.
      - The values table and the datasheet's pin table do not say where their figures come
        from.
      - moderate
-     - Not built yet.
-     - none yet.
+     - The pin table is printed by ``make pins`` (layout/pins.py) from the built GDS, and the
+       datasheet names the commit. The values table's netlist labels are not built yet.
+     - tests/test_pins.py on a drawn test cell; reading the datasheet against its run.
    * - D1
      - An RC-filtered supply for the switch drivers carries their own charge, drops the
        rail and steps it at each phase edge.
@@ -250,8 +251,8 @@ CI unless its last column says otherwise.
      - Four paths at 0.15 mV each would meet a per-path bar and still sum to 0.6 mV.
      - serious
      - ``make supply-split`` prints the sum of the paths' magnitudes against 0.30 mV with
-       the shares of 0.15 mV and 0.05 mV. The sum is 0.05 mV to 2.2 mV, set by the OTA
-       path.
+       the shares of 0.15 mV and 0.05 mV. The worst sum is 0.75 mV to 5.40 mV over the
+       corners, set by the OTA path.
      - ``make supply-split``, outside CI.
    * - D3
      - A VRP margin of 30 mV would put the main sources under the listing's 50 mV floor.

@@ -5,7 +5,7 @@ ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage
 drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
 kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
 vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
-does too. The cell is 233.6 um wide and 265.9 um tall (62,109 um2).
+does too. The cell is 253.0 um wide and 274.5 um tall (69,450 um2).
 
 .. image:: ota_core_layout.png
 
@@ -51,11 +51,11 @@ PMOS that is tied to the well's net.
      - TAIL
      - dummy, XM1 XM2 XM2 XM1 six times (units of 4 fingers), dummy
    * - main PMOS cascodes
-     - VDD
-     - dummy, XM5 XM6 XM6 XM5 three times (units of 4 fingers), dummy
+     - VNW, the cascodes' own filtered n-well
+     - dummy, XM5 XM6 XM6 XM5 six times (units of 4 fingers), dummy
    * - main PMOS sources
      - VDD
-     - dummy, XM7 and XM8 alternating (11 units of 6 fingers each), dummy
+     - dummy, XM7 and XM8 alternating (12 units of 6 fingers each), dummy
    * - main tail
      - VDD
      - dummy, nine units of XMT (12 fingers each), dummy

@@ -59,8 +59,8 @@ set devices {
 set capacitors {
   n.XC1      3.5   3.5   GN2     VSS
   n.XC2      3.5   3.5   GN1     VSS
-  p.XC1      30    30    GP2     VDD
-  p.XC2      30    30    GP1     VDD
+  p.XC1      4     4     GP2     VDD
+  p.XC2      4     4     GP1     VDD
 }
 
 set ports {VDD VSS INP INN OUTP OUTN VBN VBP VBS VCN VCP VRN VRP VCMFB VNW}

@@ -47,9 +47,14 @@ def load(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time does not increase")
-    return columns
+
+    # ngspice can write a breakpoint twice; the later row holds the step's result
+    kept = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] != time[index]]
+    if len(kept) < 2:
+        raise MeasureError(f"{path} holds no waveform")
+    return {name: [values[index] for index in kept] for name, values in columns.items()}
 
 
 def column(data, name):

@@ -331,3 +331,14 @@ def test_supply_prints_the_output_common_mode_of_the_quiet_cases(tmp_path, capsy
     expected = sum(marked) / len(marked) * 1e3
     assert f"common_mode_mv = {expected:.3f}" in printed
     assert "860.000 mV to 860.300 mV" in printed
+
+
+def test_load_keeps_the_later_row_of_a_repeated_time_and_refuses_a_step_back(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    data = load(str(path))
+    assert data["time"] == [0, 1e-9, 2e-9]
+    assert data["v(a)"] == [1, 3, 4]
+    path.write_text("time v(a)\n0 1\n2e-9 2\n1e-9 3\n3e-9 4\n")
+    with pytest.raises(MeasureError, match="does not increase"):
+        load(str(path))

@@ -55,12 +55,10 @@ N 400 -250 400 -200 {}
 N 400 -200 400 -150 {}
 N 400 -200 700 -200 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -260 2 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -260 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {1.9 pf to vdd: gp and the drain
-nodes follow a supply edge, so the
-main sources pass less charge,
-boost loop pm 79 deg} 520 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -260 2 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -260 2 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {34 ff to vdd,
+boost loop pm above 52 deg} 520 -170 0 0 0.2 0.2 {}
 N -620 -500 -620 -290 {}
 N -620 -230 -620 -200 {}
 N 620 -500 620 -290 {}

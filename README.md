@@ -97,8 +97,8 @@ are in `doc/design_notes.rst`, the review of the plan and of the first build in
 
 ota_core (ota_main with both boosters) is drawn by `layout/ota_core.tcl`, a Magic script
 with a common-centroid input pair, interdigitated sinks and sources with dummies, boosters
-mirrored about the main axis and guard rings around every row. It is 233.6 um by 265.9 um
-(62,109 um2). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
+mirrored about the main axis and guard rings around every row. It is 253.0 um by 274.5 um
+(69,450 um2). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
 row on the extracted layout at five corners, and a planted layout fault. Every stage bench
 of `signoff/maisa.toml` simulates the extracted core (capacitance only) with its fingers
 joined again by `make extracted`. The other blocks (bias, cmfb, the switches and the
@@ -184,6 +184,7 @@ These targets run outside CI, and their figures are recorded in `doc/design_note
 | target | what it runs |
 |---|---|
 | `make layout`, `make extracted` | draws ota_core into build/layout, extracts it with `signoff extract` and joins its fingers into build/extracted/ota_core_merged.spice (both are also steps of `make test`) |
+| `make pins` | prints the cell's size and the position of every port label and its metal3 trunk, read from the built GDS by layout/pins.py, for the datasheet's pin table |
 | `make layout-plot` | redraws doc/ota_core_layout.png from the built GDS |
 | `make schematic-plots` | exports the eight leaf schematics from xschem as SVG and converts them with ImageMagick into doc/schematics/*.png |
 | `make datasheet RUN=FOLDER` | redraws the datasheet's curves in doc/datasheet/ from a run folder of signoff/maisa.toml (build/signoff/maisa by default, `NOISE_RUN=FOLDER` for the noise curve) with doc/plots.py, and its block diagram with doc/block_diagram.py |

@@ -28,7 +28,7 @@ testbenches on the same netlists.
 - Cascode bias generator with start-up, fed by a 10 uA reference current
 - Drives the converter's array directly, with no reset of the array between samples
 - 10 MS/s with a 45 ns amplify phase, settling to 0.1 % of a full-scale sample
-- Core amplifier (ota_core) drawn and extracted, 233.6 um by 265.9 um
+- Core amplifier (ota_core) drawn and extracted, 253.0 um by 274.5 um
 
 ## Block diagram
 
@@ -182,34 +182,35 @@ once the converter's switch is open.
 ![ota_core layout](ota_core_layout.png)
 
 ota_core is drawn by `layout/ota_core.tcl` (`make layout`) and the plot is redrawn from
-the built GDS by `make layout-plot`. The cell is 233.6 um wide and 265.9 um tall
-(62,109 um2), as drawn at commit 5eb73f3. DRC is clean and LVS matches in the sign-off run
+the built GDS by `make layout-plot`. The cell is 253.0 um wide and 274.5 um tall
+(69,450 um2), as drawn at commit CI_COMMIT. DRC is clean and LVS matches in the sign-off run
 of `signoff/ota_core.toml` on the same clean clone. The bias generator, the CMFB and the
 switched-capacitor network are not drawn yet, so the area of the whole stage is not known.
 
 Every port of ota_core is labelled on metal3 at the lower end of a vertical metal3 trunk on
 the right side of the cell, and can be reached along the whole trunk. The trunks are placed
 in mirror order (side 1 nets, shared nets, side 2 nets reversed), so that the two nets of a
-pair have like neighbours. The positions below were read from the port labels of
-`build/layout/ota_core.gds` as `make layout` draws it at commit 36d0a5e, whose layout script
-commit 5eb73f3 leaves unchanged, from the lower
-left corner of the cell.
+pair have like neighbours. The table below is printed by `make pins` (layout/pins.py) from
+`build/layout/ota_core.gds` as `make layout` draws it at commit CI_COMMIT, in um from the
+lower left corner of the cell.
 
 | port | x (um) | label y (um) | trunk, y from (um) | trunk, y to (um) |
 |---|---|---|---|---|
-| INP | 207.8 | 116.4 | 116.0 | 116.8 |
-| OUTN | 208.6 | 111.6 | 111.4 | 155.9 |
-| VBN | 217.4 | 13.1 | 12.9 | 237.7 |
-| VBP | 218.2 | 50.8 | 50.6 | 197.5 |
-| VCMFB | 219.0 | 84.3 | 83.9 | 84.7 |
-| VCN | 219.8 | 13.9 | 13.7 | 238.5 |
-| VCP | 220.6 | 51.6 | 51.4 | 198.3 |
-| VDD | 221.4 | 25.4 | 25.2 | 259.6 |
-| VRN | 222.2 | 14.7 | 14.3 | 15.1 |
-| VRP | 223.0 | 218.5 | 218.1 | 218.9 |
-| VSS | 223.8 | 0.2 | 0.0 | 249.2 |
-| OUTP | 232.6 | 114.8 | 114.6 | 159.1 |
-| INN | 233.4 | 118.0 | 117.6 | 118.4 |
+| INP | 225.6 | 116.4 | 116.0 | 116.8 |
+| OUTN | 226.4 | 111.6 | 111.4 | 156.7 |
+| VBN | 235.2 | 13.1 | 12.9 | 245.3 |
+| VBP | 236.0 | 50.8 | 50.6 | 202.3 |
+| VBS | 236.8 | 162.1 | 161.9 | 203.1 |
+| VCMFB | 237.6 | 84.3 | 83.9 | 84.7 |
+| VCN | 238.4 | 13.9 | 13.7 | 246.1 |
+| VCP | 239.2 | 51.6 | 51.4 | 203.9 |
+| VDD | 240.0 | 25.4 | 25.2 | 268.2 |
+| VNW | 240.8 | 158.1 | 157.7 | 158.5 |
+| VRN | 241.6 | 14.7 | 14.3 | 15.1 |
+| VRP | 242.4 | 226.1 | 225.7 | 226.5 |
+| VSS | 243.2 | 0.2 | 0.0 | 257.8 |
+| OUTP | 252.0 | 114.8 | 114.6 | 159.9 |
+| INN | 252.8 | 118.0 | 117.6 | 118.4 |
 
 ## Curves
 
