@@ -24,8 +24,9 @@ xcentre outp0 outn0 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=0
 xhigh outp1 outn1 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=0.8
 xlow outp2 outn2 vdd vbn vbp vbs vcn vcp vrn vrp acin gain_fixture level=-0.8
 
-* the PMOS drain nodes start near their level, VDD less V_DSsat and the sources' margin: from elsewhere
-* the operating point can fail at ff_cold and tt
+* the PMOS drain nodes start near their level, VDD less V_DSsat and the sources' margin, and gmin is
+* a tenth of ngspice's: without them the operating point can fail at ff_cold, tt or ss_cold
+.option gmin=1e-13
 .nodeset v(xcentre.xcore.fp1)={vdd - 0.17} v(xcentre.xcore.fp2)={vdd - 0.17} v(xhigh.xcore.fp1)={vdd - 0.17}
 + v(xhigh.xcore.fp2)={vdd - 0.17} v(xlow.xcore.fp1)={vdd - 0.17} v(xlow.xcore.fp2)={vdd - 0.17}
 

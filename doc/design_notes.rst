@@ -1608,6 +1608,19 @@ twelve samples instead of eight, because the outputs still start far from their 
 the cold corners. ngspice can also write a breakpoint twice, which the waveform reader now
 takes as one point with the later values, and a time that goes back still fails.
 
+Model goals at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~
+
+On the kept design the model bench's goals at 30 ns and over the tail read 75.7 % and
+75.2 % at ff_cold against their 50 % (``signoff sim signoff/maisa.toml model``, extracted
+core), and 25 % to 32 % and 33 % to 41 % at tt and ss_cold. The second build gave 40.6 %
+and 46.4 % at ff_cold. The transistors' error at 30 ns is about 0.02 mV there, and the
+model's doublet term, a single exponential fitted to the frozen network's tail, no longer
+follows a tail that the boosters of the new upper stack shape at the fast, cold corner.
+The goals stay as written and the two misses are listed in signoff/pending. A doublet
+term with the booster's own time constant from the boost bench is the model change that
+would address it, and it was not made here.
+
 Power
 ~~~~~
 
