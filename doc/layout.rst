@@ -5,7 +5,7 @@ ota_core (ota_main with boost_n and boost_p) is the one drawn block of the stage
 drawn by ``layout/ota_core.tcl``, a Magic script that places every device from the
 kit's generators (``magic::gencell sky130::...``), wires them with explicit metal and
 vias, and writes ``build/layout/ota_core.gds``. ``make layout`` runs it, and ``make``
-does too. The cell is 253.0 um wide and 274.5 um tall (69,450 um2).
+does too. The cell is 253.0 um wide and 274.5 um tall (69,437 um2 in the sign-off figure).
 
 .. image:: ota_core_layout.png
 

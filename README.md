@@ -39,58 +39,59 @@ reset it.
 
 ## Results
 
-Figures of the whole run that `.ci/run` made on a clean clone of commit 99ba389 on
-2026-12-25 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
-signoff/ota_core.toml`, which ended SIGNOFF PASS); every figure of spec/values.csv equals
-that of the earlier clean-clone run of 5eb73f3, from which the datasheet's curves are
-drawn, and the commits after 99ba389 change documents only. In every row ota_core is
-simulated as extracted from its layout (capacitance only), and bias, cmfb, the switches
-and the network as schematics with estimated wire loads. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.7 V, -40 C, high passives), ss_hot (ss, 1.7 V, 125 C, high passives),
-ff_cold (ff, 1.9 V, -40 C, low passives), ff_hot (ff, 1.7 V, 125 C, low passives).
+Figures of the whole run that `.ci/run` made on a clean clone of commit 14c77ee on
+2026-12-26 (`signoff run signoff/maisa.toml`, which ended SIGNOFF OPEN, and `signoff run
+signoff/ota_core.toml`, which ended SIGNOFF PASS); the commits after 14c77ee change
+documents only. In every row ota_core is simulated as extracted from its layout
+(capacitance only), and bias, cmfb, the switches, the well filters and the network as
+schematics with estimated wire loads; the netlist column of spec/values.csv still reads
+schematic for every row. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high
+passives), ss_hot (ss, 1.7 V, 125 C, high passives), ff_cold (ff, 1.9 V, -40 C, low
+passives), ff_hot (ff, 1.7 V, 125 C, low passives).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| gain (dB, lowest of the centre and both swing ends) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met |
-| gain_typical, stretch (dB) | >= 95 | 106.2 | | | | | met |
-| settle (%) | <= 0.1 | 0.0008 | 0.0012 | 0.0030 | 0.0010 | 0.0005 | met |
-| function_typical (% of the full-scale sample) | <= 0.1 | 0.057 | | | | | met |
-| function (% of the full-scale sample) | <= 0.1 | 0.057 | 0.110 | 0.199 | 0.081 | 0.327 | missed at ss_cold, ss_hot and ff_hot |
-| phase_margin, main differential loop (deg) | >= 60 | 88.2 | 97.1 | 90.9 | 87.0 | 86.3 | met |
-| phase_margin_cm, main common-mode loop (deg) | >= 45 | 93.3 | 98.7 | 94.8 | 92.7 | 92.6 | met |
-| phase_margin_boost_n (deg) | >= 45 | 70.8 | 70.5 | 70.6 | 70.7 | 72.4 | met |
-| phase_margin_boost_p (deg) | >= 45 | 66.6 | 65.5 | 67.7 | 65.7 | 67.9 | met |
-| phase_margin_boost_n_cm (deg) | >= 45 | 78.9 | 78.3 | 80.3 | 78.1 | 79.7 | met |
-| phase_margin_boost_p_cm (deg) | >= 45 | 93.1 | 95.4 | 92.2 | 93.7 | 91.8 | met |
-| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 0.419 | 0.691 | 0.782 | 0.508 | 0.826 | missed at ss_cold, ss_hot and ff_hot |
-| offset, sigma of 30 samples (mV) | <= 3 | 2.57 | | | | | met |
-| noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 310, 379 | | | | | missed |
-| power (mW) | <= 3.2 | 2.28 | | | | | met |
-| startup (us) | <= 3 | 1.50 | 1.80 | 1.60 | 1.40 | 1.30 | met |
-| model agreement (% of full scale) | <= 0.03 | 0.0032 | 0.0017 | 0.0006 | 0.0074 | 0.0016 | met |
-| sfdr, stretch, on the model (dB) | >= 66 | 133.4 | 125.1 | 114.6 | 141.4 | 106.8 | met |
-| goal: model step at 10 ns (% of the transistors' error) | <= 50 | 3.3 | 24.0 | 4.5 | 5.6 | 10.3 | met |
-| goal: model step at 20 ns (%) | <= 50 | 12.9 | 22.5 | 10.8 | 5.9 | 7.6 | met |
-| goal: model step at 30 ns (%) | <= 50 | 13.7 | 21.2 | 13.8 | 40.6 | 11.3 | met |
-| goal: model tail, 32 to 44 ns (% rms) | <= 50 | 16.3 | 33.0 | 11.1 | 46.4 | 17.2 | met |
-| goal: model supply edge (% of the largest shift) | <= 50 | 24.1 | 7.2 | 4.5 | 26.2 | 5.6 | met |
-| ota_core alone: gain on the extracted layout (dB) | >= 80 | 106.2 | 108.2 | 98.6 | 109.7 | 92.8 | met, with DRC clean and LVS matched |
+| gain (dB, lowest of the centre and both swing ends) | >= 80 | 105.6 | 109.3 | 99.3 | 109.2 | 93.0 | met |
+| gain_typical, stretch (dB) | >= 95 | 105.6 | | | | | met |
+| settle (%) | <= 0.1 | 0.0005 | 0.0016 | 0.0055 | 0.0032 | 0.0020 | met |
+| function_typical (% of the full-scale sample) | <= 0.1 | 0.470 | | | | | missed |
+| function (% of the full-scale sample) | <= 0.1 | 0.470 | 0.388 | 0.220 | 0.667 | 0.077 | missed at tt, ss_cold, ss_hot and ff_cold |
+| phase_margin, main differential loop (deg) | >= 60 | 87.1 | 93.8 | 89.1 | 86.2 | 85.6 | met |
+| phase_margin_cm, main common-mode loop (deg) | >= 45 | 93.2 | 96.8 | 94.3 | 92.7 | 93.0 | met |
+| phase_margin_boost_n (deg) | >= 45 | 70.8 | 70.3 | 70.7 | 70.6 | 72.7 | met |
+| phase_margin_boost_p (deg) | >= 45 | 57.7 | 55.4 | 60.2 | 55.8 | 62.1 | met |
+| phase_margin_boost_n_cm (deg) | >= 45 | 80.2 | 79.9 | 81.7 | 79.3 | 80.7 | met |
+| phase_margin_boost_p_cm (deg) | >= 45 | 100.1 | 99.3 | 98.7 | 101.4 | 100.9 | met |
+| supply, worst of 8 mismatch samples (mV) | <= 0.6 | 3.354 | 2.549 | 3.227 | 2.302 | 1.811 | missed at every corner, worst in sample 3 |
+| offset, sigma of 30 samples (mV) | <= 3 | 2.51 | | | | | met |
+| noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 302, 370 | | | | | missed |
+| power (mW) | <= 3.2 | 2.47 | | | | | met |
+| startup (us) | <= 3 | 0.90 | 1.10 | 1.00 | 0.90 | 0.80 | met |
+| model agreement (% of full scale) | <= 0.03 | 0.0092 | 0.0057 | 0.0010 | 0.0194 | 0.0006 | met |
+| sfdr, stretch, on the model (dB) | >= 66 | 117.6 | 115.0 | 107.1 | 129.0 | 108.2 | met |
+| goal: model step at 10 ns (% of the transistors' error) | <= 50 | 2.6 | 2.7 | 5.4 | 7.1 | 8.8 | met |
+| goal: model step at 20 ns (%) | <= 50 | 21.8 | 11.2 | 23.7 | 18.2 | 1.5 | met |
+| goal: model step at 30 ns (%) | <= 50 | 25.1 | 26.0 | 15.1 | 75.7 | 18.5 | missed at ff_cold |
+| goal: model tail, 32 to 44 ns (% rms) | <= 50 | 39.4 | 32.9 | 8.2 | 75.2 | 26.2 | missed at ff_cold |
+| goal: model supply edge (% of the largest shift) | <= 50 | 3.2 | 4.9 | 8.8 | 1.7 | 27.8 | met |
+| ota_core alone: gain on the extracted layout (dB) | >= 80 | 105.6 | 109.3 | 99.3 | 109.2 | 93.0 | met, with DRC clean and LVS matched |
 
 The planted faults are caught: bias_replica_width_slip and bias_cascode_outputs_swapped by
-the gain row, loop_switch_length_slip by the settle row (on a patched copy, the model
-bench at tt also moves the model's time constant from 2.5 ns to 13 ns; design notes), layout_pair_crossed by LVS. The operating-point listing judged 1754 device operating
-points within limits, 10 off and 6 listed misses (the PMOS cascode on the 1.25 V output at the hot
-corners), and the switch sweep 8 of 8 within budget.
+the gain row, loop_switch_length_slip by the settle row, layout_pair_crossed by LVS. The
+operating-point listing judged 1880 device operating points within limits and 10 off, with
+no miss, and the switch sweep 8 of 8 within budget at the gate and well levels of a clocked
+transient.
 
-That `.ci/run` took 7.3 minutes of wall time on 8 cores, clone to verdict. The stage's
-rows took 352 s and its planted faults 29 s. The model bench took 62 s to 72 s at one
-corner in `signoff sim signoff/maisa.toml model` runs.
+That `.ci/run` took 14.1 minutes (845 s) of wall time on 8 cores, clone to verdict. The
+stage's rows took 692 s and its planted faults 64 s.
 
 Each miss, with its figure, its cause and the design-notes entries that record the attempts
-against it, stands in `signoff/pending`. Every part of the specification is built; the
-function, supply and noise rows stay unmet with the attempts recorded against them. The
+against it, stands in `signoff/pending`. Every part of the specification is built. The
+switch drivers and wells no longer reach the held sample, and what remains of the
+function and supply rows is the OTA's own supply path (design notes, Supply paths cut at
+their source); the noise row and two model goals at ff_cold stay open too. The
 datasheet is `doc/datasheet.md`. The reasons behind the figures
-are in `doc/design_notes.rst`, the review of the plan and of the first build in
+are in `doc/design_notes.rst`, the review of the plan and of the builds in
 `doc/design_review.rst`, and the layout in `doc/layout.rst`.
 
 ## Drawn core
@@ -98,7 +99,7 @@ are in `doc/design_notes.rst`, the review of the plan and of the first build in
 ota_core (ota_main with both boosters) is drawn by `layout/ota_core.tcl`, a Magic script
 with a common-centroid input pair, interdigitated sinks and sources with dummies, boosters
 mirrored about the main axis and guard rings around every row. It is 253.0 um by 274.5 um
-(69,450 um2). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
+(69,437 um2 in signoff's figure). `signoff run signoff/ota_core.toml` signs it off alone: DRC, LVS, the gain
 row on the extracted layout at five corners, and a planted layout fault. Every stage bench
 of `signoff/maisa.toml` simulates the extracted core (capacitance only) with its fingers
 joined again by `make extracted`. The other blocks (bias, cmfb, the switches and the

@@ -8,13 +8,12 @@ PMOS-input folded cascode whose NMOS and PMOS cascodes are each regulated by a f
 differential booster (gain boosting). It keeps the output swing of a folded cascode at a
 low supply, and its DC gain is above 80 dB at every corner of the sign-off run named below.
 
-Every figure in this document comes from the clean-clone run of commit 5eb73f3 (`signoff
-run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-25, verdict SIGNOFF OPEN),
-called the sign-off run below. The later clean-clone run of commit 99ba389, whose changes
-to the code after 5eb73f3 are refactors of the testbench scripts and their tests, gave the
-same figure in every row. In both runs ota_core is simulated as extracted from its layout
-(capacitance only, fingers joined by `make extracted`), and the bias generator, the CMFB,
-the switches and the switched-capacitor network as schematics with estimated wire loads.
+Every figure in this document comes from the clean-clone run of commit 14c77ee (`signoff
+run signoff/maisa.toml`, as `.ci/run` makes it on 2026-12-26, verdict SIGNOFF OPEN),
+called the sign-off run below. In that run ota_core is simulated as extracted from its
+layout (capacitance only, fingers joined by `make extracted`), and the bias generator, the
+CMFB, the switches, the well filters and the switched-capacitor network as schematics with
+estimated wire loads.
 Figures of the behavioural model are marked as such, and its parameters come from block
 testbenches on the same netlists.
 
@@ -97,31 +96,31 @@ because the blocks other than ota_core have no layout.
 
 | row | condition | limit | tt | worst | unit | status |
 |---|---|---|---|---|---|---|
-| gain | OTA open-loop DC differential gain, lowest of the centre and both swing ends | >= 80 | 106.2 | 92.8 (ff_hot) | dB | met |
-| gain_typical | the same, stretch row at tt | >= 95 | 106.2 | | dB | met |
-| settle | full-scale step, held sample at the end of the amplify phase against its final value | <= 0.1 | 0.0008 | 0.0030 (ss_hot) | % | met |
-| function_typical | held sample against twice the input while the CPU switches, offset removed, at tt | <= 0.1 | 0.057 | | % of the full-scale sample | met |
-| function | the same at every corner | <= 0.1 | 0.057 | 0.327 (ff_hot) | % of the full-scale sample | missed at ss_cold, ss_hot and ff_hot |
-| phase_margin | main differential loop at the amplify-phase feedback factor | >= 60 | 88.2 | 86.3 (ff_hot) | deg | met |
-| phase_margin_cm | main common-mode loop through the CMFB | >= 45 | 93.3 | 92.6 (ff_hot) | deg | met |
-| phase_margin_boost_n | NMOS-cascode booster loop | >= 45 | 70.8 | 70.5 (ss_cold) | deg | met |
-| phase_margin_boost_p | PMOS-cascode booster loop | >= 45 | 66.6 | 65.5 (ss_cold) | deg | met |
-| phase_margin_boost_n_cm | common-mode loop of boost_n | >= 45 | 78.9 | 78.1 (ff_cold) | deg | met |
-| phase_margin_boost_p_cm | common-mode loop of boost_p | >= 45 | 93.1 | 91.8 (ff_hot) | deg | met |
-| supply | held sample moved by a 100 mV, 1 MHz square wave on VDD with 1 ns edges, worst of 8 mismatch samples | <= 0.6 | 0.419 | 0.826 (ff_hot, sample 5) | mV | missed at ss_cold (0.691), ss_hot (0.782) and ff_hot |
-| offset | input-referred offset before trim, sigma of 30 mismatch samples, tt only | <= 3 | 2.57 | | mV | met |
-| noise | differential output noise with kT/C, an estimate from .noise, tt at 27 C and 125 C | <= 300 | 310.5 (27 C) | 379.0 (125 C) | uVrms | missed |
-| power | supply power of the running stage, tt only | <= 3.2 | 2.28 | | mW | met |
-| startup | from the end of a 1 us supply ramp to the first of the full-scale samples that stay within 0.1 % | <= 3 | 1.50 | 1.80 (ss_cold) | us | met |
-| model | settled error of a full-scale step, model against transistors | <= 0.03 | 0.0032 | 0.0074 (ff_cold) | % of full scale | met |
-| sfdr | near-full-scale sine on the model, stretch row | >= 66 | 133.4 | 106.8 (ff_hot) | dB | met, model |
+| gain | OTA open-loop DC differential gain, lowest of the centre and both swing ends | >= 80 | 105.6 | 93.0 (ff_hot) | dB | met |
+| gain_typical | the same, stretch row at tt | >= 95 | 105.6 | | dB | met |
+| settle | full-scale step, held sample at the end of the amplify phase against its final value | <= 0.1 | 0.0005 | 0.0055 (ss_hot) | % | met |
+| function_typical | held sample against twice the input while the CPU switches, offset removed, at tt | <= 0.1 | 0.470 | | % of the full-scale sample | missed |
+| function | the same at every corner | <= 0.1 | 0.470 | 0.667 (ff_cold) | % of the full-scale sample | missed at tt, ss_cold (0.388), ss_hot (0.220) and ff_cold |
+| phase_margin | main differential loop at the amplify-phase feedback factor | >= 60 | 87.1 | 85.6 (ff_hot) | deg | met |
+| phase_margin_cm | main common-mode loop through the CMFB | >= 45 | 93.2 | 92.7 (ff_cold) | deg | met |
+| phase_margin_boost_n | NMOS-cascode booster loop | >= 45 | 70.8 | 70.3 (ss_cold) | deg | met |
+| phase_margin_boost_p | PMOS-cascode booster loop | >= 45 | 57.7 | 55.4 (ss_cold) | deg | met |
+| phase_margin_boost_n_cm | common-mode loop of boost_n | >= 45 | 80.2 | 79.3 (ff_cold) | deg | met |
+| phase_margin_boost_p_cm | common-mode loop of boost_p | >= 45 | 100.1 | 98.7 (ss_hot) | deg | met |
+| supply | held sample moved by a 100 mV, 1 MHz square wave on VDD with 1 ns edges, worst of 8 mismatch samples | <= 0.6 | 3.354 (sample 3) | 3.354 (tt, sample 3) | mV | missed at every corner |
+| offset | input-referred offset before trim, sigma of 30 mismatch samples, tt only | <= 3 | 2.51 | | mV | met |
+| noise | differential output noise with kT/C, an estimate from .noise, tt at 27 C and 125 C | <= 300 | 302.2 (27 C) | 369.7 (125 C) | uVrms | missed |
+| power | supply power of the running stage, tt only | <= 3.2 | 2.47 | | mW | met |
+| startup | from the end of a 1 us supply ramp to the first of the full-scale samples that stay within 0.1 % | <= 3 | 0.90 | 1.10 (ss_cold) | us | met |
+| model | settled error of a full-scale step, model against transistors | <= 0.03 | 0.0092 | 0.0194 (ff_cold) | % of full scale | met |
+| sfdr | near-full-scale sine on the model, stretch row | >= 66 | 117.6 | 107.1 (ss_hot) | dB | met, model |
 
 The misses and their causes are listed in `signoff/pending` and traced in
-`doc/design_notes.rst`. At the hot corners the PMOS cascode on the output at 1.25 V sits at
-the edge of saturation while the supply square wave is at its low level, and at every
-corner a supply edge reaches the outputs through the capacitance from the PMOS drain nodes
-to VDD inside the PMOS devices. On a quiet supply the held-sample error stays within
-0.15 mV at every corner (Curves).
+`doc/design_notes.rst`. The switches' clock drivers and n-wells no longer reach the held
+sample. A supply edge still reaches it through the OTA: the tail and the PMOS sources,
+which sit on VDD, push a common-mode charge onto the outputs, and the two outputs take it
+unequally at full scale. One mismatch sample of the run (sample 3) moves about three times
+as far as the others at every corner.
 
 The offset is removed by the converter's offset calibration. Because ngspice has no
 periodic noise analysis, the noise row is an estimate. It adds the output noise of the
@@ -183,7 +182,7 @@ once the converter's switch is open.
 
 ota_core is drawn by `layout/ota_core.tcl` (`make layout`) and the plot is redrawn from
 the built GDS by `make layout-plot`. The cell is 253.0 um wide and 274.5 um tall
-(69,450 um2), as drawn at commit CI_COMMIT. DRC is clean and LVS matches in the sign-off run
+(69,437 um2 in signoff's figure), as drawn at commit 14c77ee. DRC is clean and LVS matches in the sign-off run
 of `signoff/ota_core.toml` on the same clean clone. The bias generator, the CMFB and the
 switched-capacitor network are not drawn yet, so the area of the whole stage is not known.
 
@@ -191,7 +190,7 @@ Every port of ota_core is labelled on metal3 at the lower end of a vertical meta
 the right side of the cell, and can be reached along the whole trunk. The trunks are placed
 in mirror order (side 1 nets, shared nets, side 2 nets reversed), so that the two nets of a
 pair have like neighbours. The table below is printed by `make pins` (layout/pins.py) from
-`build/layout/ota_core.gds` as `make layout` draws it at commit CI_COMMIT, in um from the
+`build/layout/ota_core.gds` as `make layout` draws it at commit 14c77ee, in um from the
 lower left corner of the cell.
 
 | port | x (um) | label y (um) | trunk, y from (um) | trunk, y to (um) |
@@ -292,15 +291,15 @@ Parameters of the sign-off run (block testbenches, extracted core with schematic
 
 | corner | tau (ns) | SR (V/ns) | A at +-0.4 V / +-0.8 V (dB) | beta | c_o (Cf) | k | tau_d (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.52 | 0.126 | 84.0 / 84.0 | 0.416 | 0.422 | 6.8e-4 | 9.5 |
-| ss_cold | 2.76 | 0.121 | 84.9 / 84.8 | 0.430 | 0.416 | 3.2e-4 | 11.5 |
-| ss_hot | 3.36 | 0.114 | 84.6 / 84.4 | 0.419 | 0.455 | 2.3e-3 | 8.5 |
-| ff_cold | 1.99 | 0.139 | 83.3 / 83.3 | 0.409 | 0.393 | 5.3e-4 | 9.1 |
-| ff_hot | 2.81 | 0.133 | 82.6 / 81.8 | 0.397 | 0.451 | 1.0e-2 | 5.6 |
+| tt | 2.90 | 0.116 | 84.2 / 83.9 | 0.418 | 0.611 | 1.1e-03 | 8.9 |
+| ss_cold | 3.00 | 0.120 | 85.2 / 84.8 | 0.432 | 0.607 | 1.4e-03 | 9.1 |
+| ss_hot | 3.72 | 0.101 | 84.7 / 84.4 | 0.420 | 0.640 | 3.0e-03 | 8.7 |
+| ff_cold | 2.27 | 0.132 | 83.4 / 83.3 | 0.413 | 0.568 | 2.6e-04 | 9.3 |
+| ff_hot | 3.15 | 0.116 | 82.4 / 81.9 | 0.398 | 0.622 | 9.2e-03 | 6.3 |
 
 The DC gain that the amplify phase sees is near 84 dB, below the 1 Hz figure of the gain
-row, because the main loop gain of the loop testbench (sign-off run, tt) has a shelf of
-76 dB between 300 Hz and 3 kHz. At ff_hot the slow term sits at its lower limit of twice tau and stands for a
+row, because the main loop gain of the loop testbench has a shelf between 300 Hz and 3 kHz
+(76 dB at tt in the run of 5eb73f3; the shelf was not read again in this run). At ff_hot the slow term sits at its lower limit of twice tau and stands for a
 second linear time constant more than for a booster doublet.
 
 Model against transistors in the sign-off run (the goals, each bounded at 50 %, are the
@@ -308,16 +307,19 @@ worst of the two signs; the transistors are the extracted core with schematic bl
 
 | corner | model row (% of full scale) | step at 10 ns | step at 20 ns | step at 30 ns | tail, 32 to 44 ns | supply edge | SFDR, model (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.0032 | 3.3 % | 12.9 % | 13.7 % | 16.3 % | 24.1 % | 133.4 |
-| ss_cold | 0.0017 | 24.0 % | 22.5 % | 21.2 % | 33.0 % | 7.2 % | 125.1 |
-| ss_hot | 0.0006 | 4.5 % | 10.8 % | 13.8 % | 11.1 % | 4.5 % | 114.6 |
-| ff_cold | 0.0074 | 5.6 % | 5.9 % | 40.6 % | 46.4 % | 26.2 % | 141.4 |
-| ff_hot | 0.0016 | 10.3 % | 7.6 % | 11.3 % | 17.2 % | 5.6 % | 106.8 |
+| tt | 0.0092 | 2.6 % | 21.8 % | 25.1 % | 39.4 % | 3.2 % | 117.6 |
+| ss_cold | 0.0057 | 2.7 % | 11.2 % | 26.0 % | 32.9 % | 4.9 % | 115.0 |
+| ss_hot | 0.0010 | 5.4 % | 23.7 % | 15.1 % | 8.2 % | 8.8 % | 107.1 |
+| ff_cold | 0.0194 | 7.1 % | 18.2 % | 75.7 % | 75.2 % | 1.7 % | 129.0 |
+| ff_hot | 0.0006 | 8.8 % | 1.5 % | 18.5 % | 26.2 % | 27.8 % | 108.2 |
+
+The goals at 30 ns and over the tail miss at ff_cold, where the transistors' error at
+30 ns is about 0.02 mV (design notes, Model goals at ff_cold).
 
 The model is linear apart from the gain's small change with level and the slewing, which
 has ended long before the sample, so its SFDR is far above the stretch row. It leaves out
 the offset and the mismatch of the stage, and the even part of the transistors' error
-that the drawn core's asymmetry leaves (8.8 uV at 30 ns at tt).
+that the drawn core's asymmetry leaves (design notes).
 
 `make model RUN=FOLDER` prints the terms of the full-scale steps and the SFDR at every
 corner of a run, and `python3 model/maisa_model.py PARAMETERS.json --previous V --inputs V
