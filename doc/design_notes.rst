@@ -621,8 +621,8 @@ the SN follower re-trimmed as SP was) is the remaining lever inside ota_core. A 
 estimate from the sinks' share gives about 236 uV at 27 C for the amplify phase, which
 still leaves about 330 uV in all at 125 C unless the load grows as in the second change.
 
-Figures of the present design
------------------------------
+Figures of the first schematic build
+------------------------------------
 
 Each figure below comes from ``signoff sim signoff/maisa.toml BENCH --corner CORNER`` on
 the schematic with estimated wire loads, on the design as this entry leaves it. The
@@ -1607,6 +1607,18 @@ All three also start the PMOS drain nodes at VDD - 0.17 V. The stage benches war
 twelve samples instead of eight, because the outputs still start far from their level at
 the cold corners. ngspice can also write a breakpoint twice, which the waveform reader now
 takes as one point with the later values, and a time that goes back still fails.
+
+Supply row over the mismatch run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run of 14c77ee the supply row's worst mismatch sample gave 3.354 mV at
+tt, 2.549 mV at ss_cold, 3.227 mV at ss_hot, 2.302 mV at ff_cold and 1.811 mV at ff_hot,
+and it was sample 3 at every corner; the other samples lay between 0.14 mV and 1.67 mV, and
+the output common mode of the eight samples between 845.7 mV and 854.2 mV at tt (3 sigma
+of about 12 mV, inside the upper stack's budget). The second build's worst sample was
+0.826 mV. The device whose mismatch turns the OTA's common-mode charge into this much
+differential shift was not pinned in this work; an offset-split style run of the supply
+bench, one group's mismatch at a time, is the next step.
 
 Model goals at ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~

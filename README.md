@@ -107,7 +107,7 @@ network) stay schematics with estimated wire loads.
 
 ## Leaf schematics
 
-The seven leaf cells are drawn and wired in xschem: VDD at the top and VSS at the bottom,
+The eight leaf cells are drawn and wired in xschem: VDD at the top and VSS at the bottom,
 the two differential halves mirrored about a vertical axis, ports at the edges and a
 sizing note beside each device. Net labels join the bias lines, the ports that are not
 drawn to the edge and the estimated wire loads. The figures in doc/schematics are
@@ -201,7 +201,7 @@ These targets run outside CI, and their figures are recorded in `doc/design_note
 
 | folder | contents |
 |---|---|
-| xschem/ | the seven leaf schematics, drawn and wired in xschem, the xschemrc that points at the kit, and plot.py, which exports them for doc/schematics |
+| xschem/ | the eight leaf schematics, drawn and wired in xschem, the xschemrc that points at the kit, and plot.py, which exports them for doc/schematics |
 | spice/ | ota_core, sc_network (the flip-around capacitors and their switches) and maisa, written by hand |
 | benches/ | one ngspice deck a bench, with the shared stage fixture (stage_load.inc), the amplify-phase fixture that opens the stage at the core's outputs (amplify_network.inc), the sources, clocks and converter load they share (sources.inc, clocks.inc, converter.inc), the frozen amplify network of the model bench (amplify_step.inc), and the input, supply and clock sources of the function, supply, settle and model decks (*_drive.inc, written by `make drives`) |
 | maisa/ | Python measurement code of the benches, the boost bench that breaks the booster loops in the flattened core, the model bench (modelbench.py), the generator of the *_drive.inc sources (drive.py), the finger join of the extracted core (merge_fingers.py), the design runs (offset_split.py, crossing.py, supply_nodes.py, supply_split.py) and the two project checks |
