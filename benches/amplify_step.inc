@@ -53,8 +53,8 @@ cwotn otn 0 30f
 .nodeset v(xcore.fp1)={vdd - 0.17} v(xcore.fp2)={vdd - 0.17}
 
 * the phases are frozen, so the switch cells' gate reservoirs would float; 1 Mohm to VDD
-* holds each at the level that the refill leaves, and its 4 us time constant with the
-* reservoir keeps it out of the loop and noise bands
+* holds each at the level that the refill leaves; it is noiseless, and the reservoir sits at
+* AC ground through it below 40 kHz and through its own capacitance above
 rkeepn1a xs1a.reservoir_n vdd 1meg noisy=0
 rkeepp1a xs1a.reservoir_p vdd 1meg noisy=0
 rkeepn2a xs2a.reservoir_n vdd 1meg noisy=0

@@ -1602,7 +1602,9 @@ corners and broke others, and a node shunt moved the levels that the 1 Gohm path
 frozen benches set. The benches now hold each reservoir to VDD: 1e12 ohm in the stage
 benches (benches/stage_load.inc), where the phases run and the reservoirs refill, and
 1 Mohm in the frozen benches (amplify_network.inc, amplify_step.inc), where the phases
-stand still and a 4 us time constant keeps the keeper out of the loop and noise bands.
+stand still. The keepers are noiseless (noisy=0), and a reservoir sits at AC ground through
+its keeper below about 40 kHz and through its own capacitance above, so neither the loop
+gain nor the noise sees them.
 All three also start the PMOS drain nodes at VDD - 0.17 V. The stage benches warm up for
 twelve samples instead of eight, because the outputs still start far from their level at
 the cold corners. ngspice can also write a breakpoint twice, which the waveform reader now
