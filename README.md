@@ -66,15 +66,19 @@ passives), ff_hot (ff, 1.7 V, 125 C, low passives).
 | offset, sigma of 30 samples (mV) | <= 3 | 2.51 | | | | | met |
 | noise at 27 C and 125 C, estimate from .noise and kT/C (uVrms) | <= 300 | 302, 370 | | | | | missed |
 | power (mW) | <= 3.2 | 2.47 | | | | | met |
-| startup (us) | <= 3 | 0.90 | 1.10 | 1.00 | 0.90 | 0.80 | met |
+| startup (us), see the note below | <= 3 | 0.90 | 1.10 | 1.00 | 0.90 | 0.80 | met |
 | model agreement (% of full scale) | <= 0.03 | 0.0092 | 0.0057 | 0.0010 | 0.0194 | 0.0006 | met |
-| sfdr, stretch, on the model (dB) | >= 66 | 117.6 | 115.0 | 107.1 | 129.0 | 108.2 | met |
+| sfdr, stretch, on the model (dB) | >= 66 | 117.6 | 115.0 | 107.1 | 129.0 | 108.2 | met on the model; fails 66 dB on transistors at ss_cold near Nyquist |
 | goal: model step at 10 ns (% of the transistors' error) | <= 50 | 2.6 | 2.7 | 5.4 | 7.1 | 8.8 | met |
 | goal: model step at 20 ns (%) | <= 50 | 21.8 | 11.2 | 23.7 | 18.2 | 1.5 | met |
 | goal: model step at 30 ns (%) | <= 50 | 25.1 | 26.0 | 15.1 | 75.7 | 18.5 | missed at ff_cold |
 | goal: model tail, 32 to 44 ns (% rms) | <= 50 | 39.4 | 32.9 | 8.2 | 75.2 | 26.2 | missed at ff_cold |
 | goal: model supply edge (% of the largest shift) | <= 50 | 3.2 | 4.9 | 8.8 | 1.7 | 27.8 | met |
 | ota_core alone: gain on the extracted layout (dB) | >= 80 | 105.6 | 109.3 | 99.3 | 109.2 | 93.0 | met, with DRC clean and LVS matched |
+
+The startup row starts from the DC operating point at 0 V supply, with IREF, VCMI, VCMO
+and the inputs at full value; from discharged nodes, or with IREF and the references
+rising with the supply, start-up takes longer.
 
 The planted faults are caught: bias_replica_width_slip and bias_cascode_outputs_swapped by
 the gain row, loop_switch_length_slip by the settle row, layout_pair_crossed by LVS. The

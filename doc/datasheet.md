@@ -111,9 +111,9 @@ because the blocks other than ota_core have no layout.
 | offset | input-referred offset before trim, sigma of 30 mismatch samples, tt only | <= 3 | 2.51 | | mV | met |
 | noise | differential output noise with kT/C, an estimate from .noise, tt at 27 C and 125 C | <= 300 | 302.2 (27 C) | 369.7 (125 C) | uVrms | missed |
 | power | supply power of the running stage, tt only | <= 3.2 | 2.47 | | mW | met |
-| startup | from the end of a 1 us supply ramp to the first of the full-scale samples that stay within 0.1 % | <= 3 | 0.90 | 1.10 (ss_cold) | us | met |
+| startup | from the end of a 1 us supply ramp to the first of the full-scale samples that stay within 0.1 %, from the DC operating point at 0 V supply, with IREF, VCMI, VCMO and the inputs at full value; from discharged nodes, or with IREF and the references rising with the supply, start-up takes longer | <= 3 | 0.90 | 1.10 (ss_cold) | us | met |
 | model | settled error of a full-scale step, model against transistors | <= 0.03 | 0.0092 | 0.0194 (ff_cold) | % of full scale | met |
-| sfdr | near-full-scale sine on the model, stretch row | >= 66 | 117.6 | 107.1 (ss_hot) | dB | met, model |
+| sfdr | near-full-scale sine on the model, which has no sampling switch, stretch row | >= 66 | 117.6 | 107.1 (ss_hot) | dB | met on the model; on transistors a -0.5 dBFS sine near Nyquist fails 66 dB at ss_cold |
 
 The misses and their causes are listed in `signoff/pending` and traced in
 `doc/design_notes.rst`. The switches' clock drivers and n-wells no longer reach the held
@@ -317,9 +317,11 @@ The goals at 30 ns and over the tail miss at ff_cold, where the transistors' err
 30 ns is about 0.02 mV (design notes, Model goals at ff_cold).
 
 The model is linear apart from the gain's small change with level and the slewing, which
-has ended long before the sample, so its SFDR is far above the stretch row. It leaves out
-the offset and the mismatch of the stage, and the even part of the transistors' error
-that the drawn core's asymmetry leaves (design notes).
+has ended long before the sample, so its SFDR is far above the stretch row. It has no
+sampling switch, so this SFDR leaves out the distortion of the input switches while they
+track, which keeps a -0.5 dBFS sine near Nyquist below 66 dB on transistors at ss_cold. It
+also leaves out the offset and the mismatch of the stage, and the even part of the
+transistors' error that the drawn core's asymmetry leaves (design notes).
 
 `make model RUN=FOLDER` prints the terms of the full-scale steps and the SFDR at every
 corner of a run, and `python3 model/maisa_model.py PARAMETERS.json --previous V --inputs V
