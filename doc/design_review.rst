@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation, in
 passes that each hunted one kind of fault. A second review of the plan added the cases
 R1 to R3, a review of the second build the cases C1 to C5, a check of the revised
-plan the cases D1 to D5, and a reading of the datasheet the case E1. Every finding below is covered by a row, bench or project check that runs in
-CI unless its last column says otherwise.
+plan the cases D1 to D5, and a reading of the datasheet the case E1. Every finding below
+is covered by a row, bench or project check that runs in CI unless its last column says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -275,11 +276,11 @@ CI unless its last column says otherwise.
      - Not built yet: tables of each lever's ceiling and of power come with the noise work.
      - the noise row, pending.
    * - E1
-     - The datasheet's SFDR row read as the stage's, though the model has no sampling
-       switch; its start-up figures held from one starting state only.
+     - The start-up figures hold from one starting state only: the operating point at 0 V
+       supply with IREF, the references and the inputs at full value.
      - moderate
-     - Both rows name what they leave out.
-     - reading both documents against benches/startup.sp.
+     - The startup rows of the datasheet and README name that state.
+     - reading benches/startup.sp, stage_load.inc and sources.inc, outside CI.
 
 The sampling-linearity work names the input switches only. switch_sample is also the P1E
 switch on the summing node, which sets the sampling instant and keeps its design. Not built

@@ -68,7 +68,7 @@ passives), ff_hot (ff, 1.7 V, 125 C, low passives).
 | power (mW) | <= 3.2 | 2.47 | | | | | met |
 | startup (us), see the note below | <= 3 | 0.90 | 1.10 | 1.00 | 0.90 | 0.80 | met |
 | model agreement (% of full scale) | <= 0.03 | 0.0092 | 0.0057 | 0.0010 | 0.0194 | 0.0006 | met |
-| sfdr, stretch, on the model (dB) | >= 66 | 117.6 | 115.0 | 107.1 | 129.0 | 108.2 | met on the model; fails 66 dB on transistors at ss_cold near Nyquist |
+| sfdr, stretch, on the model (dB) | >= 66 | 117.6 | 115.0 | 107.1 | 129.0 | 108.2 | met on the model; fails 66 dB on transistors at ss_cold near Nyquist, which no bench of the project measures yet (design review, C4) |
 | goal: model step at 10 ns (% of the transistors' error) | <= 50 | 2.6 | 2.7 | 5.4 | 7.1 | 8.8 | met |
 | goal: model step at 20 ns (%) | <= 50 | 21.8 | 11.2 | 23.7 | 18.2 | 1.5 | met |
 | goal: model step at 30 ns (%) | <= 50 | 25.1 | 26.0 | 15.1 | 75.7 | 18.5 | missed at ff_cold |

@@ -319,7 +319,8 @@ The goals at 30 ns and over the tail miss at ff_cold, where the transistors' err
 The model is linear apart from the gain's small change with level and the slewing, which
 has ended long before the sample, so its SFDR is far above the stretch row. It has no
 sampling switch, so this SFDR leaves out the distortion of the input switches while they
-track, which keeps a -0.5 dBFS sine near Nyquist below 66 dB on transistors at ss_cold. It
+track, which keeps a -0.5 dBFS sine near Nyquist below 66 dB on transistors at ss_cold. No
+bench of the project measures the stage's SFDR on transistors yet (design review, C4). It
 also leaves out the offset and the mismatch of the stage, and the even part of the
 transistors' error that the drawn core's asymmetry leaves (design notes).
 
